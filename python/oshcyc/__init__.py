@@ -1,0 +1,1 @@
+"""oshcyc: 10-bit cyclic ADC on IHP SG13G2."""
