@@ -58,6 +58,38 @@ def clock(vdd):
 rclk clk_s clk 50"""
 
 
+def whole_circuit(env, differential, title, saves, control, stop):
+    """Deck of the adc level with the logic, bench sources and the given control lines.
+
+    The logic's port cells run from their own supply, vdd_logic, so that the
+    converter's supply current holds the converter alone.
+    """
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    return f"""{title}
+.include {env['header']}
+.include {env['netlist']}
+{levels()}
+{kit_cells(['sg13g2_buf_1', 'sg13g2_buf_2'], env['netlist'])}
+
+{supplies(vdd, vref)}
+vdd_logic vdd_logic 0 {vdd}
+{inputs(vdd, differential)}
+{clock(vdd)}
+{logic(vdd)}
+
+xadc vinp vinn vrefp vrefn iref vcm clk track dec_up dec_dn vdd 0 adc
+
+.option method=gear reltol=1e-4
+.save {' '.join(saves)}
+.tran 0.2n {stop}
+.control
+run
+{control}
+.endc
+.end
+"""
+
+
 def logic(vdd, test_mode=True):
     """adc_control as RTL in Icarus through d_cosim, with kit buffers as its port cells.
 
@@ -72,16 +104,16 @@ def logic(vdd, test_mode=True):
     threshold = vdd / 2
     return f"""vrst rst_s 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 3n 0 3.1n {vdd})
 vtest test_s 0 {mode}
-xbuf_up dec_up dec_up_l vdd 0 sg13g2_buf_1
-xbuf_dn dec_dn dec_dn_l vdd 0 sg13g2_buf_1
-xbuf_clk clk clk_l vdd 0 sg13g2_buf_1
+xbuf_up dec_up dec_up_l vdd_logic 0 sg13g2_buf_1
+xbuf_dn dec_dn dec_dn_l vdd_logic 0 sg13g2_buf_1
+xbuf_clk clk clk_l vdd_logic 0 sg13g2_buf_1
 adig_in [clk_l rst_s test_s dec_up_l dec_dn_l] [dclk drst dtest dup ddn] to_logic
 .model to_logic adc_bridge(in_low={threshold} in_high={threshold} rise_delay=10p fall_delay=10p)
 alogic [dclk drst dtest dup ddn] [dtrack {codes} {raws} dvalid] control
 .model control d_cosim simulation="ivlng" sim_args=["{VVP}"]
 adig_out [dtrack] [track_l] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-xbuf_track track_l track vdd 0 sg13g2_buf_2"""
+xbuf_track track_l track vdd_logic 0 sg13g2_buf_2"""
 
 
 def run_ngspice(deck_text, folder, name):
@@ -116,3 +148,149 @@ def kit_cells(names, netlist):
         end = next(i for i in range(start, len(text)) if text[i].lower().startswith(".ends"))
         wanted += text[start:end + 1]
     return "\n".join(wanted)
+
+
+def track_source(vdd, stop, delay=1e-9):
+    """The logic's track as a bench source: low from the rise that starts h14 to the fall
+    that starts h23 of each conversion, changing `delay` after those edges, through a kit buffer."""
+    points = [(0.0, vdd)]
+    conversion = 0
+    while True:
+        base = 24 * conversion
+        fall = half_start(base + 14) + delay
+        rise = half_start(base + 23) + delay
+        if fall > stop:
+            break
+        points += [(fall, vdd), (fall + 0.1e-9, 0.0), (rise, 0.0), (rise + 0.1e-9, vdd)]
+        conversion += 1
+    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return f"""vtrack_src track_s 0 pwl({pwl})
+xbuf_track track_s track vdd_logic 0 sg13g2_buf_2"""
+
+
+def half_end_samples(time, signal, first, last, before=5e-9):
+    """Signal at the end of each half-period first..last, `before` ahead of the next clock edge."""
+    import numpy as np
+    from oshcyc import measure
+    times = [half_start(k + 1) - before for k in range(first, last + 1)]
+    return np.array(times), np.array([measure.sample(time, signal, t) for t in times])
+
+
+class Schedule:
+    """Half-period start times of a bench clock whose halves may differ in length."""
+
+    def __init__(self, lengths):
+        self.lengths = list(lengths)
+        self.starts = [FIRST_RISE]
+        for length in self.lengths:
+            self.starts.append(self.starts[-1] + length)
+
+    @classmethod
+    def uniform(cls, count):
+        return cls([HALF_PERIOD] * count)
+
+    def start(self, index):
+        return self.starts[index]
+
+    def end(self):
+        return self.starts[-1]
+
+    def clock(self, vdd, edge=1e-9):
+        """PWL bench clock through 50 ohm: even halves high, edges centred on the starts."""
+        points = [(0.0, 0.0)]
+        for index, start in enumerate(self.starts[:-1]):
+            level = vdd if index % 2 == 0 else 0.0
+            other = 0.0 if index % 2 == 0 else vdd
+            points += [(start - edge / 2, other), (start + edge / 2, level)]
+        return f"vclk_src clk_s 0 pwl({pwl(points)})\nrclk clk_s clk 50"
+
+    def levels(self, name, node, values, vdd, delay=1e-9, supply="vdd_logic", cell="sg13g2_buf_1"):
+        """A digital bench signal set per half-period, changing `delay` after each start,
+        driven through a kit buffer."""
+        points = [(0.0, vdd * values[0])]
+        for index, value in enumerate(values[1:], 1):
+            moment = self.starts[index] + delay
+            points += [(moment, vdd * values[index - 1]), (moment + 0.1e-9, vdd * value)]
+        return f"v{name}_src {node}_s 0 pwl({pwl(points)})\nx{name}_buf {node}_s {node} {supply} 0 {cell}"
+
+    def analog(self, name, node, values, delay=0.0, edge=1e-9):
+        """An analog bench level set per half-period, with 1 ns ramps."""
+        points = [(0.0, values[0])]
+        for index, value in enumerate(values[1:], 1):
+            if value == values[index - 1]:
+                continue
+            moment = self.starts[index] + delay
+            points += [(moment, values[index - 1]), (moment + edge, value)]
+        return f"v{name}_src {node} 0 pwl({pwl(points)})"
+
+
+def pwl(points):
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+
+
+def subckt_ports(name):
+    """Port list of one of the project's subcircuits, read from spice/NAME.sp."""
+    text = (kit.ROOT / "spice" / f"{name}.sp").read_text().splitlines()
+    for index, line in enumerate(text):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+            for more in text[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise KeyError(f"no .subckt {name} in spice/{name}.sp")
+
+
+def bias_nets():
+    """The op-amp bias nets, as the bias block lists them between vth_lo and vdd."""
+    ports = subckt_ports("bias")
+    fixed = ["iref", "vrefp", "vrefn", "vcm", "vcmi", "vth_hi", "vth_lo"]
+    if ports[:7] != fixed or ports[-2:] != ["vdd", "vss"]:
+        raise ValueError(f"bias ports {ports} do not follow the block's interface")
+    return ports[7:-2]
+
+
+DRIVES = ("a_in a_in_b a_top a_sum a_fb a_fb_b a_cso a_cso_b a_up a_up_b a_dn a_dn_b a_zero a_zero_b "
+          "b_top b_sum b_cso b_cso_b b_up b_up_b b_dn b_dn_b b_zero b_zero_b s_rst "
+          "mux_vin mux_vin_b mux_res mux_res_b").split()
+
+
+def forced_core(schedule, decisions, vdd):
+    """Bias, mdac, clock_phases and both comparators, with the comparators' outputs left on
+    a load and the captured decisions forced per half-period from bench sources instead.
+
+    decisions[n] is the decision that the comparators show during half-period n; the
+    phase generator captures it in the gap at the end of n where it captures at all.
+    """
+    bias = " ".join(bias_nets())
+    drives = " ".join(DRIVES)
+    up = [1 if d > 0 else 0 for d in decisions]
+    down = [1 if d < 0 else 0 for d in decisions]
+    above_lo = [1 if d >= 0 else 0 for d in decisions]
+    below_hi = [1 if d <= 0 else 0 for d in decisions]
+    return f"""xbias iref vrefp vrefn vcm vcmi vth_hi vth_lo {bias} vdd 0 bias
+xmdac vinp vinn vrefp vrefn vcmi vcm outp outn cmp_p cmp_n {drives} ph1 ph1b ph2 ph2b {bias} vdd 0 mdac
+xphases clk track q_hi qb_hi q_lo qb_lo lclk ph1 ph1b ph2 ph2b {drives} dec_up dec_dn vdd 0 clock_phases
+xcmp_hi cmp_p cmp_n vth_hi vth_lo lclk cmp_hi_q cmp_hi_qb vdd 0 comparator
+xcmp_lo cmp_p cmp_n vth_lo vth_hi lclk cmp_lo_q cmp_lo_qb vdd 0 comparator
+ccmp_hi_q cmp_hi_q 0 20f
+ccmp_hi_qb cmp_hi_qb 0 20f
+ccmp_lo_q cmp_lo_q 0 20f
+ccmp_lo_qb cmp_lo_qb 0 20f
+cdec_up dec_up 0 10f
+cdec_dn dec_dn 0 10f
+{schedule.levels('force_up', 'q_hi', up, vdd, delay=20e-9)}
+{schedule.levels('force_dn', 'qb_lo', down, vdd, delay=20e-9)}
+{schedule.levels('force_alo', 'q_lo', above_lo, vdd, delay=20e-9)}
+{schedule.levels('force_bhi', 'qb_hi', below_hi, vdd, delay=20e-9)}"""
+
+
+def held(data, columns, instant):
+    """Differential voltage held across a pair's capacitors: (bottom_p - top_p) - (bottom_n - top_n)."""
+    from oshcyc import measure
+    time = data[:, 0]
+    values = [measure.sample(time, data[:, columns[name]], instant)
+              for name in ("bottom_p", "top_p", "bottom_n", "top_n")]
+    return (values[0] - values[1]) - (values[2] - values[3])

@@ -13,32 +13,12 @@ STOP = bench.half_start(25) + 15e-9
 
 
 def deck(env, code):
-    vdd, vref = float(env["vdd"]), float(env["vref"])
-    differential = measure.input_for_code(code, vref)
+    differential = measure.input_for_code(code, float(env["vref"]))
     codes = " ".join(f"dcode{bit}" for bit in range(9, -1, -1))
-    return f"""convert dc_code={code} at {env['corner']}
-.include {env['header']}
-.include {env['netlist']}
-{bench.levels()}
-{bench.kit_cells(['sg13g2_buf_1', 'sg13g2_buf_2'], env['netlist'])}
-
-{bench.supplies(vdd, vref)}
-{bench.inputs(vdd, differential)}
-{bench.clock(vdd)}
-{bench.logic(vdd)}
-
-xadc vinp vinn vrefp vrefn iref vcm clk track dec_up dec_dn vdd 0 adc
-
-.option method=gear reltol=1e-4
-.save v(xadc.outp) v(xadc.outn) v(vcm)
-.tran 0.2n {STOP}
-.control
-run
-wrdata cm.txt v(xadc.outp) v(xadc.outn) v(vcm)
-eprvcd {codes} dvalid dtrack > codes.vcd
-.endc
-.end
-"""
+    control = f"""wrdata cm.txt v(xadc.outp) v(xadc.outn) v(vcm)
+eprvcd {codes} dvalid dtrack > codes.vcd"""
+    return bench.whole_circuit(env, differential, f"convert dc_code={code} at {env['corner']}",
+                               ["v(xadc.outp)", "v(xadc.outn)", "v(vcm)"], control, STOP)
 
 
 def figures(folder, code):
@@ -61,7 +41,7 @@ def main():
     env = bench.environment()
     if "dc_code" not in env:
         bench.fail("convert needs dc_code")
-    code = int(env["dc_code"])
+    code = int(float(env["dc_code"]))
     folder = env["dir"]
     _, cpu = bench.run_ngspice(deck(env, code), folder, "convert")
     for name, value in figures(folder, code).items():

@@ -1,0 +1,119 @@
+"""Command bench residue: residue gain of each pair with forced D = 0 decisions, and the
+shift that a clipped hold leaves on the next conversion's first residue (R9)."""
+
+from pathlib import Path
+
+from oshcyc import bench, measure, sequence
+
+SWING = 0.11
+CLIP = 0.6
+
+
+def segments(vref):
+    mid = measure.input_for_code(523, vref)
+    return [
+        sequence.Segment(15, SWING, [0, 0]),
+        sequence.Segment(4, -SWING, [0, 0]),
+        sequence.Segment(4, mid, [0, 0]),
+        sequence.Segment(4, CLIP, [0, 0]),
+        sequence.Segment(4, mid, [0, 0]),
+    ]
+
+
+NODES = {
+    "a": ["xmdac.a_cs_p", "xmdac.a_tp_p", "xmdac.a_cs_n", "xmdac.a_tp_n"],
+    "b": ["xmdac.b_cs_p", "xmdac.b_tp_p", "xmdac.b_cs_n", "xmdac.b_tp_n"],
+}
+
+
+def probes():
+    return [f"v({n})" for n in NODES["a"] + NODES["b"]] + ["v(a_top)", "v(b_top)"]
+
+
+def deck(env, plan, schedule):
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    saves = " ".join(probes())
+    return f"""residue at {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+{bench.levels()}
+{bench.kit_cells(['sg13g2_buf_1', 'sg13g2_buf_2'], env['netlist'])}
+
+{bench.supplies(vdd, vref)}
+vdd_logic vdd_logic 0 {vdd}
+{sequence.sources(plan, schedule, vdd)}
+
+.option method=gear reltol=1e-4
+.save {saves}
+.tran 0.2n {schedule.end()}
+.control
+run
+wrdata residue.txt {saves}
+.endc
+.end
+"""
+
+
+def sampling_instants(time, drive, vdd, schedule, index):
+    """Fall of a top-plate drive through vdd/2 at the end of half-period `index`."""
+    import numpy as np
+    start, stop = schedule.start(index + 1) - 5e-9, schedule.start(index + 1) + 2e-9
+    window = (time > start) & (time < stop)
+    t, v = time[window], drive[window]
+    falls = np.nonzero((v[:-1] > vdd / 2) & (v[1:] <= vdd / 2))[0]
+    if not len(falls):
+        raise measure.MeasureError(f"no sampling edge at the end of h{index}")
+    k = falls[-1]
+    return t[k] + (v[k] - vdd / 2) / (v[k] - v[k + 1]) * (t[k + 1] - t[k])
+
+
+def read_held(data, pair, instant):
+    base = 1 if pair == "a" else 5
+    columns = {"bottom_p": base, "top_p": base + 1, "bottom_n": base + 2, "top_n": base + 3}
+    return bench.held(data, columns, instant + 0.3e-9)
+
+
+def figures(folder, plan, schedule, vdd):
+    data = measure.read_wrdata(Path(folder) / "residue.txt", 10)
+    time = data[:, 0]
+    a_top, b_top = data[:, 9], data[:, 10]
+
+    def hold(pair, index):
+        drive = a_top if pair == "a" else b_top
+        return read_held(data, pair, sampling_instants(time, drive, vdd, schedule, index))
+
+    first = plan.first_step
+    x = [hold("a", first[k] - 1) for k in (0, 1)]
+    r1 = [hold("b", first[k]) for k in (0, 1)]
+    r2 = [hold("a", first[k] + 1) for k in (0, 1)]
+    gain_a = (r1[0] - r1[1]) / (x[0] - x[1])
+    gain_b = (r2[0] - r2[1]) / (r1[0] - r1[1])
+    after_range = hold("b", first[2])
+    after_clip = hold("b", first[4])
+    return {
+        "gain_a": gain_a,
+        "gain_b": gain_b,
+        "gain_err_a_pct": 100 * (gain_a / 2 - 1),
+        "gain_err_b_pct": 100 * (gain_b / 2 - 1),
+        "clip_shift_mv": 1e3 * (after_clip - after_range),
+        "x_held_mv": 1e3 * x[0],
+    }
+
+
+def main():
+    env = bench.environment()
+    vdd, vref = float(env["vdd"]), float(env["vref"])
+    plan = sequence.plan(segments(vref))
+    schedule = bench.Schedule.uniform(plan.halves)
+    folder = env["dir"]
+    _, cpu = bench.run_ngspice(deck(env, plan, schedule), folder, "residue")
+    result = figures(folder, plan, schedule, vdd)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"gain_err_pct = {result['gain_err_a_pct']:.6g}")
+    print(f"gain_err_pct = {result['gain_err_b_pct']:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()
