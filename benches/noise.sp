@@ -1,4 +1,4 @@
-output noise of the mdac in the amplify connection of pair A
+noise sampled by pair B, mdac in the amplify connection of pair A
 
 .include $ROOT/spice/mdac.sp
 .include $ROOT/spice/mdac_core.sp
@@ -115,6 +115,14 @@ vcoarse sense_coarse 0 dc 0
 vsense sense sense_coarse dc 0
 lsense sense xmdac.xcore.xopamp.vctrl 1g
 
+* noise as pair B holds it
+* Pair B keeps the charge on its top plates when its top-plate switch opens, so the
+* noise is read on that charge over its 1 pF, (v(out) + v(cs))/2 - v(top) on each
+* side, and differentially. Its own switches and capacitors then filter the op-amp
+* noise above their bandwidth, while their kT/C stays in the reading although the
+* estimate counts it again for the next sample. The probe draws no current.
+esample sample 0 vol='(v(outp) + v(xmdac.b_cs_p))/2 - v(xmdac.b_tp_p) - (v(outn) + v(xmdac.b_cs_n))/2 + v(xmdac.b_tp_n)'
+
 * klu gives wrong .noise results on this machine
 .option method=gear reltol=1e-4 sparse
 
@@ -180,7 +188,7 @@ end
 destroy all
 
 * noise, with every device's integrated share kept for the rppd check
-noise v(outp,outn) vinp dec 20 1k 10g 1
+noise v(sample) vinp dec 20 1k 10g 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2

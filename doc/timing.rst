@@ -81,8 +81,8 @@ Switch drives
      - the input from phi1's rise in h0 to phi2's rise in h15, the residue otherwise
      - phase rise
 
-a_in, b_sum and the reference drives of pair B may open in the gaps inside the
-track. Break-before-make holds between any two switches that share a node.
+a_top, a_in, b_sum and the reference drives of pair B may open in the gaps inside
+the track. Break-before-make holds between any two switches that share a node.
 
 Pair A samples the input until the early fall at the end of h14, amplifies in the
 phi2 halves of h15 to h23 and samples the residue in the phi1 halves between. Pair

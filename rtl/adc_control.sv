@@ -24,11 +24,11 @@ module adc_control (
     // two-bit decision: 00 = -1, 01 = 0, 10 = +1; both comparators set reads as 0
     function automatic logic [1:0] encode(input logic up, input logic dn);
         if (up && !dn)
-            return 2'b10;
+            encode = 2'b10;
         else if (dn && !up)
-            return 2'b00;
+            encode = 2'b00;
         else
-            return 2'b01;
+            encode = 2'b01;
     endfunction
 
     // code = S >> 1 with S = sum of (D_i + 1) * 2^(10 - i)
@@ -37,7 +37,7 @@ module adc_control (
         sum = '0;
         for (int i = 0; i < 10; i++)
             sum = sum + (12'(bits[19 - 2 * i -: 2]) << (9 - i));
-        return sum[10:1];
+        correct = sum[10:1];
     endfunction
 
     // clock index: clock k holds half-periods h(2k) and h(2k+1)

@@ -7,37 +7,37 @@
 * reference scales every op-amp current alike and the cmfb stays at its nominal point.
 
 * nmos reference
-xmnr iref iref vss vss sg13_lv_nmos w=3.52u l=2u ng=2 $ 10 uA into two nbias fingers
+xmnr iref iref vss vss sg13_lv_nmos w=2.4u l=2u ng=2 $ 10 uA into two nbias fingers, gm/ID 8.5 like the op-amp's sinks
 xrnb iref nbias vss rppd w=1u l=38u $ 10 kohm with 2 pF filters the nbias line at 8 MHz; it carries no dc current
 xcnb nbias vss cap_cmim w=36.5u l=36.5u $ 2 pF, which also takes the cmfb refresh charge
 
 * helper pmos diode for the generators
-xmn0 pb0 iref vss vss sg13_lv_nmos w=1.76u l=2u $ 5 uA, one nbias finger
-xmp0 pb0 pb0 vdd vdd sg13_lv_pmos w=3.76u l=1u $ 5 uA, one pbias finger
+xmn0 pb0 iref vss vss sg13_lv_nmos w=1.2u l=2u $ 5 uA, one nbias finger
+xmp0 pb0 pb0 vdd vdd sg13_lv_pmos w=2.5u l=1u $ 5 uA, one pbias finger
 
 * ncas: a cascode replica on 0.3 V of rppd, which becomes the fold-node vds
-xmpn ncas pb0 vdd vdd sg13_lv_pmos w=3.76u l=1u $ 5 uA, one pbias finger
+xmpn ncas pb0 vdd vdd sg13_lv_pmos w=2.5u l=1u $ 5 uA, one pbias finger
 xmng ncas ncas qn vss sg13_lv_nmos w=4.29u l=2u $ one ncas finger: the cascodes' vgs and body bias
-xrng qn vss vss rppd w=0.5u l=116u $ 60 kohm at 5 uA: 0.33 V at slow_hot against 0.23 V of sink vdsat
+xrng qn vss vss rppd w=0.5u l=116u $ 60 kohm at 5 uA: 0.32 V at slow_hot against 0.26 V of sink vdsat
 xcnc ncas vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
-* pcas: a cascode replica 0.25 V below vdd, which becomes the sources' vsd
-xrpg vdd qp vss rppd w=0.5u l=96.5u $ 50 kohm at 5 uA: 0.27 V at slow_hot against 0.21 V of source vdsat
-xmpg pcas pcas qp vdd sg13_lv_pmos w=6.61u l=0.5u $ one pcas finger: the cascodes' vsg and body bias
-xmnp pcas iref vss vss sg13_lv_nmos w=1.76u l=2u $ 5 uA, one nbias finger
+* pcas: a cascode replica 0.3 V below vdd, which becomes the sources' vsd
+xrpg vdd qp vss rppd w=0.5u l=112u $ 57 kohm at 5 uA: 0.3 V at slow_hot against 0.23 V of source vdsat
+xmpg pcas pcas qp vdd sg13_lv_pmos w=10u l=0.5u $ one pcas finger: the cascodes' vsg and body bias
+xmnp pcas iref vss vss sg13_lv_nmos w=1.2u l=2u $ 5 uA, one nbias finger
 xcpc pcas vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * pmos reference, fed at the fold-node vds
-xmnm mq nbias vss vss sg13_lv_nmos w=1.76u l=2u $ 5 uA, one nbias finger
-xmncm pbias ncas mq vss sg13_lv_nmos w=4.29u l=2u $ one ncas finger, so this mirror sees the sinks' vds
-xmpr pt pbias vdd vdd sg13_lv_pmos w=3.76u l=1u $ 5 uA, one pbias finger
-xmpcr pbias pcas pt vdd sg13_lv_pmos w=6.61u l=0.5u $ one pcas finger gives the reference the sources' vsd
+xmnm mq nbias vss vss sg13_lv_nmos w=1.2u l=2u $ 5 uA, one nbias finger
+xmncm pbias ncas mq vss sg13_lv_nmos w=4.29u l=2u $ one ncas finger, so this mirror sees the sinks' vds; 10 mV short of saturation at slow_hot, which still holds mq
+xmpr pt pbias vdd vdd sg13_lv_pmos w=2.5u l=1u $ 5 uA, one pbias finger, gm/ID 8.5 like the op-amp's sources
+xmpcr pbias pcas pt vdd sg13_lv_pmos w=10u l=0.5u $ one pcas finger gives the reference the sources' vsd
 xcpb pbias vdd cap_cmim w=25.8u l=25.8u $ 1 pF to vdd, so a supply step moves the gate with the sources
 
 * vcmi: one input-pair vsg and the pcas drop below vdd, so the tail gets the sources' vsd
-xrvc vdd qv vss rppd w=0.5u l=96.5u $ 50 kohm at 5 uA, as in the pcas replica
-xmpv vcmi vcmi qv qv sg13_lv_pmos w=3.77u l=0.26u $ 5 uA at the input pair's density, bulk at source like the pair
-xmnv vcmi iref vss vss sg13_lv_nmos w=1.76u l=2u $ 5 uA, one nbias finger
+xrvc vdd qv vss rppd w=0.5u l=112u $ 57 kohm at 5 uA, as in the pcas replica
+xmpv vcmi vcmi qv qv sg13_lv_pmos w=4.06u l=0.18u $ 5 uA at the input pair's density, bulk at source like the pair
+xmnv vcmi iref vss vss sg13_lv_nmos w=1.2u l=2u $ 5 uA, one nbias finger
 xcvc vcmi vss cap_cmim w=51.6u l=51.6u $ 4 pF against the top-plate and reset switches
 
 * reference ladder
@@ -49,9 +49,9 @@ xrl5 vcm vth_lo vss rppd w=1u l=28.7u $ 7.5 kohm, as xrl1
 xrl6 vth_lo tap6 vss rppd w=1u l=28.7u $ 7.5 kohm, as xrl1
 xrl7 tap6 tap7 vss rppd w=1u l=28.7u $ 7.5 kohm, as xrl1
 xrl8 tap7 vrefn vss rppd w=1u l=28.7u $ 7.5 kohm, as xrl1
-xcth vth_hi vss cap_cmim w=36.5u l=36.5u $ 2 pF: 14 kohm of tap resistance gives 28 ns, a third of a half-period
+xcth vth_hi vss cap_cmim w=57.7u l=57.7u $ 5 pF against comparator kickback; with 14 kohm of tap resistance it recovers in 70 ns
 xccm vcm vss cap_cmim w=36.5u l=36.5u $ 2 pF, which also takes the cmfb refresh charge
-xctl vth_lo vss cap_cmim w=36.5u l=36.5u $ 2 pF: 14 kohm of tap resistance gives 28 ns, a third of a half-period
+xctl vth_lo vss cap_cmim w=57.7u l=57.7u $ 5 pF against comparator kickback; with 14 kohm of tap resistance it recovers in 70 ns
 
 * estimated wire loads, not extracted
 cw_nbias nbias vss 20f

@@ -2,30 +2,30 @@
 .subckt opamp inp inn outp outn vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss
 
 * Current sources of one kind share the current density, length and finger width of
-* their reference in bias, so every ratio is a finger count. A 5 uA finger is 1.76 um
-* (nmos, l = 2 um, nbias), 4.29 um (nmos, l = 2 um, ncas), 3.76 um (pmos, l = 1 um,
-* pbias) or 6.61 um (pmos, l = 0.5 um, pcas). Every nmos source on nbias sits at the
+* their reference in bias, so every ratio is a finger count. A 5 uA finger is 1.2 um
+* (nmos, l = 2 um, nbias), 4.29 um (nmos, l = 2 um, ncas), 2.5 um (pmos, l = 1 um,
+* pbias) or 10 um (pmos, l = 0.5 um, pcas). Every nmos source on nbias sits at the
 * fold-node vds and every pmos source at the vsd set by pcas, so the fold stays
 * balanced with vctrl at the nbias voltage.
 
 * input pair and tail
-xm0 tail pbias vdd vdd sg13_lv_pmos w=105.28u l=1u ng=28 $ 140 uA, 28 pbias fingers: 70 uA a side is 30 V/us into 2.2 pF of cc
-xm1p fp inp tail tail sg13_lv_pmos w=52.8u l=0.26u ng=16 $ gm/ID 16 at 70 uA, tables/gmid_typical.csv; near 50 fF on the summing node
-xm1n fn inn tail tail sg13_lv_pmos w=52.8u l=0.26u ng=16 $ gm/ID 16 at 70 uA, tables/gmid_typical.csv; near 50 fF on the summing node
+xm0 tail pbias vdd vdd sg13_lv_pmos w=90u l=1u ng=36 $ 180 uA, 36 pbias fingers: 90 uA a side slews cc and its parasitics at 31 V/us at slow_hot
+xm1p fp inp tail tail sg13_lv_pmos w=73u l=0.18u ng=24 $ gm/ID 18 at 90 uA; l = 0.18 um holds cgg near 45 fF on the summing node
+xm1n fn inn tail tail sg13_lv_pmos w=73u l=0.18u ng=24 $ gm/ID 18 at 90 uA; l = 0.18 um holds cgg near 45 fF on the summing node
 
 * folding sinks and nmos cascodes
-xm3p fp nbias vss vss sg13_lv_nmos w=49.28u l=2u ng=28 $ 140 uA, 28 nbias fingers; gm/ID 10 against the pair's 16 for noise
-xm3n fn nbias vss vss sg13_lv_nmos w=49.28u l=2u ng=28 $ 140 uA, 28 nbias fingers; gm/ID 10 against the pair's 16 for noise
-xm4p xfp ncas fp vss sg13_lv_nmos w=60.06u l=2u ng=14 $ 70 uA, 14 ncas fingers; gm/ID 14, l = 2 um lifts gm/gds at 0.25 V of vds
-xm4n xfn ncas fn vss sg13_lv_nmos w=60.06u l=2u ng=14 $ 70 uA, 14 ncas fingers; gm/ID 14, l = 2 um lifts gm/gds at 0.25 V of vds
+xm3p fp nbias vss vss sg13_lv_nmos w=43.2u l=2u ng=36 $ 180 uA, 36 nbias fingers, the whole tail when slewing; gm/ID 8.5 for noise
+xm3n fn nbias vss vss sg13_lv_nmos w=43.2u l=2u ng=36 $ 180 uA, 36 nbias fingers, the whole tail when slewing; gm/ID 8.5 for noise
+xm4p xfp ncas fp vss sg13_lv_nmos w=77.22u l=2u ng=18 $ 90 uA, 18 ncas fingers; gm/ID 14, l = 2 um lifts gm/gds at 0.27 V of vds
+xm4n xfn ncas fn vss sg13_lv_nmos w=77.22u l=2u ng=18 $ 90 uA, 18 ncas fingers; gm/ID 14, l = 2 um lifts gm/gds at 0.27 V of vds
 
 * pmos sources, a fixed part on pbias and a part steered by the cmfb
-xm5p tp pbias vdd vdd sg13_lv_pmos w=37.6u l=1u ng=10 $ 50 uA, 10 pbias fingers
-xm5n tn pbias vdd vdd sg13_lv_pmos w=37.6u l=1u ng=10 $ 50 uA, 10 pbias fingers
-xm5cp tp pg vdd vdd sg13_lv_pmos w=30.08u l=1u ng=8 $ 20 uA, twice the cmfb diode, at half the pbias density for vds headroom on xmcc
-xm5cn tn pg vdd vdd sg13_lv_pmos w=30.08u l=1u ng=8 $ 20 uA, twice the cmfb diode, at half the pbias density for vds headroom on xmcc
-xm6p xfp pcas tp vdd sg13_lv_pmos w=92.54u l=0.5u ng=14 $ 70 uA, 14 pcas fingers; gm/ID 16
-xm6n xfn pcas tn vdd sg13_lv_pmos w=92.54u l=0.5u ng=14 $ 70 uA, 14 pcas fingers; gm/ID 16
+xm5p tp pbias vdd vdd sg13_lv_pmos w=35u l=1u ng=14 $ 70 uA, 14 pbias fingers; gm/ID 8.5 for noise, with 0.3 V of vsd from pcas
+xm5n tn pbias vdd vdd sg13_lv_pmos w=35u l=1u ng=14 $ 70 uA, 14 pbias fingers; gm/ID 8.5 for noise, with 0.3 V of vsd from pcas
+xm5cp tp pg vdd vdd sg13_lv_pmos w=20u l=1u ng=8 $ 20 uA, twice the cmfb diode, at half the pbias density for vds headroom on xmcc
+xm5cn tn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=8 $ 20 uA, twice the cmfb diode, at half the pbias density for vds headroom on xmcc
+xm6p xfp pcas tp vdd sg13_lv_pmos w=180u l=0.5u ng=18 $ 90 uA, 18 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V in 0.19 V of vsd at slow_hot
+xm6n xfn pcas tn vdd sg13_lv_pmos w=180u l=0.5u ng=18 $ 90 uA, 18 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V in 0.19 V of vsd at slow_hot
 
 * series resistors at the first-stage outputs
 * Both feedback loops, differential and common-mode, pass through these and nothing
@@ -35,22 +35,22 @@ xrxp xfp xp vss rppd w=1u l=3.65u $ 1.1 kohm, a known admittance for the loop be
 xrxn xfn xn vss rppd w=1u l=3.65u $ 1.1 kohm, a known admittance for the loop bench
 
 * class-a output stage
-xm7p outp xp vdd vdd sg13_lv_pmos w=89.18u l=0.26u ng=26 $ gm/ID 15 at 130 uA; its vsg puts xp 0.28 V above the fold node at slow_hot
-xm7n outn xn vdd vdd sg13_lv_pmos w=89.18u l=0.26u ng=26 $ gm/ID 15 at 130 uA; its vsg puts xn 0.28 V above the fold node at slow_hot
-xm8p outp nbias vss vss sg13_lv_nmos w=45.76u l=2u ng=26 $ 130 uA, 26 nbias fingers: 30 V/us into 2 pF of load and 2.2 pF of cc
-xm8n outn nbias vss vss sg13_lv_nmos w=45.76u l=2u ng=26 $ 130 uA, 26 nbias fingers: 30 V/us into 2 pF of load and 2.2 pF of cc
+xm7p outp xp vdd vdd sg13_lv_pmos w=89.18u l=0.26u ng=26 $ gm/ID 14 at 165 uA; its vsg leaves 0.49 V to the pmos source and cascode at slow_hot
+xm7n outn xn vdd vdd sg13_lv_pmos w=89.18u l=0.26u ng=26 $ gm/ID 14 at 165 uA; its vsg leaves 0.49 V to the pmos source and cascode at slow_hot
+xm8p outp nbias vss vss sg13_lv_nmos w=38.4u l=2u ng=32 $ 160 uA, 32 nbias fingers: the falling edge slews cc and 1.9 pF of load at 31 V/us at slow_hot
+xm8n outn nbias vss vss sg13_lv_nmos w=38.4u l=2u ng=32 $ 160 uA, 32 nbias fingers: the falling edge slews cc and 1.9 pF of load at 31 V/us at slow_hot
 
 * miller compensation with nulling resistors
-xrzp xp zp vss rppd w=1u l=3u $ 0.83 kohm, above 1/gm7 for a left-half-plane zero; 74 deg at slow_hot
-xrzn xn zn vss rppd w=1u l=3u $ 0.83 kohm, above 1/gm7 for a left-half-plane zero; 74 deg at slow_hot
-xccp zp outp cap_cmim w=36.5u l=36.5u $ 2.0 pF, the noise minimum of the brief; bottom plate on the output
-xccn zn outn cap_cmim w=36.5u l=36.5u $ 2.0 pF, the noise minimum of the brief; bottom plate on the output
+xrzp xp zp vss rppd w=1u l=3.6u $ 1 kohm, above 1/gm7 for a left-half-plane zero; 74 deg at slow_hot
+xrzn xn zn vss rppd w=1u l=3.6u $ 1 kohm, above 1/gm7 for a left-half-plane zero; 74 deg at slow_hot
+xccp zp outp cap_cmim w=36.5u l=36.5u $ 2.0 pF; more would need more tail and output current for 30 V/us; bottom plate on the output
+xccn zn outn cap_cmim w=36.5u l=36.5u $ 2.0 pF; more would need more tail and output current for 30 V/us; bottom plate on the output
 
 * cmfb control
-xmc mc vctrl vss vss sg13_lv_nmos w=3.52u l=2u ng=2 $ 10 uA, two nbias fingers, so vctrl balances at the nbias voltage
+xmc mc vctrl vss vss sg13_lv_nmos w=2.4u l=2u ng=2 $ 10 uA, two nbias fingers, so vctrl balances at the nbias voltage
 xmcc pg ncas mc vss sg13_lv_nmos w=8.58u l=2u ng=2 $ two ncas fingers give the control device the sinks' vds
-xmd dm pg vdd vdd sg13_lv_pmos w=15.04u l=1u ng=4 $ 10 uA diode of the steered sources; its lower vsg lifts pg 40 mV
-xmdc pg pcas dm vdd sg13_lv_pmos w=13.22u l=0.5u ng=2 $ two pcas fingers give the diode the sources' vsd
+xmd dm pg vdd vdd sg13_lv_pmos w=10u l=1u ng=4 $ 10 uA diode of the steered sources at half the pbias density, which lifts pg
+xmdc pg pcas dm vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ two pcas fingers give the diode the sources' vsd
 
 * sense capacitors
 xcsp outp vctrl cap_cmim w=8.1u l=8.1u $ 100 fF, 5% of the load

@@ -79,7 +79,7 @@ vdd_logic vdd_logic 0 {vdd}
 
 xadc vinp vinn vrefp vrefn iref vcm clk track dec_up dec_dn vdd 0 adc
 
-.option method=gear reltol=1e-4
+.option rshunt=1e12 trtol=1
 .save {' '.join(saves)}
 .tran 0.2n {stop}
 .control
@@ -104,16 +104,16 @@ def logic(vdd, test_mode=True):
     threshold = vdd / 2
     return f"""vrst rst_s 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 3n 0 3.1n {vdd})
 vtest test_s 0 {mode}
-xbuf_up dec_up dec_up_l vdd_logic 0 sg13g2_buf_1
-xbuf_dn dec_dn dec_dn_l vdd_logic 0 sg13g2_buf_1
-xbuf_clk clk clk_l vdd_logic 0 sg13g2_buf_1
+xbuf_up dec_up_l dec_up vdd_logic 0 sg13g2_buf_1
+xbuf_dn dec_dn_l dec_dn vdd_logic 0 sg13g2_buf_1
+xbuf_clk clk_l clk vdd_logic 0 sg13g2_buf_1
 adig_in [clk_l rst_s test_s dec_up_l dec_dn_l] [dclk drst dtest dup ddn] to_logic
 .model to_logic adc_bridge(in_low={threshold} in_high={threshold} rise_delay=10p fall_delay=10p)
 alogic [dclk drst dtest dup ddn] [dtrack {codes} {raws} dvalid] control
 .model control d_cosim simulation="ivlng" sim_args=["{VVP}"]
 adig_out [dtrack] [track_l] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-xbuf_track track_l track vdd_logic 0 sg13g2_buf_2"""
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p)
+xbuf_track track track_l vdd_logic 0 sg13g2_buf_2"""
 
 
 def run_ngspice(deck_text, folder, name):
@@ -165,7 +165,7 @@ def track_source(vdd, stop, delay=1e-9):
         conversion += 1
     pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
     return f"""vtrack_src track_s 0 pwl({pwl})
-xbuf_track track_s track vdd_logic 0 sg13g2_buf_2"""
+xbuf_track track track_s vdd_logic 0 sg13g2_buf_2"""
 
 
 def half_end_samples(time, signal, first, last, before=5e-9):
@@ -211,7 +211,7 @@ class Schedule:
         for index, value in enumerate(values[1:], 1):
             moment = self.starts[index] + delay
             points += [(moment, vdd * values[index - 1]), (moment + 0.1e-9, vdd * value)]
-        return f"v{name}_src {node}_s 0 pwl({pwl(points)})\nx{name}_buf {node}_s {node} {supply} 0 {cell}"
+        return f"v{name}_src {node}_s 0 pwl({pwl(points)})\nx{name}_buf {node} {node}_s {supply} 0 {cell}"
 
     def analog(self, name, node, values, delay=0.0, edge=1e-9):
         """An analog bench level set per half-period, with 1 ns ramps."""

@@ -23,7 +23,7 @@ eprvcd {codes} dvalid dtrack > codes.vcd"""
 
 def figures(folder, code):
     changes = measure.read_vcd(Path(folder) / "codes.vcd")
-    found, moment = measure.read_code(changes, prefix="dcode")
+    found, moment = measure.read_code(changes, prefix="dcode", valid="dvalid")
     data = measure.read_wrdata(Path(folder) / "cm.txt", 3)
     instant = bench.half_start(15)
     outp = measure.sample(data[:, 0], data[:, 1], instant)

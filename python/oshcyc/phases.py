@@ -1,6 +1,6 @@
 """Timing, glitch and decode figures of the phases bench, read from its waveform file.
 
-Run as ``python3 python/oshcyc/phases.py [FILE]``. FILE defaults to phases.txt in
+Run as ``python3 -m oshcyc.phases [FILE]``. FILE defaults to phases.txt in
 $SIGNOFF_DIR, written by ngspice's wrdata with wr_singlescale and wr_vecnames.
 """
 
@@ -121,7 +121,7 @@ def expected(phase, track, decision):
     return levels
 
 
-def gap_level(name, before, after, track_before, track_after):
+def gap_level(name, before, track_before, track_after):
     """Level of a drive in the gap between two halves."""
     if name == "lclk":
         return True
@@ -246,17 +246,17 @@ def measure(waves, vdd=None):
     for name in DRIVES + tuple(PAIRS.values()):
         base = next((n for n, b in PAIRS.items() if b == name), name)
         transitions, glitches = found[name]
-        figures["glitch_count"] += sum(first <= t <= last for t in glitches)
+        figures["glitch_count"] += int(sum(first <= t <= last for t in glitches))
         counted = 0
         for k in checked:
             before, after = levels[k - 1], levels[k]
-            middle = gap_level(base, before, after, halves.track[k - 1], halves.track[k])
+            middle = gap_level(base, before, halves.track[k - 1], halves.track[k])
             want = int(before[base] != middle) + int(middle != after[base])
             got = len(_in(transitions, windows[k]))
             counted += got
             figures["glitch_count"] += max(0, got - want)
             figures["decode_errors"] += max(0, want - got)
-        inside = sum(first <= t <= last for t, _, _ in transitions)
+        inside = int(sum(first <= t <= last for t, _, _ in transitions))
         figures["glitch_count"] += inside - counted
 
     # gaps between switches that share a node
@@ -327,7 +327,7 @@ def measure(waves, vdd=None):
         if not items:
             raise ValueError(f"no {label} found")
     figures.update({
-        "gap_min_ns": min(gaps) * 1e9,
+        "gap_min_ns": float(min(gaps)) * 1e9,
         "gap_max_ns": max(gaps_main) * 1e9,
         "early_lead_min_ns": min(leads) * 1e9,
         "early_lead_max_ns": max(leads) * 1e9,

@@ -48,7 +48,7 @@ def deck(env, plan, schedule, name):
 vdd_logic vdd_logic 0 {vdd}
 {sequence.sources(plan, schedule, vdd)}
 
-.option method=gear reltol=1e-4
+.option rshunt=1e12 trtol=1
 .save {saves}
 .tran 0.2n {schedule.end()}
 .control
