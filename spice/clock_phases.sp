@@ -321,18 +321,19 @@ xg_b_topp1 b_top_x t_n vdd vdd sg13_lv_pmos w=0.87u l=0.13u ng=1 $ 0.55 of the e
 xi_b_topn b_top b_top_x vss vss sg13_lv_nmos w=6.15u l=0.13u ng=2 $ 34 fF at effort 2
 xi_b_topp b_top b_top_x vdd vdd sg13_lv_pmos w=9.31u l=0.13u ng=4 $ 34 fF at effort 2
 
-* summing-node reset pulse in the gap before h15
-xrstr p1 rst_rc vss rppd w=0.5u l=120u $ about 0.8 ns after phi1 falls, so the pulse ends well before phi2
+* summing-node reset pulse in every gap
+* The op-amp runs open-loop in the gap and its inputs drift by about 10 mV
+* differentially, which the next pair would take as charge, so the summing
+* nodes are returned to vcmi in every gap, not only before step 1.
+xrstdn rst_drive gap vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, drives only the delay resistor
+xrstdp rst_drive gap vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, drives only the delay resistor
+xrstr rst_drive rst_rc vss rppd w=0.5u l=120u $ about 0.8 ns after the phase falls, so the pulse ends well before the next phase
 xrstn rst_late_n rst_rc vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 5x gate is the delay capacitance, its corner drift offsets the resistor's
 xrstp rst_late_n rst_rc vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=1 $ gate is the delay capacitance
-xrstn0 s_rst_x gap_n vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 $ 1.5x, four-high pmos stack
-xrstn1 s_rst_x t_ph_n vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 $ 1.5x, four-high pmos stack
-xrstn2 s_rst_x t_next vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 $ 1.5x, four-high pmos stack
-xrstn3 s_rst_x rst_late_n vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 $ 1.5x, four-high pmos stack
-xrstp0 rst_s0 gap_n vdd vdd sg13_lv_pmos w=6.72u l=0.13u ng=3 $ 1.5x, four-high pmos stack
-xrstp1 rst_s1 t_ph_n rst_s0 vdd sg13_lv_pmos w=6.72u l=0.13u ng=3 $ 1.5x, four-high pmos stack
-xrstp2 rst_s2 t_next rst_s1 vdd sg13_lv_pmos w=6.72u l=0.13u ng=3 $ 1.5x, four-high pmos stack
-xrstp3 s_rst_x rst_late_n rst_s2 vdd sg13_lv_pmos w=6.72u l=0.13u ng=3 $ 1.5x, four-high pmos stack
+xrstn0 s_rst_x gap_n vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 $ 1.5x, two-high pmos stack
+xrstn3 s_rst_x rst_late_n vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 $ 1.5x, two-high pmos stack
+xrstp0 rst_s0 gap_n vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 1.5x, two-high pmos stack
+xrstp3 s_rst_x rst_late_n rst_s0 vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 1.5x, two-high pmos stack
 xrstan s_rst_n s_rst_x vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit
 xrstap s_rst_n s_rst_x vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit
 xrstbn s_rst s_rst_n vss vss sg13_lv_nmos w=3.26u l=0.13u ng=1 $ 18 fF

@@ -74,9 +74,10 @@ xbdn_n b_cs_n b_dn_b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xbzero_n b_cs_p b_zero b_cs_n vss sg13_lv_nmos w=16u l=0.26u ng=4
 xbzero_p b_cs_p b_zero_b b_cs_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
-* summing-node reset to vcmi before step 1: 1 kohm into about 0.1 pF, kept small for the node's parasitics
-xsrst_p sp s_rst vcmi vss sg13_lv_nmos w=2u l=0.26u
-xsrst_n sn s_rst vcmi vss sg13_lv_nmos w=2u l=0.26u
+* summing-node reset to vcmi in every gap: 0.5 kohm into about 0.1 pF, so 0.5 V of clipped
+* hold decays to under 1 mV within the 0.6 ns pulse
+xsrst_p sp s_rst vcmi vss sg13_lv_nmos w=4u l=0.26u
+xsrst_n sn s_rst vcmi vss sg13_lv_nmos w=4u l=0.26u
 
 * comparator mux: 4u/8u, 3.6 kohm into the comparator's 20 fF, 70 ps
 xmvin_p_n vinp mux_vin cmp_p vss sg13_lv_nmos w=4u l=0.26u
@@ -97,5 +98,5 @@ cw_vinp vinp vss 20f
 cw_vinn vinn vss 20f
 * gate loads on the drives, from w*l at 6.5 fF/um2 (cgg of the gm/ID probe), overlap aside:
 * a_in 108f a_in_b 216f, a_fb a_cso b_cso 54f, their _b 108f, a_zero b_zero 27f, _b 54f,
-* a_top b_top 20f, a_sum b_sum 28f, up/dn nmos 7f, up_b/dn_b pmos 15f, s_rst 7f, mux 14f, mux _b 28f
+* a_top b_top 20f, a_sum b_sum 28f, up/dn nmos 7f, up_b/dn_b pmos 15f, s_rst 14f, mux 14f, mux _b 28f
 .ends mdac_switches

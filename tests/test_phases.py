@@ -21,7 +21,6 @@ SCHEDULE = [
     (1, 0, "a_fb a_cso a_top b_sum b_up ph1 mux_res", (1, 0)),
     (2, 0, "a_fb a_sum a_zero b_top b_cso ph2 mux_res", (0, 0)),
 ]
-RESET_GAP = 5
 
 
 def edge_time(k):
@@ -51,7 +50,8 @@ def build(gap12=1.2e-9, gap21=1.7e-9, lead=None, margin=0.5e-9, mux_gap=0.2e-9,
             for k in range(count):
                 level = np.maximum(level, pulse(time, fall[k] - lead["a_top"], rise[k] + margin))
         elif name == "s_rst":
-            level = pulse(time, fall[RESET_GAP] + reset_start, rise[RESET_GAP] - reset_margin)
+            for k in range(1, count):
+                level = np.maximum(level, pulse(time, fall[k] + reset_start, rise[k] - reset_margin))
         elif name in phases.MUX:
             for k in range(count):
                 if on(k, name) and (k == 0 or not on(k - 1, name)):

@@ -81,7 +81,7 @@ xadc vinp vinn vrefp vrefn iref vcm clk track dec_up dec_dn vdd 0 adc
 
 .option rshunt=1e12 trtol=1
 .save {' '.join(saves)}
-.tran 0.2n {stop}
+.tran 2n {stop}
 .control
 run
 {control}
@@ -288,9 +288,16 @@ cdec_dn dec_dn 0 10f
 
 
 def held(data, columns, instant):
-    """Differential voltage held across a pair's capacitors: (bottom_p - top_p) - (bottom_n - top_n)."""
+    """Differential sample held by a pair: the charge on its top plates over Cs + Cf.
+
+    With Cs = Cf the held voltage of a side is the mean of its two capacitor voltages,
+    which stays put once the top plate floats, whatever the bottom plates do.
+    """
     from oshcyc import measure
     time = data[:, 0]
-    values = [measure.sample(time, data[:, columns[name]], instant)
-              for name in ("bottom_p", "top_p", "bottom_n", "top_n")]
-    return (values[0] - values[1]) - (values[2] - values[3])
+    value = {name: measure.sample(time, data[:, column], instant) for name, column in columns.items()}
+    sides = []
+    for side in ("p", "n"):
+        top = value[f"top_{side}"]
+        sides.append((value[f"cs_{side}"] - top + value[f"cf_{side}"] - top) / 2)
+    return sides[0] - sides[1]

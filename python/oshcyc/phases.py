@@ -126,7 +126,7 @@ def gap_level(name, before, track_before, track_after):
     if name == "lclk":
         return True
     if name == "s_rst":
-        return track_before and not track_after
+        return True
     if name in MUX:
         return before[name]
     return False
@@ -305,15 +305,14 @@ def measure(waves, vdd=None):
                 figures["decode_errors"] += 1
             else:
                 margins.append(fall[0] - rise)
-        if halves.track[k - 1] and not halves.track[k]:
-            start = _edge(found, "s_rst", window, True)
-            stop = _edge(found, "s_rst", window, False)
-            phase_fall = _edge(found, "ph1" if halves.phase[k] == 2 else "ph2", window, False)
-            if None in (start, stop, phase_fall, rise):
-                figures["decode_errors"] += 1
-            else:
-                reset_start.append(start - phase_fall)
-                reset_end.append(rise - stop)
+        start = _edge(found, "s_rst", window, True)
+        stop = _edge(found, "s_rst", window, False)
+        phase_fall = _edge(found, "ph1" if halves.phase[k] == 2 else "ph2", window, False)
+        if None in (start, stop, phase_fall, rise):
+            figures["decode_errors"] += 1
+        else:
+            reset_start.append(start - phase_fall)
+            reset_end.append(rise - stop)
 
     edge_times = {}
     for name in DRIVES + tuple(PAIRS.values()):

@@ -21,9 +21,11 @@ def segments(vref):
 
 
 NODES = {
-    "a": ["xmdac.a_cs_p", "xmdac.a_tp_p", "xmdac.a_cs_n", "xmdac.a_tp_n"],
-    "b": ["xmdac.b_cs_p", "xmdac.b_tp_p", "xmdac.b_cs_n", "xmdac.b_tp_n"],
+    "a": ["xmdac.a_cs_p", "xmdac.a_cf_p", "xmdac.a_tp_p", "xmdac.a_cs_n", "xmdac.a_cf_n", "xmdac.a_tp_n"],
+    "b": ["xmdac.b_cs_p", "outp", "xmdac.b_tp_p", "xmdac.b_cs_n", "outn", "xmdac.b_tp_n"],
 }
+ORDER = ["cs_p", "cf_p", "top_p", "cs_n", "cf_n", "top_n"]
+COLUMNS = 14
 
 
 def probes():
@@ -45,7 +47,7 @@ vdd_logic vdd_logic 0 {vdd}
 
 .option rshunt=1e12 trtol=1
 .save {saves}
-.tran 0.2n {schedule.end()}
+.tran 1n {schedule.end()}
 .control
 run
 wrdata residue.txt {saves}
@@ -68,15 +70,15 @@ def sampling_instants(time, drive, vdd, schedule, index):
 
 
 def read_held(data, pair, instant):
-    base = 1 if pair == "a" else 5
-    columns = {"bottom_p": base, "top_p": base + 1, "bottom_n": base + 2, "top_n": base + 3}
+    base = 1 if pair == "a" else 7
+    columns = {name: base + k for k, name in enumerate(ORDER)}
     return bench.held(data, columns, instant + 0.3e-9)
 
 
 def figures(folder, plan, schedule, vdd):
-    data = measure.read_wrdata(Path(folder) / "residue.txt", 10)
+    data = measure.read_wrdata(Path(folder) / "residue.txt", COLUMNS)
     time = data[:, 0]
-    a_top, b_top = data[:, 9], data[:, 10]
+    a_top, b_top = data[:, 13], data[:, 14]
 
     def hold(pair, index):
         drive = a_top if pair == "a" else b_top

@@ -50,7 +50,7 @@ vdd_logic vdd_logic 0 {vdd}
 
 .option rshunt=1e12 trtol=1
 .save {saves}
-.tran 0.2n {schedule.end()}
+.tran 1n {schedule.end()}
 .control
 run
 wrdata {name}.txt {saves}
@@ -69,15 +69,17 @@ def rise_after(time, drive, level, start):
 
 
 def read(folder, name, plan, schedule, vdd, late):
-    data = measure.read_wrdata(Path(folder) / f"{name}.txt", 13)
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", residue.COLUMNS + 3)
     time = data[:, 0]
     held, output = [], []
+    b_top, a_sum = data[:, residue.COLUMNS], data[:, residue.COLUMNS + 1]
+    outp, outn = data[:, residue.COLUMNS + 2], data[:, residue.COLUMNS + 3]
     for index in measured(plan):
-        instant = residue.sampling_instants(time, data[:, 10], vdd, schedule, index)
+        instant = residue.sampling_instants(time, b_top, vdd, schedule, index)
         held.append(residue.read_held(data, "b", instant))
-        amplify = rise_after(time, data[:, 11], vdd / 2, schedule.start(index) - 1e-9)
+        amplify = rise_after(time, a_sum, vdd / 2, schedule.start(index) - 1e-9)
         moment = instant - 1e-9 if late else amplify + WINDOW
-        output.append(measure.sample(time, data[:, 12] - data[:, 13], moment))
+        output.append(measure.sample(time, outp - outn, moment))
     return held, output
 
 

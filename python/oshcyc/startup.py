@@ -42,7 +42,7 @@ cdec_dn dec_dn 0 10f
 
 .option rshunt=1e12 trtol=1
 .save v(xadc.outp) v(xadc.outn) v(vcm)
-.tran 0.2n {STOP} {options}
+.tran 2n {STOP} {options}
 .control
 run
 wrdata {name}.txt v(xadc.outp) v(xadc.outn) v(vcm)
