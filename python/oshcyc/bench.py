@@ -32,10 +32,9 @@ def levels():
     return "\n".join(f".include {kit.ROOT / 'spice' / name}.sp" for name in ("mdac_core", "mdac", "adc"))
 
 
-def supplies(vdd, vref):
+def supplies(vdd, vref, supply=True):
     """Supply, references through 10 ohm and the 10 uA bias current."""
-    return f"""vdd vdd 0 {vdd}
-vrefp_src vrefp_s 0 {vdd / 2 + vref / 2}
+    return (f"vdd vdd 0 {vdd}\n" if supply else "") + f"""vrefp_src vrefp_s 0 {vdd / 2 + vref / 2}
 rrefp vrefp_s vrefp 10
 vrefn_src vrefn_s 0 {vdd / 2 - vref / 2}
 rrefn vrefn_s vrefn 10

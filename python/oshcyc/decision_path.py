@@ -12,7 +12,9 @@ import numpy as np
 
 from oshcyc import bench, kit, measure
 
-HALVES = 27
+TRACK = 5
+STEPS = 9
+HALVES = TRACK + STEPS + 1
 
 
 def deck(corner, vin_d, held_d):
@@ -20,7 +22,9 @@ def deck(corner, vin_d, held_d):
     bias = " ".join(bench.bias_nets())
     drives = " ".join(bench.DRIVES)
     schedule = bench.Schedule.uniform(HALVES)
-    tracking = [1 if (n % 24) <= 14 else 0 for n in range(HALVES)]
+    # a short track is enough here, because no op-amp has to settle: D1 is captured
+    # before half TRACK and D10 before the tracking half after the nine steps
+    tracking = [1] * TRACK + [0] * STEPS + [1]
     raw_track = tracking[1:] + [tracking[-1]]
     # held residue from stiff bench sources standing for the op-amp's closed-loop output
     return f"""decision path at {corner.name}
@@ -29,7 +33,7 @@ def deck(corner, vin_d, held_d):
 {''.join(f'.include {kit.ROOT}/spice/{name}.sp' + chr(10) for name in ('bias', 'mdac_switches', 'clock_phases', 'comparator'))}
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
-{bench.supplies(vdd, 0.5).split(chr(10), 1)[1]}
+{bench.supplies(vdd, 0.5, supply=False)}
 {bench.inputs(vdd, vin_d)}
 vout_p outp_s 0 {vdd / 2 + held_d / 2}
 rout_p outp_s outp 20
@@ -87,11 +91,12 @@ def figures(path, schedule, vdd):
         return (1 if u else 0) - (1 if d else 0)
 
     margins = []
-    for index, drive in ((15, a_sum), (24, b_sum)):
+    for index, drive in ((TRACK, a_sum), (TRACK + STEPS, b_sum)):
         capture = edge(time, drive, half, schedule.start(index) - 1e-9, schedule.start(index) + 5e-9, True)
         reset = edge(time, lclk, half, capture - 1e-9, capture + 5e-9, False)
         margins.append(reset - capture)
-    return {"d1": decision(15), "d10": decision(24), "capture_to_reset_ns": 1e9 * min(margins)}
+    return {"d1": decision(TRACK), "d10": decision(TRACK + STEPS),
+            "capture_to_reset_ns": 1e9 * min(margins)}
 
 
 def run(corner_name, vin_d, held_d, folder=None):
