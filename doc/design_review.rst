@@ -101,3 +101,170 @@ Findings on the plan
      - The planted layout fault wires one Cs unit of pair A to Cf's node.
      - The analog configuration's lvs with the patch applied (later, with the drawn
        core).
+
+Findings on the phase-generator timing
+--------------------------------------
+
+The timing of the phase generator and the conversion control (see Timing of the
+phase generator) changed against the plan: ``track`` moved to the edges that start
+h14 and h23 and is retimed on both clock edges, and captures stop inside the track so
+that pair B keeps D10. A reviewer who had no part in the change worked it through
+edge by edge and ran the RTL in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Capture latches open at the early fall let the comparators' reset state and
+       then the new decision reach the reference drives while the amplify phase is
+       still on for its last 0.4 ns (c = 640 off by 3 to 9 codes, vrefp shorted to
+       vrefn through the reference and short switches).
+     - serious
+     - The capture latches open at the main fall of the ending phase and close at
+       the next phase's rise.
+     - ``phases`` bench (decode errors and glitches at every corner) and ``convert``.
+   * - T2
+     - The hold time of dec_up and dec_dn at the logic, on the edge that ends each
+       amplify phase, was bounded by nothing.
+     - moderate
+     - T1 moves the earliest change of the decisions past the main fall. The flow
+       must set that time as the minimum input delay of dec_up and dec_dn and a
+       matching minimum output delay on track.
+     - The flow's hold check (later, with the flow).
+   * - T3
+     - ``return`` inside a function stops the flow's standard front end.
+     - moderate
+     - The functions assign their result to their own name.
+     - Yosys ``read_verilog -defer -sv`` reads the RTL (149 cells); the flow run comes
+       later.
+   * - T4
+     - A comparator that resolves exactly as the capture closes makes a_zero turn on
+       with the phase and a_up a latch delay later, shorting vrefp to vrefn for that
+       time. The code stays right.
+     - minor
+     - Turn the reference drives on about 0.2 ns after the phase rise. Not done yet.
+     - Open, listed in ``signoff/pending``.
+   * - T5
+     - mux_vin opened and mux_res closed on the same edge, joining vinp to outp
+       through the two switches.
+     - minor
+     - The new mux switch closes 0.14 ns to 0.34 ns after the old one opens.
+     - ``phases`` bench prints the mux gap at every corner.
+   * - T6
+     - The timing description left a_top out of the drives that open in the gaps
+       inside the track.
+     - minor
+     - Added to Timing of the phase generator.
+     - ``phases`` bench checks a_top in those gaps.
+   * - T7
+     - At every bin centre but c = 1023, r9 lies exactly on -1/4, so D10 and the last
+       pair of raw can read 00 or 01 on offset alone. The code does not change.
+     - minor
+     - The logic bench must accept either value for D10 in raw.
+     - Logic bench (later, with the model).
+
+The reviewer found these sound: the tracking state over 2048 back-to-back
+conversions, the glitch-free track output, the reset state and the first conversion
+after reset, the recording edges of D1 to D10, setup margins, the correction
+arithmetic at every bin centre and 0.01 LSB inside each bin edge, the decision
+encoding, a comparator that never resolves, the width of valid, overrange inputs, the
+bottom-plate order at every sampling instant, and the openings inside the track.
+
+Findings on the summing-node reset in every gap
+-----------------------------------------------
+
+The plan resets the summing nodes only before step 1. In simulation the op-amp's
+inputs drifted by about 11 mV differentially in each gap, while the op-amp runs
+open-loop, and pair B carried that charge into its step, so its residue gain read
+1.985 at typical. The reset now pulses in every gap, and the reset devices are 4 um
+wide. With it both pairs read 1.9992 at typical (``residue`` bench, schematic). A
+reviewer who had no part in the change worked it through against the plan and the
+waveforms of those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - After a +0.6 V clipped hold, r1 at c = 523 read 12.8 mV off the same step after
+       an in-range hold. The reset equalises the op-amp's inputs, but its first-stage
+       outputs stay railed on the Miller capacitors, and the input pair's gate-drain
+       overlap carries about 6.4 fC into the next step.
+     - serious
+     - Equalise the first-stage outputs in the gap before step 1 as well. Not done
+       yet: the op-amp needs a control input for it.
+     - ``residue`` bench, clipped-hold case at slow_cold and fast_cold (open, listed).
+   * - S2
+     - The output common mode moves by +77 mV at the r1 sampling instant after a
+       clipped hold, and the tail's headroom falls under its vdsat for about 20 ns.
+     - moderate
+     - The clipped-hold case prints the output CM at the sampling instant.
+     - ``residue`` bench, clipped-hold case.
+   * - S3
+     - The clipped-hold case tracked 4 half-periods after each hold, not 15, and ran
+       only at typical.
+     - moderate
+     - The holds now last 14 half-periods, in a run of their own at slow_cold and
+       fast_cold.
+     - ``residue`` bench.
+   * - S4
+     - The noise estimate left out the kT/C that the reset leaves on the summing nodes
+       in every gap, about 66 uV a step at 85 C with 0.11 pF.
+     - moderate
+     - Each step adds 2kT Csum/Cf^2, with Csum at the plan's bound of 0.11 pF until the
+       node is measured.
+     - ``noise`` bench and ``test_input_noise_budget_figure``.
+   * - S5
+     - The reset's break-before-make is timed against ph1 and ph2, not against a_sum
+       and b_sum. At fast_cold a sum drive falls only 93 ps before s_rst rises, both at
+       vdd/2.
+     - minor
+     - Time s_rst against the sum drives in the phases bench. Not done yet.
+     - ``phases`` bench (open, listed).
+   * - S6
+     - The timing description and a switch comment still described the old reset.
+     - minor
+     - Updated.
+     - Reading Timing of the phase generator.
+
+The reviewer found these sound: break-before-make of s_rst against the next sum
+switch (0.37 ns to 0.43 ns at fast_cold), the openings inside the track, the gap
+before h15, the step gaps, the capture of D10, the injection when the reset opens
+(common mode only, about 3.8 fC a side), the reset's resistance at the corners, its
+parasitic capacitance (1.6 fF a side more, 0.07 % of beta) and its load on vcmi.
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The plan left open the edge on which track changes. Taken as falling on the
+       edge that ends h14, it would either start step 1 late (retimed on a later
+       phase edge) or tie the sampling instant and the reset to the logic's output
+       delay (used directly), and DC inputs in RTL benches would hide both.
+     - track falls on the clock rise that starts h14 and rises on the fall that starts
+       h23, and the phase generator samples it on both clock edges, so each change
+       takes effect from the next half-period and every switch edge is set by a phase
+       edge. The flow must hold track's output delay under a half-period.
+     - ``test_adc_control`` checks the track edges in Icarus. The ``phases`` bench at
+       fast_cold was run once more with the track source moved 39 ns later, and no
+       drive edge moved by more than 3.6 ps. The flow constraint comes with the flow
+       (later).

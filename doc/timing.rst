@@ -75,7 +75,8 @@ Switch drives
      - phi1 halves h16 to h22, and h0 to h14, the reference by the captured decision
      - main
    * - s_rst
-     - a pulse in the gap between h14 and h15, ending at least 0.2 ns before phi2 rises
+     - a pulse in every gap, from about 0.1 ns after the ending phase falls to at least
+       0.36 ns before the next phase rises
      -
    * - mux_vin, mux_res
      - the input from phi1's rise in h0 to phi2's rise in h15, the residue otherwise
@@ -89,5 +90,8 @@ phi2 halves of h15 to h23 and samples the residue in the phi1 halves between. Pa
 B samples the residue in the phi2 halves, amplifies in the phi1 halves and, after
 step 9, amplifies r9 with D10 in h0 and holds that residue through the next track,
 so the op-amp is always in a closed loop except in the gaps. The NMOS pair on
-s_rst returns both summing nodes to vcmi before step 1, because a hold clipped by an
-overrange input would otherwise leave charge there.
+s_rst returns both summing nodes to vcmi in every gap. In the gap the op-amp runs
+open-loop with floating inputs, and their differential drift (about 11 mV at typical)
+would otherwise travel with the next pair's charge and lower its residue gain. The
+same reset clears a clipped hold from the summing nodes before step 1, though not the
+op-amp's own internal state (see Design review).

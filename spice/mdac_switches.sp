@@ -74,8 +74,8 @@ xbdn_n b_cs_n b_dn_b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xbzero_n b_cs_p b_zero b_cs_n vss sg13_lv_nmos w=16u l=0.26u ng=4
 xbzero_p b_cs_p b_zero_b b_cs_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
-* summing-node reset to vcmi in every gap: 0.5 kohm into about 0.1 pF, so 0.5 V of clipped
-* hold decays to under 1 mV within the 0.6 ns pulse
+* summing-node reset to vcmi in every gap: 0.6 kohm to 0.7 kohm at the corners into about
+* 0.11 pF, eleven time constants in the 0.8 ns pulse
 xsrst_p sp s_rst vcmi vss sg13_lv_nmos w=4u l=0.26u
 xsrst_n sn s_rst vcmi vss sg13_lv_nmos w=4u l=0.26u
 

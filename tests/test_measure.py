@@ -159,6 +159,9 @@ def test_input_noise_budget_figure():
     assert measure.input_noise_uv(150e-6, 1e-12, 85) == pytest.approx(143.5, abs=0.5)
     assert measure.input_noise_uv(0.0, 1e-12, 85) == pytest.approx(114.7, abs=0.5)
     assert measure.input_noise_uv(150e-6, 0.5e-12, 85) > 160
+    # the summing-node reset adds 2kT*Csum/Cf^2 to every step: 66 uV at 0.11 pF and 85 C
+    with_reset = measure.input_noise_uv(150e-6, 1e-12, 85, 0.11e-12, 0.5e-12)
+    assert with_reset == pytest.approx(math.sqrt(143.5 ** 2 + 66.2 ** 2 / 3), abs=0.5)
 
 
 def two_pole(frequency, dc, pole1, pole2):

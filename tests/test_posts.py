@@ -86,6 +86,7 @@ def test_noise_figures(tmp_path):
     (tmp_path / "noise.txt").write_text("".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(frequency, density)))
     result = noise.figures(tmp_path, 85)
     assert result["opamp_out_uv"] == pytest.approx(150, rel=1e-3)
-    assert result["vin_uv"] == pytest.approx(143.5, abs=0.5)
+    assert result["vin_uv"] == pytest.approx(math.sqrt(143.5 ** 2 + 66.2 ** 2 / 3), abs=0.5)
+    assert result["reset_uv"] == pytest.approx(66.2, abs=0.5)
     hotter = noise.figures(tmp_path, 125)["vin_uv"]
     assert hotter > result["vin_uv"]

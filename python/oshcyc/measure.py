@@ -193,15 +193,18 @@ def integrate_noise(frequency, density, start=1e3):
     return math.sqrt(float(np.trapezoid(density[keep] ** 2, frequency[keep])))
 
 
-def input_noise_uv(opamp_out_rms, sample_cap, temp_c):
+def input_noise_uv(opamp_out_rms, sample_cap, temp_c, sum_cap=0.0, feedback_cap=0.5e-12):
     """Input-referred noise of the cyclic converter, an estimate.
 
     The input sample adds 2kT/C differentially. Each step adds the op-amp's output
-    noise in the amplify connection and the next sample's 2kT/C, and step k is
-    divided by 2^k on its way to the input, so the steps add a third of one step.
+    noise in the amplify connection, the next sample's 2kT/C, and the kT/C charge
+    that the summing-node reset leaves on sum_cap, which reaches the output through
+    the feedback capacitor as 2kT*Csum/Cf^2. Step k is divided by 2^k on its way to
+    the input, so the steps add a third of one step.
     """
     sample_v2 = 2 * ktc_v2(sample_cap, temp_c)
-    step_v2 = opamp_out_rms ** 2 + sample_v2
+    reset_v2 = 2 * BOLTZMANN * (temp_c + 273.15) * sum_cap / feedback_cap ** 2
+    step_v2 = opamp_out_rms ** 2 + sample_v2 + reset_v2
     return 1e6 * math.sqrt(sample_v2 + step_v2 / 3)
 
 

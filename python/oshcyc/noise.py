@@ -7,6 +7,9 @@ from pathlib import Path
 from oshcyc import measure, operating
 
 SAMPLE_CAP = 1e-12
+# the plan's bound on the summing-node capacitance, taken until the node is measured
+SUM_CAP = 0.11e-12
+FEEDBACK_CAP = 0.5e-12
 
 
 def figures(folder, temp_c):
@@ -20,7 +23,8 @@ def figures(folder, temp_c):
     return {
         "opamp_out_uv": 1e6 * out_rms,
         "ktc_uv": 1e6 * (2 * measure.ktc_v2(SAMPLE_CAP, temp_c)) ** 0.5,
-        "vin_uv": measure.input_noise_uv(out_rms, SAMPLE_CAP, temp_c),
+        "reset_uv": 1e6 * (2 * measure.BOLTZMANN * (temp_c + 273.15) * SUM_CAP) ** 0.5 / FEEDBACK_CAP,
+        "vin_uv": measure.input_noise_uv(out_rms, SAMPLE_CAP, temp_c, SUM_CAP, FEEDBACK_CAP),
     }
 
 

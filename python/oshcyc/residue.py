@@ -1,5 +1,8 @@
 """Command bench residue: residue gain of each pair with forced D = 0 decisions, and the
-shift that a clipped hold leaves on the next conversion's first residue (R9)."""
+shift that a clipped hold leaves on the next conversion's first residue (R9).
+
+The clipped-hold case runs at slow_cold and fast_cold, where the review asks for it,
+in a second run whose holds last a whole track of 14 half-periods."""
 
 from pathlib import Path
 
@@ -9,14 +12,23 @@ SWING = 0.11
 CLIP = 0.6
 
 
-def segments(vref):
-    mid = measure.input_for_code(523, vref)
+CLIP_CORNERS = ("slow_cold", "fast_cold")
+
+
+def gain_segments():
     return [
         sequence.Segment(15, SWING, [0, 0]),
         sequence.Segment(4, -SWING, [0, 0]),
-        sequence.Segment(4, mid, [0, 0]),
+    ]
+
+
+def clip_segments(vref):
+    mid = measure.input_for_code(523, vref)
+    return [
+        sequence.Segment(15, SWING, [0, 0]),
+        sequence.Segment(14, mid, [0, 0]),
         sequence.Segment(4, CLIP, [0, 0]),
-        sequence.Segment(4, mid, [0, 0]),
+        sequence.Segment(14, mid, [0]),
     ]
 
 
@@ -32,10 +44,10 @@ def probes():
     return [f"v({n})" for n in NODES["a"] + NODES["b"]] + ["v(a_top)", "v(b_top)"]
 
 
-def deck(env, plan, schedule):
+def deck(env, plan, schedule, name):
     vdd, vref = float(env["vdd"]), float(env["vref"])
     saves = " ".join(probes())
-    return f"""residue at {env['corner']}
+    return f"""residue ({name}) at {env['corner']}
 .include {env['header']}
 .include {env['netlist']}
 {bench.levels()}
@@ -47,10 +59,10 @@ vdd_logic vdd_logic 0 {vdd}
 
 .option rshunt=1e12 trtol=1
 .save {saves}
-.tran 1n {schedule.end()}
+.tran 1n {schedule.end() + 5e-9}
 .control
 run
-wrdata residue.txt {saves}
+wrdata {name}.txt {saves}
 .endc
 .end
 """
@@ -75,8 +87,8 @@ def read_held(data, pair, instant):
     return bench.held(data, columns, instant + 0.3e-9)
 
 
-def figures(folder, plan, schedule, vdd):
-    data = measure.read_wrdata(Path(folder) / "residue.txt", COLUMNS)
+def holder(folder, name, schedule, vdd):
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", COLUMNS)
     time = data[:, 0]
     a_top, b_top = data[:, 13], data[:, 14]
 
@@ -84,37 +96,64 @@ def figures(folder, plan, schedule, vdd):
         drive = a_top if pair == "a" else b_top
         return read_held(data, pair, sampling_instants(time, drive, vdd, schedule, index))
 
+    def common_mode(index):
+        instant = sampling_instants(time, b_top, vdd, schedule, index)
+        return (measure.sample(time, data[:, 8], instant) + measure.sample(time, data[:, 11], instant)) / 2
+
+    return hold, common_mode
+
+
+def gain_figures(folder, plan, schedule, vdd):
+    hold, _ = holder(folder, "gain", schedule, vdd)
     first = plan.first_step
     x = [hold("a", first[k] - 1) for k in (0, 1)]
     r1 = [hold("b", first[k]) for k in (0, 1)]
     r2 = [hold("a", first[k] + 1) for k in (0, 1)]
     gain_a = (r1[0] - r1[1]) / (x[0] - x[1])
     gain_b = (r2[0] - r2[1]) / (r1[0] - r1[1])
-    after_range = hold("b", first[2])
-    after_clip = hold("b", first[4])
     return {
         "gain_a": gain_a,
         "gain_b": gain_b,
         "gain_err_a_pct": 100 * (gain_a / 2 - 1),
         "gain_err_b_pct": 100 * (gain_b / 2 - 1),
-        "clip_shift_mv": 1e3 * (after_clip - after_range),
         "x_held_mv": 1e3 * x[0],
+    }
+
+
+def clip_figures(folder, plan, schedule, vdd):
+    hold, common_mode = holder(folder, "clip", schedule, vdd)
+    first = plan.first_step
+    after_range, after_clip = hold("b", first[1]), hold("b", first[3])
+    return {
+        "r1_after_range_mv": 1e3 * after_range,
+        "r1_after_clip_mv": 1e3 * after_clip,
+        "clip_shift_mv": 1e3 * (after_clip - after_range),
+        "clip_out_cm_v": common_mode(first[3]),
+        "range_out_cm_v": common_mode(first[1]),
     }
 
 
 def main():
     env = bench.environment()
     vdd, vref = float(env["vdd"]), float(env["vref"])
-    plan = sequence.plan(segments(vref))
-    schedule = bench.Schedule.uniform(plan.halves)
     folder = env["dir"]
-    _, cpu = bench.run_ngspice(deck(env, plan, schedule), folder, "residue")
-    result = figures(folder, plan, schedule, vdd)
+    total = 0.0
+    plan = sequence.plan(gain_segments())
+    schedule = bench.Schedule.uniform(plan.halves)
+    _, cpu = bench.run_ngspice(deck(env, plan, schedule, "gain"), folder, "residue_gain")
+    total += cpu
+    result = gain_figures(folder, plan, schedule, vdd)
+    if env["corner"] in CLIP_CORNERS:
+        plan = sequence.plan(clip_segments(vref))
+        schedule = bench.Schedule.uniform(plan.halves)
+        _, cpu = bench.run_ngspice(deck(env, plan, schedule, "clip"), folder, "residue_clip")
+        total += cpu
+        result.update(clip_figures(folder, plan, schedule, vdd))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     print(f"gain_err_pct = {result['gain_err_a_pct']:.6g}")
     print(f"gain_err_pct = {result['gain_err_b_pct']:.6g}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {total:.1f}")
 
 
 if __name__ == "__main__":

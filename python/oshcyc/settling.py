@@ -50,7 +50,7 @@ vdd_logic vdd_logic 0 {vdd}
 
 .option rshunt=1e12 trtol=1
 .save {saves}
-.tran 1n {schedule.end()}
+.tran 1n {schedule.end() + 5e-9}
 .control
 run
 wrdata {name}.txt {saves}
