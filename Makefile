@@ -6,9 +6,13 @@ export PYTHONPATH := $(CURDIR)/python
 
 rtl_vvp := build/rtl/adc_control.vvp
 
-.PHONY: all rtl convert test signoff tables clean
+.PHONY: all deps rtl convert test signoff tables clean
 
 all: rtl
+
+# python packages the project imports, installed only where they are missing
+deps:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 rtl: $(rtl_vvp)
 
@@ -16,13 +20,13 @@ $(rtl_vvp): rtl/adc_control.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
-convert: rtl
+convert: deps rtl
 	$(SIGNOFF) sim signoff/oshcyc.toml convert --corner $(CORNER) --at dc_code=$(CODE)
 
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: deps rtl
 	$(SIGNOFF) run signoff/oshcyc.toml
 
 tables:

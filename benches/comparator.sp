@@ -73,6 +73,7 @@ let threshold = ($low + $high)/2
 let offset_mv = (threshold - ideal)*1000
 echo $&threshold > threshold.txt
 print offset_mv
+rusage all
 .endc
 
 .end

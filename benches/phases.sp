@@ -74,7 +74,7 @@ tran 1n 2432.2n
 meas tran iblock avg i(vblock) from=177.167n to=2177.167n
 let idd_ua = -iblock * 1e6
 echo "idd_ua = $&idd_ua"
-rusage traniter tranpoints
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(vdd_block) v(clk) v(track) v(q_hi) v(qb_lo) v(lclk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(a_in) v(a_in_b) v(a_top) v(a_sum) v(a_fb) v(a_fb_b) v(a_cso) v(a_cso_b) v(a_up) v(a_up_b) v(a_dn) v(a_dn_b) v(a_zero) v(a_zero_b) v(b_top) v(b_sum) v(b_cso) v(b_cso_b) v(b_up) v(b_up_b) v(b_dn) v(b_dn_b) v(b_zero) v(b_zero_b) v(s_rst) v(mux_vin) v(mux_vin_b) v(mux_res) v(mux_res_b) v(dec_up) v(dec_dn)

@@ -78,3 +78,72 @@ Slow reset of the outputs
 Long-channel delay stages too slow
    Delay stages of l = 1 um and 0.5 um gave 1.59 ns and 1.53 ns for 5 mV at
    slow_cold. Fix: minimum-length stages (1.30 ns).
+
+MDAC and residue
+----------------
+
+Clipped hold shifts the next first residue
+   After a +0.6 V input the residue of step 1 at code 523 read 11 mV to 14 mV off
+   the same step after an in-range input, at slow_cold and fast_cold (residue bench,
+   clipped-hold run, schematic), against 0.5 mV. Cause: in the clipped hold the
+   first-stage outputs rail on the Miller capacitors, and they have not recovered
+   when step 1 starts. The summing-node reset in the gap removes the charge on the
+   summing nodes but not this state. Open: an equaliser across the first-stage
+   outputs in the gap before step 1 is the planned fix.
+
+Residue gain of pair B read from drifting summing nodes
+   Pair B's gain read from the output voltages changed with the hold time. Cause:
+   the summing nodes drift while a pair holds, and the output follows them. Fix:
+   each held sample is read as the charge across the sampling capacitor and its top
+   plate, at the instant the top-plate switch opens.
+
+Last hold of the residue run had no sampling edge
+   The gain run ended with its last step, so the drive that ends that step never fell
+   and the reading failed at every corner. Fix: two tracking half-periods after the
+   last step.
+
+Input noise over budget
+   The first op-amp read 208.3 uV at slow_hot and the second 183.6 uV (noise bench,
+   schematic), against 150 uV, and the reset's kT/C on the summing nodes adds about
+   4 uV. Open after two attempts. The second attempt lowered the flicker noise of the
+   steered sources, and the contributions of the other devices are not broken down
+   yet.
+
+Benches and simulation
+----------------------
+
+Port cells wired output first
+   The benches' kit buffers were connected as if their first pin were the input, so
+   the logic drove its own input bridge. The kit's buffer lists X before A. Fix: the
+   pin order is taken from the kit's subcircuit line.
+
+Forced time points
+   ``.tran 0.2n`` also sets the largest step, so a conversion took at least 10,500
+   points and 5 CPU minutes. Fix: ``.tran 2n``, which leaves the step to the
+   truncation error.
+
+Tighter reltol broke the operating point
+   ``reltol=1e-4`` with the whole circuit gave no operating point at all. Fix: the
+   default reltol in the whole-circuit decks. The plain decks of the loop and noise
+   benches keep it.
+
+Operating point with the op-amp at the rails
+   The whole circuit's operating point at slow_hot (with ``rshunt=1e12``) comes up
+   with both op-amp outputs near a rail, and the conversion keeps that state: the
+   output common mode is 235 mV low at the start of step 1 and the codes are 14 to
+   42 LSB off (convert bench, schematic). The same decks without rshunt find the
+   normal state and convert all eight codes at slow_hot to 0 LSB with the common
+   mode 1.5 mV low, but then the operating point fails at slow_cold for two codes,
+   and a ``.nodeset`` of the outputs and summing nodes did not move the solution.
+   Cause: the summing nodes float while pair B holds, so the operating point is not
+   unique, and the circuit has a second stable state. With the summing-node common
+   mode far from vcmi the tail leaves saturation, and the steered sources of the
+   CMFB carry only 20 uA, too little to pull the first stage back. Open: the benches
+   keep rshunt, and a circuit that rules out the second state is still to come.
+
+Time step too small at fast_cold
+   At fast_cold, code 383 and the start-up run from the operating point stopped with
+   a time step too small near a phase edge. Without rshunt and with ``xmu=0.4``
+   code 383 ran through, but three typical and four fast_cold runs stopped. Fix: a run that
+   stops this way is run once more with gear integration, which costs about 30 %
+   more CPU time and is used only where the trapezoidal rule stops.

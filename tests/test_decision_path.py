@@ -15,11 +15,21 @@ CASES = [
 ]
 
 
-@pytest.mark.parametrize("corner", ["slow_cold", "fast_cold"])
-def test_decisions_across_the_mux_change(corner, record_property):
-    with ThreadPoolExecutor(len(CASES)) as pool:
-        results = list(pool.map(lambda case: decision_path.run(corner, case[0], case[1]), CASES))
-    for (vin_d, held_d, d1, d10), figures in zip(CASES, results):
+CORNERS = ["slow_cold", "fast_cold"]
+
+
+@pytest.fixture(scope="module")
+def results():
+    runs = [(corner, case) for corner in CORNERS for case in CASES]
+    with ThreadPoolExecutor(len(runs)) as pool:
+        figures = list(pool.map(lambda run: decision_path.run(run[0], run[1][0], run[1][1]), runs))
+    return {(corner, case[0]): found for (corner, case), found in zip(runs, figures)}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_decisions_across_the_mux_change(corner, results, record_property):
+    for vin_d, held_d, d1, d10 in CASES:
+        figures = results[(corner, vin_d)]
         record_property(f"{corner}_{vin_d}_capture_to_reset_ns", figures["capture_to_reset_ns"])
         print(f"{corner} vin_d={vin_d} held={held_d}: {figures}")
         assert figures["d1"] == d1, figures

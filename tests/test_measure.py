@@ -206,3 +206,37 @@ def test_settle_time_unsettled_fails():
     time = np.linspace(0, 1, 101)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, np.sin(20 * time), 0.001)
+
+
+def test_ngspice_failure_names_the_time_step():
+    from oshcyc import kit
+    log = ("Reference value :  1.34e-06 Reference value :  1.42e-06doAnalyses: TRAN:  Timestep too small; "
+           "time = 1.42e-06, timestep = 2.5e-21: cause unrecorded.\n"
+           "Error: incomplete or empty netlist\n")
+    found = kit.failures(log)
+    assert found[0].startswith("doAnalyses: TRAN:  Timestep too small")
+    assert found[1] == "Error: incomplete or empty netlist"
+    assert kit.failures("Note: Simulation executed from .control section\n") == []
+
+
+def test_gear_retry_only_on_a_time_step_failure(tmp_path, monkeypatch):
+    from oshcyc import bench, kit
+    decks = []
+
+    def fake(deck, folder, timeout=600):
+        decks.append(deck.read_text())
+        if len(decks) == 1:
+            raise RuntimeError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small; time = 1e-06']")
+        return "done"
+
+    monkeypatch.setattr(kit, "ngspice", fake)
+    log, _ = bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "run")
+    assert log == "done" and len(decks) == 2
+    assert bench.GEAR_OPTIONS in decks[1] and bench.GEAR_OPTIONS not in decks[0]
+
+    def broken(deck, folder, timeout=600):
+        raise RuntimeError("ngspice failed: ['Error: unknown subckt']")
+
+    monkeypatch.setattr(kit, "ngspice", broken)
+    with pytest.raises(RuntimeError):
+        bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "other")

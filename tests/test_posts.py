@@ -90,3 +90,20 @@ def test_noise_figures(tmp_path):
     assert result["reset_uv"] == pytest.approx(66.2, abs=0.5)
     hotter = noise.figures(tmp_path, 125)["vin_uv"]
     assert hotter > result["vin_uv"]
+
+
+def test_cpu_table_reads_both_kinds(tmp_path):
+    from oshcyc import cputable
+    (tmp_path / "convert" / "typical_dc_code_8").mkdir(parents=True)
+    (tmp_path / "convert" / "typical_dc_code_8" / "command.log").write_text("code = 8\ncpu_s = 201.5\n")
+    (tmp_path / "loop" / "typical").mkdir(parents=True)
+    (tmp_path / "loop" / "typical" / "run.log").write_text("x\nTotal elapsed time (seconds) = 19.250 \n")
+    (tmp_path / "noise" / "slow_hot").mkdir(parents=True)
+    (tmp_path / "noise" / "slow_hot" / "run.log").write_text("garbled\n")
+    rows = cputable.collect(tmp_path)
+    assert rows == [("convert", "typical_dc_code_8", 201.5, "cpu_s"), ("loop", "typical", 19.25, "elapsed"),
+                    ("noise", "slow_hot", None, "none")]
+    text = cputable.table(rows)
+    assert "no time in the log" in text and "Sum over the runs with a time: 4 CPU minutes." in text
+    with pytest.raises(measure.MeasureError):
+        cputable.collect(tmp_path / "noise" / "slow_hot")

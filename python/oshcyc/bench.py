@@ -8,6 +8,12 @@ from pathlib import Path
 from oshcyc import kit
 
 HALF_PERIOD = 1 / 6e6 / 2
+
+# Transient options of every whole-circuit deck. trtol=1 keeps the trapezoidal rule from
+# ringing on the phase generator's edges. A run that stops on a time step too small is
+# run once more with gear integration, which costs about 30 % more CPU time.
+TRAN_OPTIONS = ".option rshunt=1e12 trtol=1"
+GEAR_OPTIONS = ".option rshunt=1e12 trtol=1 method=gear"
 FIRST_RISE = 5e-9
 VVP = kit.ROOT / "build" / "rtl" / "adc_control.vvp"
 
@@ -78,7 +84,7 @@ vdd_logic vdd_logic 0 {vdd}
 
 xadc vinp vinn vrefp vrefn iref vcm clk track dec_up dec_dn vdd 0 adc
 
-.option rshunt=1e12 trtol=1
+{TRAN_OPTIONS}
 .save {' '.join(saves)}
 .tran 2n {stop}
 .control
@@ -116,15 +122,32 @@ xbuf_track track track_l vdd_logic 0 sg13g2_buf_2"""
 
 
 def run_ngspice(deck_text, folder, name):
+    """Run a deck and return its log and CPU seconds, with the gear retry of TRAN_OPTIONS."""
     folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = kit.ngspice(deck, folder, timeout=1800)
+    try:
+        log = _run(deck_text, folder, name)
+    except RuntimeError as error:
+        if "timestep too small" not in str(error).lower() or TRAN_OPTIONS not in deck_text:
+            raise
+        print(f"{name}: time step too small with the trapezoidal rule, run again with gear",
+              file=sys.stderr)
+        log = _run(deck_text.replace(TRAN_OPTIONS, GEAR_OPTIONS), folder, f"{name}_gear")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / f"{name}.log").write_text(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return log, cpu
+
+
+def _run(deck_text, folder, name):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    try:
+        log = kit.ngspice(deck, folder, timeout=1800)
+    except RuntimeError as error:
+        (folder / f"{name}.log").write_text(str(error))
+        raise
+    (folder / f"{name}.log").write_text(log)
+    return log
 
 
 def fail(message):

@@ -50,7 +50,7 @@ xcmp_hi cmp_p cmp_n vth_hi vth_lo lclk q_hi qb_hi vdd 0 comparator
 xcmp_lo cmp_p cmp_n vth_lo vth_hi lclk q_lo qb_lo vdd 0 comparator
 cdec_up dec_up 0 10f
 cdec_dn dec_dn 0 10f
-.option rshunt=1e12 trtol=1
+{bench.TRAN_OPTIONS}
 .save v(dec_up) v(dec_dn) v(lclk) v(a_sum) v(b_sum) v(cmp_p) v(cmp_n)
 .tran 1n {schedule.end()}
 .control

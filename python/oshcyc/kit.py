@@ -65,6 +65,14 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
+def failures(log):
+    """Lines of an ngspice log that report a failed run, the time-step failure first."""
+    lines = log.splitlines()
+    bad = [line[max(line.find("doAnalyses"), 0):].strip() for line in lines
+           if "timestep too small" in line.lower()]
+    return bad + [line for line in lines if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+
+
 def ngspice(deck, folder, timeout=600):
     """Run one deck in batch mode and return its log; any error raises."""
     if shutil.which("ngspice") is None:
@@ -74,9 +82,7 @@ def ngspice(deck, folder, timeout=600):
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
                          capture_output=True, text=True, timeout=timeout)
     log = run.stdout + run.stderr
-    bad = [line for line in log.splitlines()
-           if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-           or "timestep too small" in line]
+    bad = failures(log)
     if run.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck}: {bad[:3]}\n{log[-2000:]}")
     return log

@@ -19,6 +19,7 @@ def gain_segments():
     return [
         sequence.Segment(15, SWING, [0, 0]),
         sequence.Segment(4, -SWING, [0, 0]),
+        sequence.Segment(2, -SWING),
     ]
 
 
@@ -29,6 +30,7 @@ def clip_segments(vref):
         sequence.Segment(14, mid, [0, 0]),
         sequence.Segment(4, CLIP, [0, 0]),
         sequence.Segment(14, mid, [0]),
+        sequence.Segment(2, mid),
     ]
 
 
@@ -57,7 +59,7 @@ def deck(env, plan, schedule, name):
 vdd_logic vdd_logic 0 {vdd}
 {sequence.sources(plan, schedule, vdd)}
 
-.option rshunt=1e12 trtol=1
+{bench.TRAN_OPTIONS}
 .save {saves}
 .tran 1n {schedule.end() + 5e-9}
 .control

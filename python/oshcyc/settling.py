@@ -48,7 +48,7 @@ def deck(env, plan, schedule, name):
 vdd_logic vdd_logic 0 {vdd}
 {sequence.sources(plan, schedule, vdd)}
 
-.option rshunt=1e12 trtol=1
+{bench.TRAN_OPTIONS}
 .save {saves}
 .tran 1n {schedule.end() + 5e-9}
 .control

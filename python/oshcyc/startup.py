@@ -40,7 +40,7 @@ xadc vinp vinn vrefp vrefn iref vcm clk track dec_up dec_dn vdd 0 adc
 cdec_up dec_up 0 10f
 cdec_dn dec_dn 0 10f
 
-.option rshunt=1e12 trtol=1
+{bench.TRAN_OPTIONS}
 .save v(xadc.outp) v(xadc.outn) v(vcm)
 .tran 2n {STOP} {options}
 .control
