@@ -138,6 +138,20 @@ def run_ngspice(deck_text, folder, name):
     return log, cpu
 
 
+def run_together(decks, folder):
+    """Run (deck text, name) pairs at once, one ngspice thread each; logs and total CPU seconds.
+
+    The CPU time is taken around the whole set, because the children's times of
+    concurrent runs can't be told apart.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(len(decks)) as pool:
+        logs = list(pool.map(lambda job: run_ngspice(job[0], folder, job[1])[0], decks))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return logs, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def _run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)

@@ -139,18 +139,15 @@ def main():
     env = bench.environment()
     vdd, vref = float(env["vdd"]), float(env["vref"])
     folder = env["dir"]
-    total = 0.0
-    plan = sequence.plan(gain_segments())
-    schedule = bench.Schedule.uniform(plan.halves)
-    _, cpu = bench.run_ngspice(deck(env, plan, schedule, "gain"), folder, "residue_gain")
-    total += cpu
-    result = gain_figures(folder, plan, schedule, vdd)
+    runs = {"gain": sequence.plan(gain_segments())}
     if env["corner"] in CLIP_CORNERS:
-        plan = sequence.plan(clip_segments(vref))
-        schedule = bench.Schedule.uniform(plan.halves)
-        _, cpu = bench.run_ngspice(deck(env, plan, schedule, "clip"), folder, "residue_clip")
-        total += cpu
-        result.update(clip_figures(folder, plan, schedule, vdd))
+        runs["clip"] = sequence.plan(clip_segments(vref))
+    schedules = {name: bench.Schedule.uniform(plan.halves) for name, plan in runs.items()}
+    decks = [(deck(env, plan, schedules[name], name), f"residue_{name}") for name, plan in runs.items()]
+    _, total = bench.run_together(decks, folder)
+    result = gain_figures(folder, runs["gain"], schedules["gain"], vdd)
+    if "clip" in runs:
+        result.update(clip_figures(folder, runs["clip"], schedules["clip"], vdd))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     print(f"gain_err_pct = {result['gain_err_a_pct']:.6g}")

@@ -65,13 +65,9 @@ def settle_us(path):
 def main():
     env = bench.environment()
     folder = Path(env["dir"])
-    total = 0.0
-    results = {}
-    for ramp in (True, False):
-        name = "ramp" if ramp else "op"
-        _, cpu = bench.run_ngspice(deck(env, ramp), folder, f"startup_{name}")
-        total += cpu
-        results[name] = settle_us(folder / f"{name}.txt")
+    names = {True: "ramp", False: "op"}
+    _, total = bench.run_together([(deck(env, ramp), f"startup_{names[ramp]}") for ramp in names], folder)
+    results = {name: settle_us(folder / f"{name}.txt") for name in names.values()}
     for name, (settle, final) in results.items():
         print(f"settle_{name}_us = {settle:.4g}")
         print(f"final_cm_err_{name}_mv = {final:.4g}")
