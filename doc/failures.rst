@@ -83,8 +83,8 @@ MDAC and residue
 ----------------
 
 Clipped hold shifts the next first residue
-   After a +0.6 V input the residue of step 1 at code 523 read 11 mV to 14 mV off
-   the same step after an in-range input, at slow_cold and fast_cold (residue bench,
+   After a +0.6 V input the residue of step 1 at code 523 read 11.1 mV (slow_cold)
+   and 12.9 mV (fast_cold) off the same step after an in-range input (residue bench,
    clipped-hold run, schematic), against 0.5 mV. Cause: in the clipped hold the
    first-stage outputs rail on the Miller capacitors, and they have not recovered
    when step 1 starts. The summing-node reset in the gap removes the charge on the
@@ -129,17 +129,19 @@ Tighter reltol broke the operating point
 
 Operating point with the op-amp at the rails
    The whole circuit's operating point at slow_hot (with ``rshunt=1e12``) comes up
-   with both op-amp outputs near a rail, and the conversion keeps that state: the
-   output common mode is 235 mV low at the start of step 1 and the codes are 14 to
-   42 LSB off (convert bench, schematic). The same decks without rshunt find the
-   normal state and convert all eight codes at slow_hot to 0 LSB with the common
-   mode 1.5 mV low, but then the operating point fails at slow_cold for two codes,
-   and a ``.nodeset`` of the outputs and summing nodes did not move the solution.
-   Cause: the summing nodes float while pair B holds, so the operating point is not
-   unique, and the circuit has a second stable state. With the summing-node common
-   mode far from vcmi the tail leaves saturation, and the steered sources of the
-   CMFB carry only 20 uA, too little to pull the first stage back. Open: the benches
-   keep rshunt, and a circuit that rules out the second state is still to come.
+   with both op-amp outputs near a rail in seven of the eight conversion runs, and the
+   conversion keeps that state. The output common mode is 235 mV low at the start of
+   step 1 and the codes are 14 to 42 LSB off (convert bench, schematic). The same
+   decks without rshunt find the normal state and convert all eight codes at slow_hot
+   to 0 LSB with the common mode 1.5 mV low, but without rshunt (and with
+   ``xmu=0.4``) the operating point failed at slow_cold for two codes. A ``.nodeset``
+   of the outputs and summing nodes did not move the solution. The summing nodes
+   float while pair B holds, so the operating point is not unique, and the circuit
+   has a second stable state. The likely mechanism, read from the circuit and not yet
+   simulated on its own, is that a summing-node common mode far from vcmi takes the
+   tail out of saturation, and the CMFB's steered sources carry only 20 uA, too
+   little to pull the first stage back. Open: the benches keep rshunt, and a circuit
+   that rules out the second state is still to come.
 
 Time step too small at fast_cold
    At fast_cold, code 383 and the start-up run from the operating point stopped with

@@ -143,8 +143,10 @@ def main():
     if env["corner"] in CLIP_CORNERS:
         runs["clip"] = sequence.plan(clip_segments(vref))
     schedules = {name: bench.Schedule.uniform(plan.halves) for name, plan in runs.items()}
-    decks = [(deck(env, plan, schedules[name], name), f"residue_{name}") for name, plan in runs.items()]
-    _, total = bench.run_together(decks, folder)
+    total = 0.0
+    for name, plan in runs.items():
+        _, cpu = bench.run_ngspice(deck(env, plan, schedules[name], name), folder, f"residue_{name}")
+        total += cpu
     result = gain_figures(folder, runs["gain"], schedules["gain"], vdd)
     if "clip" in runs:
         result.update(clip_figures(folder, runs["clip"], schedules["clip"], vdd))

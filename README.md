@@ -51,4 +51,29 @@ runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no layout is drawn yet), from the CI run
+of `.ci/run` in a fresh clone on 2026-12-23, which ended `SIGNOFF OPEN`. The worst value
+over the row's corners is given with the corner that set it.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| conversion_typical (8 codes, whole circuit) | at most 2 LSB | 0 LSB at every code | typical | met |
+| conversion (8 codes, 4 corners) | at most 2 LSB | 42 LSB | slow_hot, code 873 | missed, open |
+| residue_gain | -0.1 % to 0.1 % | -11.0 % (pair B) | fast_cold | missed, open |
+| settling | at most 0.05 % | 0.0032 % | slow_hot, D = 0 step | met |
+| noise (estimate) | at most 150 uV | 187.6 uV | slow_hot | missed, open |
+| comparator_offset (30 samples) | within 30 mV | -18.3 mV and 17.7 mV (3 sigma) | typical | met |
+| power | at most 1.2 mW | 0.925 mW | typical | met |
+| stability | at least 60 deg | 71.5 deg | fast_cold | met |
+| cm_stability | at least 45 deg | 68.2 deg | fast_cold | met |
+| startup | at most 2 us | 1.42 us (no value at fast_cold) | typical, from the operating point | open |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | | open |
+
+At slow_hot seven of the eight conversion runs start from an operating point with
+both op-amp outputs at a rail and never leave it, so the output common mode is 235 mV
+low at step 1. The eighth, and the same decks without the simulator's rshunt, convert
+to 0 LSB with the common mode 1.7 mV low. At fast_cold codes 500 and 523 read 8 and 7
+LSB off, with the output common mode 20 mV high. The op-amp's DC gain is 78.4 dB to
+83.6 dB and its gain-bandwidth 83 MHz to 128 MHz over the corners (loop bench).
+`signoff/pending` holds every open row and every part not built yet, with its reason,
+and `doc/failures.rst` the design failures met so far.
