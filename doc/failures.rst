@@ -144,8 +144,17 @@ Operating point with the op-amp at the rails
    that rules out the second state is still to come.
 
 Time step too small at fast_cold
-   At fast_cold, code 383 and the start-up run from the operating point stopped with
-   a time step too small near a phase edge. Without rshunt and with ``xmu=0.4``
-   code 383 ran through, but three typical and four fast_cold runs stopped. Fix: a run that
-   stops this way is run once more with gear integration, which costs about 30 %
-   more CPU time and is used only where the trapezoidal rule stops.
+   At fast_cold, codes 383 and 1015, the residue gain run and the start-up run from
+   the operating point stopped with a time step too small near a phase edge. Without
+   rshunt and with ``xmu=0.4`` code 383 ran through, but three typical and four
+   fast_cold runs stopped. Fix: a run that stops this way is run once more with the
+   other integration method, and at fast_cold gear goes first. Gear costs about 30 %
+   more CPU time.
+
+CI over 30 minutes
+   With the trapezoidal rule first at every corner, CI took 1871 s, then 1919 s with
+   the tests, the start-up runs and the residue runs side by side, which oversubscribed
+   the eight cores, then 1898 s with only the start-up runs side by side. The last
+   minutes held the fast_cold runs that had stopped late and started again with gear
+   (10 minutes each). Fix: gear first at fast_cold, the start-up bench's two runs side
+   by side, because start-up runs last, and start-up runs of 2.35 us instead of 2.5 us.

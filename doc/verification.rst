@@ -29,10 +29,10 @@ header and netlist of the same corner.
 Integration
 -----------
 
-Every whole-circuit deck uses the trapezoidal rule with ``trtol=1`` and
-``rshunt=1e12``. Where a run stops on a time step too small, the bench runs the same
-deck once more with gear integration, and the run's CPU time then holds both
-attempts. At typical the gear run of code 523 took 268 CPU seconds against 205 for
+Every whole-circuit deck uses ``trtol=1`` and ``rshunt=1e12``, with the trapezoidal
+rule at typical, slow_hot and slow_cold and gear at fast_cold, where the trapezoidal
+rule stopped on a time step too small in a third of the runs. A run that stops this way
+is run once more with the other method, and its CPU time then holds both attempts. At typical the gear run of code 523 took 268 CPU seconds against 205 for
 the trapezoidal one, with the same code and a CM error within 0.02 mV of it (runs outside
 CI, from the sign-off tool's deck and header of that corner).
 

@@ -240,3 +240,19 @@ def test_gear_retry_only_on_a_time_step_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "ngspice", broken)
     with pytest.raises(RuntimeError):
         bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "other")
+
+
+def test_gear_goes_first_at_fast_cold(tmp_path, monkeypatch):
+    from oshcyc import bench, kit
+    decks = []
+
+    def fake(deck, folder, timeout=600):
+        decks.append(deck.read_text())
+        return "done"
+
+    monkeypatch.setattr(kit, "ngspice", fake)
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_cold")
+    bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "run")
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_hot")
+    bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "run")
+    assert bench.GEAR_OPTIONS in decks[0] and bench.GEAR_OPTIONS not in decks[1]

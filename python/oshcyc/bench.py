@@ -11,8 +11,10 @@ HALF_PERIOD = 1 / 6e6 / 2
 
 # Transient options of every whole-circuit deck. trtol=1 keeps the trapezoidal rule from
 # ringing on the phase generator's edges. A run that stops on a time step too small is
-# run once more with gear integration, which costs about 30 % more CPU time.
+# run once more with the other method. At fast_cold the trapezoidal rule stopped in a
+# third of the runs, so gear, which costs about 30 % more CPU time, goes first there.
 TRAN_OPTIONS = ".option rshunt=1e12 trtol=1"
+GEAR_FIRST = ("fast_cold",)
 GEAR_OPTIONS = ".option rshunt=1e12 trtol=1 method=gear"
 FIRST_RISE = 5e-9
 VVP = kit.ROOT / "build" / "rtl" / "adc_control.vvp"
@@ -122,17 +124,20 @@ xbuf_track track track_l vdd_logic 0 sg13g2_buf_2"""
 
 
 def run_ngspice(deck_text, folder, name):
-    """Run a deck and return its log and CPU seconds, with the gear retry of TRAN_OPTIONS."""
+    """Run a deck and return its log and CPU seconds, with the method retry of TRAN_OPTIONS."""
     folder = Path(folder)
+    methods = [deck_text, deck_text.replace(TRAN_OPTIONS, GEAR_OPTIONS)]
+    if os.environ.get("SIGNOFF_CORNER") in GEAR_FIRST:
+        methods.reverse()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        log = _run(deck_text, folder, name)
+        log = _run(methods[0], folder, name)
     except RuntimeError as error:
         if "timestep too small" not in str(error).lower() or TRAN_OPTIONS not in deck_text:
             raise
-        print(f"{name}: time step too small with the trapezoidal rule, run again with gear",
+        print(f"{name}: time step too small, run again with the other integration method",
               file=sys.stderr)
-        log = _run(deck_text.replace(TRAN_OPTIONS, GEAR_OPTIONS), folder, f"{name}_gear")
+        log = _run(methods[1], folder, f"{name}_retry")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return log, cpu

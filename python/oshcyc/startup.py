@@ -6,7 +6,9 @@ from pathlib import Path
 
 from oshcyc import bench, measure
 
-STOP = 2.5e-6
+# the last half-end read is at 2.255 us, so a settling time up to the 2 us limit still
+# falls in the first nine tenths of the samples, as the settling measure requires
+STOP = 2.35e-6
 RAMP = 200e-9
 BAND = 0.02
 
