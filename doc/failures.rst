@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed, with its cause and
-the fix that the design carries now.
+the fix that the design carries now. Every figure comes from the schematic. Where an
+entry names no bench, the figure comes from a design run of that block's bench at one
+corner, outside CI.
 
 Conversion control
 ------------------

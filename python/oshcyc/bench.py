@@ -3,16 +3,15 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from oshcyc import kit
 
 HALF_PERIOD = 1 / 6e6 / 2
 
-# Transient options of every whole-circuit deck. trtol=1 keeps the trapezoidal rule from
-# ringing on the phase generator's edges. A run that stops on a time step too small is
-# run once more with the other method. At fast_cold the trapezoidal rule stopped in a
-# third of the runs, so gear, which costs about 30 % more CPU time, goes first there.
+# trtol=1: the trapezoidal rule rings on the phase edges otherwise.
+# gear goes first at fast_cold, where the trapezoidal rule often stops on its time step.
 TRAN_OPTIONS = ".option rshunt=1e12 trtol=1"
 GEAR_FIRST = ("fast_cold",)
 GEAR_OPTIONS = ".option rshunt=1e12 trtol=1 method=gear"
@@ -129,7 +128,7 @@ def run_ngspice(deck_text, folder, name):
     methods = [deck_text, deck_text.replace(TRAN_OPTIONS, GEAR_OPTIONS)]
     if os.environ.get("SIGNOFF_CORNER") in GEAR_FIRST:
         methods.reverse()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = _children_cpu()
     try:
         log = _run(methods[0], folder, name)
     except RuntimeError as error:
@@ -138,9 +137,7 @@ def run_ngspice(deck_text, folder, name):
         print(f"{name}: time step too small, run again with the other integration method",
               file=sys.stderr)
         log = _run(methods[1], folder, f"{name}_retry")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return log, cpu
+    return log, _children_cpu() - before
 
 
 def run_together(decks, folder):
@@ -149,12 +146,15 @@ def run_together(decks, folder):
     The CPU time is taken around the whole set, because the children's times of
     concurrent runs can't be told apart.
     """
-    from concurrent.futures import ThreadPoolExecutor
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = _children_cpu()
     with ThreadPoolExecutor(len(decks)) as pool:
         logs = list(pool.map(lambda job: run_ngspice(job[0], folder, job[1])[0], decks))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return logs, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return logs, _children_cpu() - before
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def _run(deck_text, folder, name):
