@@ -1,7 +1,4 @@
-loop gain of the differential and common-mode loops, mdac in the amplify connection of pair A
-
-.include $ROOT/spice/mdac.sp
-.include $ROOT/spice/mdac_core.sp
+loop gain of the differential and common-mode loops, cut at the op-amp outputs, pair A amplifying
 
 * supplies, references and inputs
 vdd vdd 0 {vdd}
@@ -12,7 +9,7 @@ vstepp vstep_p 0 dc 0 pulse(0 5m 10n 100p 100p 1u 2u)
 vstepn vstep_n 0 dc 0 pulse(0 -5m 10n 100p 100p 1u 2u)
 rrefp vrefp_src vrefp 10
 rrefn vrefn_src vrefn 10
-vinp vinp_src 0 dc {vdd/2} ac 0
+vinp vinp_src 0 dc {vdd/2}
 vinn vinn_src 0 dc {vdd/2}
 rinp vinp_src vinp 200
 rinn vinn_src vinn 200
@@ -87,12 +84,19 @@ rd_ph2 d_ph2 ph2 50
 rd_ph2b d_ph2b ph2b 50
 rd_lclk d_lclk lclk 50
 
-* circuit, with both comparators as the load in reset
+* circuit as mdac and mdac_core join it, with both comparators as the load in reset
+* The op-amp's outputs (oa_outp, oa_outn) reach the network (outp, outn) through the
+* probe sources below; the cmfb sense ports sit on the network side, so one cut opens
+* both the differential and the common-mode loop.
 xbias iref vrefp vrefn vcm vcmi vth_hi vth_lo nbias ncas pbias pcas vdd 0 bias
-xmdac vinp vinn vrefp vrefn vcmi vcm outp outn cmp_p cmp_n
+xswitches vinp vinn vrefp vrefn vcmi a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n
++ b_tp_p b_tp_n b_cs_p b_cs_n sp sn outp outn cmp_p cmp_n
 + a_in a_in_b a_top a_sum a_fb a_fb_b a_cso a_cso_b a_up a_up_b a_dn a_dn_b a_zero a_zero_b
 + b_top b_sum b_cso b_cso_b b_up b_up_b b_dn b_dn_b b_zero b_zero_b s_rst
-+ mux_vin mux_vin_b mux_res mux_res_b ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd 0 mdac
++ mux_vin mux_vin_b mux_res mux_res_b vdd 0 mdac_switches
+xopamp sn sp oa_outp oa_outn outp outn vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd 0 opamp
+xcaps a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n outp outn vdd 0
++ capacitor_array
 xcmp_hi cmp_p cmp_n vth_hi vth_lo lclk q_hi qb_hi vdd 0 comparator
 xcmp_lo cmp_p cmp_n vth_lo vth_hi lclk q_lo qb_lo vdd 0 comparator
 
@@ -105,30 +109,23 @@ cw_qbhi qb_hi 0 10f
 cw_qlo q_lo 0 10f
 cw_qblo qb_lo 0 10f
 
+* loop probes: series voltage and shunt current injection at each output
+vprobep outp oa_outp dc 0 ac 0
+vproben outn oa_outn dc 0 ac 0
+iprobep 0 outp dc 0 ac 0
+iproben 0 outn dc 0 ac 0
+
 * bench-only dc paths for the clocked steady state
-* The input pair's gate leakage (60 pA) and the leakage at the cmfb sense node
-* (0.4 nS) would move these nodes by volts through 1 Tohm, so 1 GH inductors hold
-* their dc instead; above 1 kHz each is 10^4 times the node's own reactance.
-* vsense is solved in the control section so that the sense capacitors hold
-* vcm - nbias, as the refresh leaves them; vcoarse carries it at full precision.
-lsp xmdac.sp vcmi 1g
-lsn xmdac.sn vcmi 1g
+* The input pair's gate leakage and the leakage at the cmfb sense node would move
+* these nodes by volts through 1 Tohm, so 1 GH inductors hold their dc instead;
+* above 1 kHz each is 10^4 times the node's own reactance. vsense is solved in the
+* control section so that the sense capacitors hold vcm - nbias, as the refresh
+* leaves them; vcoarse carries it at full precision.
+lsp sp vcmi 1g
+lsn sn vcmi 1g
 vcoarse sense_coarse 0 dc 0
 vsense sense sense_coarse dc 0
-lsense sense xmdac.xcore.xopamp.vctrl 1g
-
-* loop cut at the first-stage output resistors
-* Currents injected at both ends of xrxp and xrxn, with the resistor's own
-* admittance from the replica below, give the two-port of the rest of the
-* circuit at the cut, and from it the loop gain by Middlebrook's general feedback
-* theorem (the same result as Tian's probe inserted at the cut).
-ifoldp 0 xmdac.xcore.xopamp.xfp dc 0 ac 0
-ifoldn 0 xmdac.xcore.xopamp.xfn dc 0 ac 0
-igatep 0 xmdac.xcore.xopamp.xp dc 0 ac 0
-igaten 0 xmdac.xcore.xopamp.xn dc 0 ac 0
-vrepa rep_a 0 dc 0.5 ac 0
-vrepb rep_b 0 dc 0.5
-xrep rep_a rep_b 0 rppd w=1u l=3.65u
+lsense sense xopamp.vctrl 1g
 
 .option method=gear reltol=1e-4
 
@@ -143,7 +140,7 @@ repeat 4
   alter vcoarse dc = base
   let stop = span
   dc vsense 0 $&stop $&step
-  let gap = (v(outp) + v(outn))/2 - v(xmdac.xcore.xopamp.vctrl) - (v(vcm) - v(nbias))
+  let gap = (v(outp) + v(outn))/2 - v(xopamp.vctrl) - (v(vcm) - v(nbias))
   let count = length(gap)
   let k = 0
   let found = -1
@@ -174,106 +171,67 @@ let base = base + share*last
 alter vcoarse dc = base
 op
 
-* operating point
+* operating point and saturation of every op-amp and bias device
 let cmerr = (v(outp) + v(outn))/2 - v(vcm)
-let sperr = v(xmdac.sp) - v(vcmi)
-let snerr = v(xmdac.sn) - v(vcmi)
+let sperr = v(sp) - v(vcmi)
+let snerr = v(sn) - v(vcmi)
 echo "cm_err $&cmerr" > op.txt
 echo "sp_err $&sperr" >> op.txt
 echo "sn_err $&snerr" >> op.txt
-foreach dev xm0 xm1p xm1n xm5p xm5n xm5cp xm5cn xm6p xm6n xm7p xm7n xmd xmdc
-  let vds = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_pmos[vds])
-  let vdsat = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_pmos[vdss])
-  echo "dev $dev $&vds $&vdsat" >> op.txt
+foreach dev xm0 xm1p xm1n xm5p xm5n xm5cp xm5cn xm6p xm6n xm7p xm7n xmd
+  let vds = abs(@n.xopamp.{$dev}.nsg13_lv_pmos[vds])
+  let vdsat = abs(@n.xopamp.{$dev}.nsg13_lv_pmos[vdss])
+  echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt
 end
-foreach dev xm3p xm3n xm4p xm4n xm8p xm8n xmc xmcc
-  let vds = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_nmos[vds])
-  let vdsat = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_nmos[vdss])
-  echo "dev $dev $&vds $&vdsat" >> op.txt
+foreach dev xm3p xm3n xm4p xm4n xm8p xm8n xmc
+  let vds = abs(@n.xopamp.{$dev}.nsg13_lv_nmos[vds])
+  let vdsat = abs(@n.xopamp.{$dev}.nsg13_lv_nmos[vdss])
+  echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt
 end
-let gate = v(xmdac.xcore.xopamp.xp)
-alter vrepa dc = gate
-alter vrepb dc = gate
+foreach dev xmp0 xmpn xmpg xmpr xmpcr xmpv
+  let vds = abs(@n.xbias.{$dev}.nsg13_lv_pmos[vds])
+  let vdsat = abs(@n.xbias.{$dev}.nsg13_lv_pmos[vdss])
+  echo "dev xbias.$dev $&vds $&vdsat" >> op.txt
+end
+foreach dev xmnr xmn0 xmng xmnp xmnm xmncm xmnv
+  let vds = abs(@n.xbias.{$dev}.nsg13_lv_nmos[vds])
+  let vdsat = abs(@n.xbias.{$dev}.nsg13_lv_nmos[vdss])
+  echo "dev xbias.$dev $&vds $&vdsat" >> op.txt
+end
 destroy all
 
-* four injections: fold end and gate end, differential then common mode
-alter ifoldp acmag = 1
-alter ifoldn acmag = -1
-alter vrepa acmag = 1
+* four injections: voltage then current, differential then common mode
+alter vprobep acmag = 0.5
+alter vproben acmag = -0.5
 ac dec 20 1k 10g
-let za = (v(xmdac.xcore.xopamp.xfp) - v(xmdac.xcore.xopamp.xfn))/2
-let zb = (v(xmdac.xcore.xopamp.xp) - v(xmdac.xcore.xopamp.xn))/2
-let ys = i(vrepb)
-set dm_fold = $curplot
-alter vrepa acmag = 0
-alter ifoldp acmag = 0
-alter ifoldn acmag = 0
-
-alter igatep acmag = 1
-alter igaten acmag = -1
-ac dec 20 1k 10g
-let za = (v(xmdac.xcore.xopamp.xfp) - v(xmdac.xcore.xopamp.xfn))/2
-let zb = (v(xmdac.xcore.xopamp.xp) - v(xmdac.xcore.xopamp.xn))/2
-set dm_gate = $curplot
-alter igatep acmag = 0
-alter igaten acmag = 0
-
-alter ifoldp acmag = 1
-alter ifoldn acmag = 1
-ac dec 20 1k 10g
-let za = (v(xmdac.xcore.xopamp.xfp) + v(xmdac.xcore.xopamp.xfn))/2
-let zb = (v(xmdac.xcore.xopamp.xp) + v(xmdac.xcore.xopamp.xn))/2
-set cm_fold = $curplot
-alter ifoldp acmag = 0
-alter ifoldn acmag = 0
-
-alter igatep acmag = 1
-alter igaten acmag = 1
-ac dec 20 1k 10g
-let za = (v(xmdac.xcore.xopamp.xfp) + v(xmdac.xcore.xopamp.xfn))/2
-let zb = (v(xmdac.xcore.xopamp.xp) + v(xmdac.xcore.xopamp.xn))/2
-set cm_gate = $curplot
-alter igatep acmag = 0
-alter igaten acmag = 0
-
-* loop gains, positive at low frequency for a stable loop
-let ys = {$dm_fold}.ys
-let z11 = {$dm_fold}.za
-let z21 = {$dm_fold}.zb
-let z12 = {$dm_gate}.za
-let z22 = {$dm_gate}.zb
-let det = z11*z22 - z12*z21
-let y11 = z22/det
-let y12 = -z12/det
-let y21 = -z21/det
-let y22 = z11/det
-let qa = y22 - ys - (y21 + ys)*(y12 + ys)/y11
-let qb = (y21 + ys)*ys/y11
-let qc = ys*(y12 + ys)/y11
-let qd = ys*(y11 - ys)/y11
-let tv = (qa + qc)/(qb + qd)
-let ti = (qc + qd)/(qa + qb)
-let tdm = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_dm.txt tdm
-
-let z11 = {$cm_fold}.za
-let z21 = {$cm_fold}.zb
-let z12 = {$cm_gate}.za
-let z22 = {$cm_gate}.zb
-let det = z11*z22 - z12*z21
-let y11 = z22/det
-let y12 = -z12/det
-let y21 = -z21/det
-let y22 = z11/det
-let qa = y22 - ys - (y21 + ys)*(y12 + ys)/y11
-let qb = (y21 + ys)*ys/y11
-let qc = ys*(y12 + ys)/y11
-let qd = ys*(y11 - ys)/y11
-let tv = (qa + qc)/(qb + qd)
-let ti = (qc + qd)/(qa + qb)
-let tcm = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_cm.txt tcm
+wrdata dm_voltage.txt v(oa_outp) v(oa_outn) v(outp) v(outn) i(vprobep) i(vproben)
 destroy all
+alter vprobep acmag = 0
+alter vproben acmag = 0
+
+alter iprobep acmag = 0.5
+alter iproben acmag = -0.5
+ac dec 20 1k 10g
+wrdata dm_current.txt v(oa_outp) v(oa_outn) v(outp) v(outn) i(vprobep) i(vproben)
+destroy all
+alter iprobep acmag = 0
+alter iproben acmag = 0
+
+alter vprobep acmag = 0.5
+alter vproben acmag = 0.5
+ac dec 20 1k 10g
+wrdata cm_voltage.txt v(oa_outp) v(oa_outn) v(outp) v(outn) i(vprobep) i(vproben)
+destroy all
+alter vprobep acmag = 0
+alter vproben acmag = 0
+
+alter iprobep acmag = 0.5
+alter iproben acmag = 0.5
+ac dec 20 1k 10g
+wrdata cm_current.txt v(oa_outp) v(oa_outn) v(outp) v(outn) i(vprobep) i(vproben)
+destroy all
+alter iprobep acmag = 0
+alter iproben acmag = 0
 
 * small step from the operating point
 * At 1 GH the inductors put L/h near 1e21 into the first time steps and kick

@@ -175,15 +175,25 @@ let snerr = v(xmdac.sn) - v(vcmi)
 echo "cm_err $&cmerr" > op.txt
 echo "sp_err $&sperr" >> op.txt
 echo "sn_err $&snerr" >> op.txt
-foreach dev xm0 xm1p xm1n xm5p xm5n xm5cp xm5cn xm6p xm6n xm7p xm7n xmd xmdc
+foreach dev xm0 xm1p xm1n xm5p xm5n xm5cp xm5cn xm6p xm6n xm7p xm7n xmd
   let vds = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_pmos[vds])
   let vdsat = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_pmos[vdss])
-  echo "dev $dev $&vds $&vdsat" >> op.txt
+  echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt
 end
-foreach dev xm3p xm3n xm4p xm4n xm8p xm8n xmc xmcc
+foreach dev xm3p xm3n xm4p xm4n xm8p xm8n xmc
   let vds = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_nmos[vds])
   let vdsat = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_nmos[vdss])
-  echo "dev $dev $&vds $&vdsat" >> op.txt
+  echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt
+end
+foreach dev xmp0 xmpn xmpg xmpr xmpcr xmpv
+  let vds = abs(@n.xbias.{$dev}.nsg13_lv_pmos[vds])
+  let vdsat = abs(@n.xbias.{$dev}.nsg13_lv_pmos[vdss])
+  echo "dev xbias.$dev $&vds $&vdsat" >> op.txt
+end
+foreach dev xmnr xmn0 xmng xmnp xmnm xmncm xmnv
+  let vds = abs(@n.xbias.{$dev}.nsg13_lv_nmos[vds])
+  let vdsat = abs(@n.xbias.{$dev}.nsg13_lv_nmos[vdss])
+  echo "dev xbias.$dev $&vds $&vdsat" >> op.txt
 end
 destroy all
 

@@ -22,7 +22,7 @@ xrng qn vss vss rppd w=0.5u l=116u $ 60 kohm at 5 uA: 0.32 V at slow_hot against
 xcnc ncas vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 
 * pcas: a cascode replica 0.3 V below vdd, which becomes the sources' vsd
-xrpg vdd qp vss rppd w=0.5u l=112u $ 57 kohm at 5 uA: 0.3 V at slow_hot against 0.23 V of source vdsat
+xrpg vdd qp vss rppd w=0.5u l=94u $ 48 kohm at 5 uA: 0.25 V at slow_hot against 0.19 V of source vdsat
 xmpg pcas pcas qp vdd sg13_lv_pmos w=10u l=0.5u $ one pcas finger: the cascodes' vsg and body bias
 xmnp pcas iref vss vss sg13_lv_nmos w=1.2u l=2u $ 5 uA, one nbias finger
 xcpc pcas vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
@@ -30,7 +30,7 @@ xcpc pcas vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
 * pmos reference, fed at the fold-node vds
 xmnm mq nbias vss vss sg13_lv_nmos w=1.2u l=2u $ 5 uA, one nbias finger
 xmncm pbias ncas mq vss sg13_lv_nmos w=4.29u l=2u $ one ncas finger, so this mirror sees the sinks' vds; 10 mV short of saturation at slow_hot, which still holds mq
-xmpr pt pbias vdd vdd sg13_lv_pmos w=2.5u l=1u $ 5 uA, one pbias finger, gm/ID 8.5 like the op-amp's sources
+xmpr pt pbias vdd vdd sg13_lv_pmos w=5u l=1u $ 5 uA, one pbias finger, gm/ID 10 like the op-amp's sources
 xmpcr pbias pcas pt vdd sg13_lv_pmos w=10u l=0.5u $ one pcas finger gives the reference the sources' vsd
 xcpb pbias vdd cap_cmim w=25.8u l=25.8u $ 1 pF to vdd, so a supply step moves the gate with the sources
 

@@ -1,31 +1,31 @@
-* capacitor_array: flip-around pairs A and B, cap_cmim, two 0.25 pF units a capacitor
+* capacitor_array: flip-around pairs A and B, cap_cmim, two 0.3 pF units a capacitor
 .subckt capacitor_array a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n
 + outp outn vdd vss
 
-* unit: 12.86 um square gives 248 fF of area and 2 fF of fringe, 250 fF in all
+* unit: 14.08 um square gives 297 fF of area and 3 fF of fringe, 300 fF in all
 * plus (top plate, lower parasitic) always faces the summing-node side
 
 * pair A, positive side
-xcsa_p1 a_tp_p a_cs_p cap_cmim w=12.86u l=12.86u
-xcsa_p2 a_tp_p a_cs_p cap_cmim w=12.86u l=12.86u
-xcfa_p1 a_tp_p a_cf_p cap_cmim w=12.86u l=12.86u
-xcfa_p2 a_tp_p a_cf_p cap_cmim w=12.86u l=12.86u
+xcsa_p1 a_tp_p a_cs_p cap_cmim w=14.08u l=14.08u
+xcsa_p2 a_tp_p a_cs_p cap_cmim w=14.08u l=14.08u
+xcfa_p1 a_tp_p a_cf_p cap_cmim w=14.08u l=14.08u
+xcfa_p2 a_tp_p a_cf_p cap_cmim w=14.08u l=14.08u
 
 * pair A, negative side
-xcsa_n1 a_tp_n a_cs_n cap_cmim w=12.86u l=12.86u
-xcsa_n2 a_tp_n a_cs_n cap_cmim w=12.86u l=12.86u
-xcfa_n1 a_tp_n a_cf_n cap_cmim w=12.86u l=12.86u
-xcfa_n2 a_tp_n a_cf_n cap_cmim w=12.86u l=12.86u
+xcsa_n1 a_tp_n a_cs_n cap_cmim w=14.08u l=14.08u
+xcsa_n2 a_tp_n a_cs_n cap_cmim w=14.08u l=14.08u
+xcfa_n1 a_tp_n a_cf_n cap_cmim w=14.08u l=14.08u
+xcfa_n2 a_tp_n a_cf_n cap_cmim w=14.08u l=14.08u
 
 * pair B, Cf bottom plates sit on the outputs in both connections
-xcsb_p1 b_tp_p b_cs_p cap_cmim w=12.86u l=12.86u
-xcsb_p2 b_tp_p b_cs_p cap_cmim w=12.86u l=12.86u
-xcfb_p1 b_tp_p outp cap_cmim w=12.86u l=12.86u
-xcfb_p2 b_tp_p outp cap_cmim w=12.86u l=12.86u
-xcsb_n1 b_tp_n b_cs_n cap_cmim w=12.86u l=12.86u
-xcsb_n2 b_tp_n b_cs_n cap_cmim w=12.86u l=12.86u
-xcfb_n1 b_tp_n outn cap_cmim w=12.86u l=12.86u
-xcfb_n2 b_tp_n outn cap_cmim w=12.86u l=12.86u
+xcsb_p1 b_tp_p b_cs_p cap_cmim w=14.08u l=14.08u
+xcsb_p2 b_tp_p b_cs_p cap_cmim w=14.08u l=14.08u
+xcfb_p1 b_tp_p outp cap_cmim w=14.08u l=14.08u
+xcfb_p2 b_tp_p outp cap_cmim w=14.08u l=14.08u
+xcsb_n1 b_tp_n b_cs_n cap_cmim w=14.08u l=14.08u
+xcsb_n2 b_tp_n b_cs_n cap_cmim w=14.08u l=14.08u
+xcfb_n1 b_tp_n outn cap_cmim w=14.08u l=14.08u
+xcfb_n2 b_tp_n outn cap_cmim w=14.08u l=14.08u
 
 * estimated wire loads, not extracted
 * top plates: 3 fF of routing to the switches each

@@ -20,9 +20,12 @@ xain_csn_p vinn a_in_b a_cs_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
 xain_cfn_n vinn a_in a_cf_n vss sg13_lv_nmos w=16u l=0.26u ng=4
 xain_cfn_p vinn a_in_b a_cf_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
-* pair A top plates to vcmi, sampling switch: 0.32 kohm at 0.28 V, slow_cold, into 1 pF
-xatop_p a_tp_p a_top vcmi vss sg13_lv_nmos w=6u l=0.26u ng=2
-xatop_n a_tp_n a_top vcmi vss sg13_lv_nmos w=6u l=0.26u ng=2
+* pair A top plates to vcmi, sampling switch
+* About 2 kohm into 1.2 pF puts the sampling bandwidth near 70 MHz, which filters the
+* op-amp's wideband noise before it is held and still leaves over 25 time constants
+* in the half-period. The switch's own noise is the pair's kT/C whatever its size.
+xatop_p a_tp_p a_top vcmi vss sg13_lv_nmos w=1u l=0.26u
+xatop_n a_tp_n a_top vcmi vss sg13_lv_nmos w=1u l=0.26u
 
 * pair A top plates to the summing nodes, inside the loop: 0.24 kohm keeps the pole near 600 MHz
 xasum_p a_tp_p a_sum sp vss sg13_lv_nmos w=8u l=0.26u ng=2
@@ -55,8 +58,8 @@ xazero_n a_cs_p a_zero a_cs_n vss sg13_lv_nmos w=16u l=0.26u ng=4
 xazero_p a_cs_p a_zero_b a_cs_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
 * pair B top plates, as pair A
-xbtop_p b_tp_p b_top vcmi vss sg13_lv_nmos w=6u l=0.26u ng=2
-xbtop_n b_tp_n b_top vcmi vss sg13_lv_nmos w=6u l=0.26u ng=2
+xbtop_p b_tp_p b_top vcmi vss sg13_lv_nmos w=1u l=0.26u
+xbtop_n b_tp_n b_top vcmi vss sg13_lv_nmos w=1u l=0.26u
 xbsum_p b_tp_p b_sum sp vss sg13_lv_nmos w=8u l=0.26u ng=2
 xbsum_n b_tp_n b_sum sn vss sg13_lv_nmos w=8u l=0.26u ng=2
 

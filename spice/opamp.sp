@@ -1,68 +1,61 @@
 * opamp: pmos-input folded cascode, class-a second stage, miller compensation, switched-capacitor cmfb
-.subckt opamp inp inn outp outn vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss
+.subckt opamp inp inn outp outn senp senn vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss
 
 * Current sources of one kind share the current density, length and finger width of
 * their reference in bias, so every ratio is a finger count. A 5 uA finger is 1.2 um
-* (nmos, l = 2 um, nbias), 4.29 um (nmos, l = 2 um, ncas), 2.5 um (pmos, l = 1 um,
-* pbias) or 10 um (pmos, l = 0.5 um, pcas). Every nmos source on nbias sits at the
-* fold-node vds and every pmos source at the vsd set by pcas, so the fold stays
-* balanced with vctrl at the nbias voltage.
+* (nmos, l = 2 um, nbias), 4.29 um (nmos, l = 2 um, ncas), 5 um (pmos, l = 1 um,
+* pbias) or 10 um (pmos, l = 0.5 um, pcas).
 
 * input pair and tail
-xm0 tail pbias vdd vdd sg13_lv_pmos w=90u l=1u ng=36 $ 180 uA, 36 pbias fingers: 90 uA a side slews cc and its parasitics at 31 V/us at slow_hot
-xm1p fp inp tail tail sg13_lv_pmos w=73u l=0.18u ng=24 $ gm/ID 18 at 90 uA; l = 0.18 um holds cgg near 45 fF on the summing node
-xm1n fn inn tail tail sg13_lv_pmos w=73u l=0.18u ng=24 $ gm/ID 18 at 90 uA; l = 0.18 um holds cgg near 45 fF on the summing node
+xm0 tail pbias vdd vdd sg13_lv_pmos w=270u l=1u ng=54 $ 270 uA, 54 pbias fingers; gm1 with cc sets gbw near 60 MHz at slow_hot
+xm1p fp inp tail tail sg13_lv_pmos w=110u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node
+xm1n fn inn tail tail sg13_lv_pmos w=110u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node
 
 * folding sinks and nmos cascodes
-xm3p fp nbias vss vss sg13_lv_nmos w=43.2u l=2u ng=36 $ 180 uA, 36 nbias fingers, the whole tail when slewing; gm/ID 8.5 for noise
-xm3n fn nbias vss vss sg13_lv_nmos w=43.2u l=2u ng=36 $ 180 uA, 36 nbias fingers, the whole tail when slewing; gm/ID 8.5 for noise
-xm4p xfp ncas fp vss sg13_lv_nmos w=77.22u l=2u ng=18 $ 90 uA, 18 ncas fingers; gm/ID 14, l = 2 um lifts gm/gds at 0.27 V of vds
-xm4n xfn ncas fn vss sg13_lv_nmos w=77.22u l=2u ng=18 $ 90 uA, 18 ncas fingers; gm/ID 14, l = 2 um lifts gm/gds at 0.27 V of vds
+xm3p fp nbias vss vss sg13_lv_nmos w=51.6u l=2u ng=43 $ 215 uA, 43 nbias fingers: half the tail and the branch
+xm3n fn nbias vss vss sg13_lv_nmos w=51.6u l=2u ng=43 $ 215 uA, 43 nbias fingers: half the tail and the branch
+xm4p xp ncas fp vss sg13_lv_nmos w=68.64u l=2u ng=16 $ 80 uA, 16 ncas fingers; l = 2 um lifts gm/gds at 0.27 V of vds
+xm4n xn ncas fn vss sg13_lv_nmos w=68.64u l=2u ng=16 $ 80 uA, 16 ncas fingers; l = 2 um lifts gm/gds at 0.27 V of vds
 
-* pmos sources, a fixed part on pbias and a part steered by the cmfb
-xm5p tp pbias vdd vdd sg13_lv_pmos w=35u l=1u ng=14 $ 70 uA, 14 pbias fingers; gm/ID 8.5 for noise, with 0.3 V of vsd from pcas
-xm5n tn pbias vdd vdd sg13_lv_pmos w=35u l=1u ng=14 $ 70 uA, 14 pbias fingers; gm/ID 8.5 for noise, with 0.3 V of vsd from pcas
-xm5cp tp pg vdd vdd sg13_lv_pmos w=20u l=1u ng=8 $ 20 uA, twice the cmfb diode, at half the pbias density for vds headroom on xmcc
-xm5cn tn pg vdd vdd sg13_lv_pmos w=20u l=1u ng=8 $ 20 uA, twice the cmfb diode, at half the pbias density for vds headroom on xmcc
-xm6p xfp pcas tp vdd sg13_lv_pmos w=180u l=0.5u ng=18 $ 90 uA, 18 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V in 0.19 V of vsd at slow_hot
-xm6n xfn pcas tn vdd sg13_lv_pmos w=180u l=0.5u ng=18 $ 90 uA, 18 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V in 0.19 V of vsd at slow_hot
-
-* series resistors at the first-stage outputs
-* Both feedback loops, differential and common-mode, pass through these and nothing
-* else does, so benches/loop.sp cuts the loops here. They are fed by cascoded current
-* sources and change no transfer function of the amplifier.
-xrxp xfp xp vss rppd w=1u l=3.65u $ 1.1 kohm, a known admittance for the loop bench
-xrxn xfn xn vss rppd w=1u l=3.65u $ 1.1 kohm, a known admittance for the loop bench
+* pmos sources, half fixed on pbias and half steered by the cmfb
+* The branch current of 80 uA slews cc at 20 V/us. Half of it is steered, and the
+* steered device has no cascode in its control path, so the cmfb can raise it
+* several times over when the summing nodes take the tail out of saturation.
+xm5p tp pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 uA, 8 pbias fingers; gm/ID 10 leaves 50 mV of vsd margin at slow_hot
+xm5n tn pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 uA, 8 pbias fingers; gm/ID 10 leaves 50 mV of vsd margin at slow_hot
+xm5cp tp pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 uA, twice the cmfb diode
+xm5cn tn pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 uA, twice the cmfb diode
+xm6p xp pcas tp vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
+xm6n xn pcas tn vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
 
 * class-a output stage
-xm7p outp xp vdd vdd sg13_lv_pmos w=89.18u l=0.26u ng=26 $ gm/ID 14 at 165 uA; its vsg leaves 0.49 V to the pmos source and cascode at slow_hot
-xm7n outn xn vdd vdd sg13_lv_pmos w=89.18u l=0.26u ng=26 $ gm/ID 14 at 165 uA; its vsg leaves 0.49 V to the pmos source and cascode at slow_hot
-xm8p outp nbias vss vss sg13_lv_nmos w=38.4u l=2u ng=32 $ 160 uA, 32 nbias fingers: the falling edge slews cc and 1.9 pF of load at 31 V/us at slow_hot
-xm8n outn nbias vss vss sg13_lv_nmos w=38.4u l=2u ng=32 $ 160 uA, 32 nbias fingers: the falling edge slews cc and 1.9 pF of load at 31 V/us at slow_hot
+xm7p outp xp vdd vdd sg13_lv_pmos w=50u l=0.26u ng=15 $ gm/ID 12 at 120 uA: its vsg is the headroom of the pmos source and cascode
+xm7n outn xn vdd vdd sg13_lv_pmos w=50u l=0.26u ng=15 $ gm/ID 12 at 120 uA: its vsg is the headroom of the pmos source and cascode
+xm8p outp nbias vss vss sg13_lv_nmos w=28.8u l=2u ng=24 $ 120 uA, 24 nbias fingers: slews cc and the load at 20 V/us
+xm8n outn nbias vss vss sg13_lv_nmos w=28.8u l=2u ng=24 $ 120 uA, 24 nbias fingers: slews cc and the load at 20 V/us
 
 * miller compensation with nulling resistors
-xrzp xp zp vss rppd w=1u l=3.6u $ 1 kohm, above 1/gm7 for a left-half-plane zero; 74 deg at slow_hot
-xrzn xn zn vss rppd w=1u l=3.6u $ 1 kohm, above 1/gm7 for a left-half-plane zero; 74 deg at slow_hot
-xccp zp outp cap_cmim w=36.5u l=36.5u $ 2.0 pF; more would need more tail and output current for 30 V/us; bottom plate on the output
-xccn zn outn cap_cmim w=36.5u l=36.5u $ 2.0 pF; more would need more tail and output current for 30 V/us; bottom plate on the output
+xrzp xp zp vss rppd w=1u l=3.6u $ 1 kohm, above 1/gm7 for a left-half-plane zero
+xrzn xn zn vss rppd w=1u l=3.6u $ 1 kohm, above 1/gm7 for a left-half-plane zero
+xccp zp outp cap_cmim w=51.6u l=51.6u $ 4.0 pF, set by noise: the amplify connection's output noise goes as 1/cc
+xccn zn outn cap_cmim w=51.6u l=51.6u $ 4.0 pF, set by noise: the amplify connection's output noise goes as 1/cc
 
 * cmfb control
-xmc mc vctrl vss vss sg13_lv_nmos w=2.4u l=2u ng=2 $ 10 uA, two nbias fingers, so vctrl balances at the nbias voltage
-xmcc pg ncas mc vss sg13_lv_nmos w=8.58u l=2u ng=2 $ two ncas fingers give the control device the sinks' vds
-xmd dm pg vdd vdd sg13_lv_pmos w=10u l=1u ng=4 $ 10 uA diode of the steered sources at half the pbias density, which lifts pg
-xmdc pg pcas dm vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ two pcas fingers give the diode the sources' vsd
+xmc mc vctrl vss vss sg13_lv_nmos w=4.8u l=2u ng=4 $ 20 uA, four nbias fingers, so vctrl balances near the nbias voltage
+xmcc pg ncas mc vss sg13_lv_nmos w=17.16u l=2u ng=4 $ four ncas fingers give the control device the sinks' vds; at full gate drive it passes ten times its 20 uA
+xmd pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 20 uA diode of the steered sources
 
 * sense capacitors
-xcsp outp vctrl cap_cmim w=8.1u l=8.1u $ 100 fF, 5% of the load
-xcsn outn vctrl cap_cmim w=8.1u l=8.1u $ 100 fF, 5% of the load
+xcsp senp vctrl cap_cmim w=8.1u l=8.1u $ 100 fF, 5% of the load
+xcsn senn vctrl cap_cmim w=8.1u l=8.1u $ 100 fF, 5% of the load
 
 * refresh set a: across the sense capacitors in ph1, charged to vcm - nbias in ph2
 xcrap ratp rabp cap_cmim w=5.7u l=5.7u $ 50 fF, half the sense capacitor: a charge error falls to 2/3 each half-period
 xcran ratn rabn cap_cmim w=5.7u l=5.7u $ 50 fF, half the sense capacitor: a charge error falls to 2/3 each half-period
-xsa1n outp ph1 ratp vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
-xsa1p outp ph1b ratp vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
-xsa2n outn ph1 ratn vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
-xsa2p outn ph1b ratn vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
+xsa1n senp ph1 ratp vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
+xsa1p senp ph1b ratp vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
+xsa2n senn ph1 ratn vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
+xsa2p senn ph1b ratn vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
 xsa3n vctrl ph1 rabp vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
 xsa3p vctrl ph1b rabp vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
 xsa4n vctrl ph1 rabn vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, 8 kohm at vdd/2 at slow_cold against 50 fF
@@ -79,10 +72,10 @@ xsa8p nbias ph2b rabn vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, 8 kohm 
 * refresh set b, the same with the phases exchanged
 xcrbp rbtp rbbp cap_cmim w=5.7u l=5.7u $ 50 fF, as set a
 xcrbn rbtn rbbn cap_cmim w=5.7u l=5.7u $ 50 fF, as set a
-xsb1n outp ph2 rbtp vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, as set a
-xsb1p outp ph2b rbtp vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set a
-xsb2n outn ph2 rbtn vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, as set a
-xsb2p outn ph2b rbtn vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set a
+xsb1n senp ph2 rbtp vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, as set a
+xsb1p senp ph2b rbtp vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set a
+xsb2n senn ph2 rbtn vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, as set a
+xsb2p senn ph2b rbtn vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set a
 xsb3n vctrl ph2 rbbp vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, as set a
 xsb3p vctrl ph2b rbbp vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set a
 xsb4n vctrl ph2 rbbn vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, as set a
@@ -102,8 +95,6 @@ cw_fp fp vss 5f
 cw_fn fn vss 5f
 cw_tp tp vss 5f
 cw_tn tn vss 5f
-cw_xfp xfp vss 5f
-cw_xfn xfn vss 5f
 cw_xp xp vss 5f
 cw_xn xn vss 5f
 cw_zp zp vss 3f

@@ -6,6 +6,8 @@ from oshcyc.measure import MeasureError
 
 CM_LIMIT = 5e-3
 SUM_LIMIT = 10e-3
+# least vds above vdsat of every op-amp and bias device, at every corner and crossing
+SATURATION_MARGIN = 50e-3
 
 
 def read(path):
@@ -44,5 +46,15 @@ def check(values, devices, margin=0.0):
             faults.append(f"{name} {1e3 * values[name]:.2f} mV from vcmi")
     for name, (vds, vdsat) in sorted(devices.items()):
         if abs(vds) < abs(vdsat) + margin:
-            faults.append(f"{name} not saturated: vds {abs(vds):.3f} V, vdsat {abs(vdsat):.3f} V")
+            faults.append(f"{name} under {1e3 * margin:.0f} mV above saturation: vds {abs(vds):.3f} V, "
+                          f"vdsat {abs(vdsat):.3f} V")
     return faults
+
+
+def least_margin(devices):
+    """The smallest vds - vdsat over the devices, and the device that has it."""
+    if not devices:
+        raise MeasureError("no devices")
+    name = min(devices, key=lambda n: abs(devices[n][0]) - abs(devices[n][1]))
+    vds, vdsat = devices[name]
+    return abs(vds) - abs(vdsat), name
