@@ -178,7 +178,7 @@ let snerr = v(sn) - v(vcmi)
 echo "cm_err $&cmerr" > op.txt
 echo "sp_err $&sperr" >> op.txt
 echo "sn_err $&snerr" >> op.txt
-foreach dev xm0 xm1p xm1n xm5p xm5n xm5cp xm5cn xm6p xm6n xm7p xm7n xmd
+foreach dev xm0 xm1p xm1n xm5p xm5n xm6p xm6n xm7p xm7n xmd
   let vds = abs(@n.xopamp.{$dev}.nsg13_lv_pmos[vds])
   let vdsat = abs(@n.xopamp.{$dev}.nsg13_lv_pmos[vdss])
   echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt

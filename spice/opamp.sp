@@ -17,14 +17,12 @@ xm3n fn nbias vss vss sg13_lv_nmos w=51.6u l=2u ng=43 $ 215 uA, 43 nbias fingers
 xm4p xp ncas fp vss sg13_lv_nmos w=68.64u l=2u ng=16 $ 80 uA, 16 ncas fingers; l = 2 um lifts gm/gds at 0.27 V of vds
 xm4n xn ncas fn vss sg13_lv_nmos w=68.64u l=2u ng=16 $ 80 uA, 16 ncas fingers; l = 2 um lifts gm/gds at 0.27 V of vds
 
-* pmos sources, half fixed on pbias and half steered by the cmfb
-* The branch current of 80 uA slews cc at 20 V/us. Half of it is steered, and the
-* steered device has no cascode in its control path, so the cmfb can raise it
-* several times over when the summing nodes take the tail out of saturation.
-xm5p tp pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 uA, 8 pbias fingers; gm/ID 10 leaves 50 mV of vsd margin at slow_hot
-xm5n tn pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 uA, 8 pbias fingers; gm/ID 10 leaves 50 mV of vsd margin at slow_hot
-xm5cp tp pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 uA, twice the cmfb diode
-xm5cn tn pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 40 uA, twice the cmfb diode
+* pmos sources, steered whole by the cmfb
+* The branch current of 80 uA slews cc at 20 V/us. All of it comes from the cmfb
+* mirror, so when the summing nodes rise and starve the tail, a low pg can still buy
+* more than the whole sink current and pull the outputs back.
+xm5p tp pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ 80 uA, 16 pbias fingers, four times the cmfb diode; gm/ID 10 leaves 50 mV of vsd margin at slow_hot
+xm5n tn pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ 80 uA, 16 pbias fingers, four times the cmfb diode; gm/ID 10 leaves 50 mV of vsd margin at slow_hot
 xm6p xp pcas tp vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
 xm6n xn pcas tn vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
 
@@ -42,12 +40,13 @@ xccn zn outn cap_cmim w=51.6u l=51.6u $ 4.0 pF, set by noise: the amplify connec
 
 * cmfb control
 xmc mc vctrl vss vss sg13_lv_nmos w=4.8u l=2u ng=4 $ 20 uA, four nbias fingers, so vctrl balances near the nbias voltage
-xmcc pg ncas mc vss sg13_lv_nmos w=17.16u l=2u ng=4 $ four ncas fingers give the control device the sinks' vds; at full gate drive it passes ten times its 20 uA
-xmd pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 20 uA diode of the steered sources
+xmcc pg ncas mc vss sg13_lv_nmos w=34.32u l=2u ng=8 $ eight ncas fingers keep the control device near the sinks' vds and pass twenty times its 20 uA at full drive
+xmd pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 20 uA diode of the steered sources; its gm sets the mirror pole near 60 MHz
 
-* sense capacitors
+* sense capacitors and cm loop gain
 xcsp senp vctrl cap_cmim w=8.1u l=8.1u $ 100 fF, 5% of the load
 xcsn senn vctrl cap_cmim w=8.1u l=8.1u $ 100 fF, 5% of the load
+xcvc vctrl vss cap_cmim w=11.4u l=11.4u $ 200 fF divides the sensed cm, holding the cm loop's unity near 8 MHz for 55 deg at fast_cold
 
 * refresh set a: across the sense capacitors in ph1, charged to vcm - nbias in ph2
 xcrap ratp rabp cap_cmim w=5.7u l=5.7u $ 50 fF, half the sense capacitor: a charge error falls to 2/3 each half-period

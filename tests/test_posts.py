@@ -21,13 +21,63 @@ def two_pole(frequency, dc, pole1, pole2):
     return dc / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
 
 
+def injection_runs(frequency, target, ya, yb, mode):
+    """Probe readings of both injections for a VCCS loop whose loop gain is `target`.
+
+    The amplifier is a transconductance G = target (ya + yb) from the network node into
+    its own output node, with admittances ya (amplifier side) and yb (network side).
+    """
+    g = target * (ya + yb)
+    # series voltage injection of 0.5 a side
+    network = 0.5 * ya / (g + ya + yb)
+    voltage = (network - 0.5, network, -yb * network)
+    # shunt current injection of 0.5 a side
+    node = 0.5 / (g + ya + yb)
+    current = (node, node, (g + ya) * node)
+    sign = -1 if mode == "dm" else 1
+    return [[value for quantity in run for value in (quantity, sign * quantity)] for run in (voltage, current)]
+
+
+def write_injection(path, frequency, values):
+    # wrdata order: v(oa_outp) v(oa_outn) v(outp) v(outn) i(vprobep) i(vproben)
+    order = [values[0], values[1], values[2], values[3], values[4], values[5]]
+    path.write_text("".join(
+        " ".join(f"{f:.12e} {v[k].real:.12e} {v[k].imag:.12e}" for v in order) + "\n"
+        for k, f in enumerate(frequency)))
+
+
 def write_loop_files(folder, dm_pole2=1e8):
     frequency = np.logspace(3, 10, 701)
-    write_complex(folder / "loop_dm.txt", frequency, two_pole(frequency, 2000, 1e4, dm_pole2))
-    write_complex(folder / "loop_cm.txt", frequency, two_pole(frequency, 300, 1e5, 3e7))
+    s = 2j * np.pi * frequency
+    ya = 1e-3 * (1 + s / (2 * np.pi * 3e8))
+    yb = 2.5e-3 * (1 + s / (2 * np.pi * 1e9))
+    targets = {"dm": two_pole(frequency, 2000, 1e4, dm_pole2), "cm": two_pole(frequency, 300, 1e5, 3e7)}
+    for mode, target in targets.items():
+        voltage, current = injection_runs(frequency, target, ya, yb, mode)
+        write_injection(folder / f"{mode}_voltage.txt", frequency, voltage)
+        write_injection(folder / f"{mode}_current.txt", frequency, current)
     time = np.linspace(0, 100e-9, 1001)
     response = np.where(time < 10e-9, 0, 0.01 * (1 - np.exp(-(time - 10e-9) / 3e-9)))
     (folder / "step.txt").write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, response)))
+
+
+def test_loop_gain_recovers_the_return_ratio(tmp_path):
+    write_loop_files(tmp_path)
+    frequency, dm = loop.mode_gain(tmp_path, "dm")
+    assert np.allclose(dm, two_pole(frequency, 2000, 1e4, 1e8), rtol=1e-6)
+    frequency, cm = loop.mode_gain(tmp_path, "cm")
+    assert np.allclose(cm, two_pole(frequency, 300, 1e5, 3e7), rtol=1e-6)
+
+
+def test_loop_gain_modes_are_not_mixed(tmp_path):
+    write_loop_files(tmp_path)
+    # reading a differential run as common mode cancels its probe quantities
+    (tmp_path / "cm_voltage.txt").write_text((tmp_path / "dm_voltage.txt").read_text())
+    (tmp_path / "cm_current.txt").write_text((tmp_path / "dm_current.txt").read_text())
+    with pytest.raises((measure.MeasureError, ZeroDivisionError, FloatingPointError, ValueError)):
+        with np.errstate(all="raise"):
+            frequency, cm = loop.mode_gain(tmp_path, "cm")
+            measure.phase_margin(frequency, cm)
 
 
 def test_operating_point_faults_each_kind():
@@ -50,7 +100,7 @@ def test_operating_file_garbled(tmp_path):
 def test_loop_figures(tmp_path):
     write_op(tmp_path)
     write_loop_files(tmp_path)
-    result = loop.figures(tmp_path)
+    result, _ = loop.figures(tmp_path)
     # unity of the differential loop near 20 MHz, second pole at 100 MHz
     assert result["unity_mhz"] == pytest.approx(19.6, rel=0.03)
     assert result["pm_deg"] == pytest.approx(180 - 90 - math.degrees(math.atan(19.6 / 100)), abs=1)
@@ -62,7 +112,7 @@ def test_loop_figures(tmp_path):
 def test_loop_lower_margin_with_closer_pole(tmp_path):
     write_op(tmp_path)
     write_loop_files(tmp_path, dm_pole2=2e7)
-    assert loop.figures(tmp_path)["pm_deg"] < 55
+    assert loop.figures(tmp_path)[0]["pm_deg"] < 55
 
 
 def test_loop_refuses_bad_operating_point(tmp_path):
@@ -78,18 +128,65 @@ def test_loop_missing_file(tmp_path):
         loop.figures(tmp_path)
 
 
+def write_noise_files(folder, parts, total=None):
+    """A flat spectrum and a contributions listing whose parts are given in V rms."""
+    total = total if total is not None else math.sqrt(sum(v ** 2 for v in parts.values()))
+    frequency = np.logspace(3, 10, 1401)
+    density = np.full_like(frequency, total / math.sqrt(1e10 - 1e3))
+    (folder / "noise.txt").write_text("".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(frequency, density)))
+    lines = ["inoise_total = 1.0", f"onoise_total = {total:.12e}"]
+    lines += [f"onoise_total_{name} = {value:.12e}" for name, value in parts.items()]
+    (folder / "contributions.txt").write_text("\n".join(lines) + "\n")
+
+
+NOISE_PARTS = {
+    # input pair: its device total line is ignored, its parts add
+    "n.xmdac.xcore.xopamp.xm1p.nsg13_lv_pmos": 7.0,
+    "n.xmdac.xcore.xopamp.xm1p.nsg13_lv_pmos_idid": 80e-6,
+    "n.xmdac.xcore.xopamp.xm1p.nsg13_lv_pmos_flicker": 60e-6,
+    # pair B's sampling switch, counted as kT/C instead
+    "n.xmdac.xswitches.xbtop_p.nsg13_lv_nmos_idid": 90e-6,
+    # a built-in resistor: its total stands, its thermal part repeats it
+    "r.xmdac.xcore.xopamp.xccp.r1": 20e-6,
+    "r.xmdac.xcore.xopamp.xccp.r1_thermal": 20e-6,
+}
+
+
 def test_noise_figures(tmp_path):
     write_op(tmp_path)
-    frequency = np.logspace(3, 10, 1401)
-    # 150 uV rms over 1 kHz..10 GHz from a flat density
-    density = np.full_like(frequency, 150e-6 / math.sqrt(1e10 - 1e3))
-    (tmp_path / "noise.txt").write_text("".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(frequency, density)))
-    result = noise.figures(tmp_path, 85)
-    assert result["opamp_out_uv"] == pytest.approx(150, rel=1e-3)
-    assert result["vin_uv"] == pytest.approx(math.sqrt(143.5 ** 2 + 66.2 ** 2 / 3), abs=0.5)
-    assert result["reset_uv"] == pytest.approx(66.2, abs=0.5)
-    hotter = noise.figures(tmp_path, 125)["vin_uv"]
-    assert hotter > result["vin_uv"]
+    total = math.sqrt(80e-6 ** 2 + 60e-6 ** 2 + 90e-6 ** 2 + 20e-6 ** 2)
+    write_noise_files(tmp_path, NOISE_PARTS, total)
+    result, _ = noise.figures(tmp_path, 85)
+    assert result["out_input_pair_uv"] == pytest.approx(100, rel=1e-6)
+    assert result["out_pair_b_sampling_uv"] == pytest.approx(90, rel=1e-6)
+    assert result["out_cmfb_uv"] == pytest.approx(20, rel=1e-6)
+    # pair B's switch leaves the step, the rest stays
+    assert result["opamp_out_uv"] == pytest.approx(math.sqrt(100 ** 2 + 20 ** 2), rel=1e-6)
+    expected = measure.input_noise_uv(result["opamp_out_uv"] * 1e-6, 1.2e-12, 85, 0.11e-12, 0.6e-12)
+    assert result["vin_uv"] == pytest.approx(expected, rel=1e-9)
+    # 1.2 pF at 85 C: 2kT/C is 90.8 uV
+    assert result["ktc_uv"] == pytest.approx(90.8, abs=0.1)
+    hotter, _ = noise.figures(tmp_path, 125)
+    assert hotter["vin_uv"] > result["vin_uv"]
+
+
+def test_noise_refuses_parts_that_miss_the_total(tmp_path):
+    write_op(tmp_path)
+    write_noise_files(tmp_path, NOISE_PARTS, total=200e-6)
+    with pytest.raises(measure.MeasureError):
+        noise.figures(tmp_path, 85)
+
+
+def test_noise_garbled_contributions(tmp_path):
+    write_op(tmp_path)
+    write_noise_files(tmp_path, NOISE_PARTS)
+    text = (tmp_path / "contributions.txt").read_text().replace("= 8.0", "= eight").replace("e-05", "e-0x", 1)
+    (tmp_path / "contributions.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        noise.figures(tmp_path, 85)
+    (tmp_path / "contributions.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        noise.figures(tmp_path, 85)
 
 
 def test_cpu_table_reads_both_kinds(tmp_path):
