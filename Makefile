@@ -12,7 +12,7 @@ all: rtl
 
 # python packages the project imports, installed only where they are missing
 deps:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 rtl: $(rtl_vvp)
 
