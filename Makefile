@@ -1,12 +1,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CORNER ?= typical
 CODE ?= 523
 export PYTHONPATH := $(CURDIR)/python
 
 rtl_vvp := build/rtl/adc_control.vvp
+layout_gds := build/layout/capacitor_array.gds
 
-.PHONY: all deps rtl convert test signoff tables clean
+.PHONY: all deps rtl layout convert test signoff tables clean
 
 all: rtl
 
@@ -19,6 +22,20 @@ rtl: $(rtl_vvp)
 $(rtl_vvp): rtl/adc_control.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# device cells from the kit's PCells, then the drawn cell from them
+layout: deps $(layout_gds)
+
+build/layout/devices.txt: layout/mdac_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/mdac_core.py --devices > $@
+
+build/layout/devices.done: build/layout/devices.txt layout/devices.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd devices=$< -r layout/devices.py
+	touch $@
+
+$(layout_gds): build/layout/devices.done layout/mdac_core.py
+	$(PYTHON) layout/mdac_core.py
 
 convert: deps rtl
 	$(SIGNOFF) sim signoff/oshcyc.toml convert --corner $(CORNER) --at dc_code=$(CODE)
