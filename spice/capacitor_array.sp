@@ -27,24 +27,5 @@ xcsb_n2 b_tp_n b_cs_n cap_cmim w=12.86u l=12.86u
 xcfb_n1 b_tp_n outn cap_cmim w=12.86u l=12.86u
 xcfb_n2 b_tp_n outn cap_cmim w=12.86u l=12.86u
 
-* estimated wire loads, not extracted
-* top plates: 3 fF of routing to the switches each
-cw_atp_p a_tp_p vss 3f
-cw_atp_n a_tp_n vss 3f
-cw_btp_p b_tp_p vss 3f
-cw_btp_n b_tp_n vss 3f
-* bottom plates: metal5 plate over substrate (1.2 fF) and routing
-cw_acs_p a_cs_p vss 5f
-cw_acs_n a_cs_n vss 5f
-cw_acf_p a_cf_p vss 5f
-cw_acf_n a_cf_n vss 5f
-cw_bcs_p b_cs_p vss 5f
-cw_bcs_n b_cs_n vss 5f
-cw_bcf_p outp vss 5f
-cw_bcf_n outn vss 5f
-* summing-node side to output coupling, held under 0.1 fF by the shielded layout
-cw_ao_p a_tp_p outp 0.05f
-cw_ao_n a_tp_n outn 0.05f
-cw_bo_p b_tp_p outp 0.05f
-cw_bo_n b_tp_n outn 0.05f
+* no wire loads here: the layout is drawn, and its extracted netlist carries them
 .ends capacitor_array
