@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)/python
 rtl_vvp := build/rtl/adc_control.vvp
 layout_gds := build/layout/capacitor_array.gds
 
-.PHONY: all deps rtl layout convert test signoff tables clean
+.PHONY: all deps rtl layout picture convert test signoff tables clean
 
 all: rtl
 
@@ -36,6 +36,11 @@ build/layout/devices.done: build/layout/devices.txt layout/devices.py
 
 $(layout_gds): build/layout/devices.done layout/mdac_core.py
 	$(PYTHON) layout/mdac_core.py
+
+# the committed picture of the drawn cell
+picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd gds=$(layout_gds) \
+		-rd png=doc/capacitor_array.png -r layout/picture.py
 
 convert: deps rtl
 	$(SIGNOFF) sim signoff/oshcyc.toml convert --corner $(CORNER) --at dc_code=$(CODE)

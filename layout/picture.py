@@ -1,0 +1,28 @@
+# Draws a GDS to a PNG with the kit's layer colours, for doc/ (make picture).
+# klayout -zz -rd gds=build/layout/capacitor_array.gds -rd png=doc/capacitor_array.png -r layout/picture.py
+import os
+
+import pya
+
+WIDTH = 560
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+
+# vias hide the plates at this scale
+hidden = {"Vmim", "Via3", "Via4", "TopVia1", "TopVia2"}
+layer = view.begin_layers()
+while not layer.at_end():
+    properties = layer.current()
+    properties.visible = properties.visible and properties.source_layer > 0 and not any(
+        properties.name.startswith(name + ".") for name in hidden)
+    view.set_layer_properties(layer, properties)
+    layer.next()
+
+box = view.active_cellview().cell.dbbox()
+height = round(WIDTH * box.height() / box.width())
+view.save_image(png, WIDTH, height)
+print(f"{png}: {WIDTH} x {height}")
