@@ -99,8 +99,9 @@ Findings on the plan
      - A swapped Cs and Cf unit leaves LVS clean and no figure moved.
      - moderate
      - The planted layout fault wires one Cs unit of pair A to Cf's node.
-     - The analog configuration's lvs with the patch applied (later, with the drawn
-       core).
+     - lvs of the capacitor pairs with ``tests/faults/layout_cs_to_cf.patch`` applied
+       fails (Cs 165.38 um², Cf 496.14 um² against 330.76 um² each), and the
+       ``[[fault]]`` entry of ``signoff/mdac_core.toml`` repeats it.
 
 Findings on the phase-generator timing
 --------------------------------------

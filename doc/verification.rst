@@ -1,8 +1,9 @@
 Verification record
 ===================
 
-All figures on this page come from the schematic (no layout is drawn yet), simulated
-in ngspice 45 with one thread a run, at the corners of the locked limits.
+All figures on this page come from the schematic, simulated before the capacitor
+pairs were drawn, in ngspice 45 with one thread a run, at the corners of the locked
+limits. The drawn pairs and their extracted figures are in Layout of the MDAC core.
 
 Whole-circuit conversion time
 -----------------------------

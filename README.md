@@ -32,9 +32,11 @@ their reasons.
 |---|---|
 | `make convert` | the main job: one conversion at the typical corner (code 523), whole circuit on transistors with the logic in the loop |
 | `make test` | the tests: measurement code, the conversion control in Icarus, the phase-generator checks |
+| `make layout` | the drawn capacitor pairs, `build/layout/capacitor_array.gds`, from the kit's PCells (KLayout) and gdstk |
 
-`make signoff` runs the whole sign-off, and `make tables` regenerates the gm/ID and
-inverter tables in `python/oshcyc/tables/`. `.ci/run` installs what the project uses,
+`make signoff` runs the whole sign-off, `make tables` regenerates the gm/ID and
+inverter tables in `python/oshcyc/tables/`, and `make picture` redraws
+`doc/capacitor_array.png`. The layout also needs KLayout and gdstk. `.ci/run` installs what the project uses,
 runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Layout of the project
@@ -45,14 +47,17 @@ runs `make test` and then `signoff run` on every configuration in `signoff/`.
 | `rtl/` | adc_control.sv, the conversion control |
 | `benches/` | plain ngspice decks of the loop, noise, comparator and phase-generator benches |
 | `python/oshcyc/` | the command benches (convert, power, residue, settling, startup), the measurements, the gm/ID tables and their generator |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the gdstk script of the MDAC core, the KLayout scripts of its device cells and its picture |
+| `signoff/` | the sign-off configurations (the converter, and the drawn MDAC core), the locked limits and the pending list |
 | `doc/` | design review, timing, verification record and design failures |
 | `tests/` | pytest tests and the Icarus testbench of the conversion control |
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the CI run
-of `.ci/run` in a fresh clone on 2026-12-23, which ended `SIGNOFF OPEN`. The worst value
+Every figure below comes from the schematic, from the CI run of `.ci/run` in a fresh
+clone on 2026-12-23, which ended `SIGNOFF OPEN`. That run predates the drawn capacitor
+pairs, which `signoff/oshcyc.toml` now simulates as extracted, and the table has not
+been remade since. The layout and its figures are in `doc/layout.rst`. The worst value
 over the row's corners is given with the corner that set it.
 
 | Row | Limit | Figure | Where | Status |
