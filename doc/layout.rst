@@ -101,6 +101,13 @@ capacitor and not to the ratio. The coupling row therefore takes the excess of
 side), and ``python/oshcyc/coupling.py`` refuses a netlist where the two do not have
 the same units.
 
+With the extracted pairs and every other block as schematic, ``signoff sim
+signoff/oshcyc.toml residue --corner typical`` gave residue gain errors of -0.0018 %
+(pair A) and -0.0259 % (pair B), and the loop bench at typical gave 72.8 degrees of
+phase margin and 45.9 MHz of unity-gain frequency (73.5 degrees and 47.0 MHz with
+the pairs as schematic and no wire loads). No other corner or bench was run on the
+extracted pairs.
+
 The planted fault ``tests/faults/layout_cs_to_cf.patch`` lands the bottom plate of one
 Cs unit of pair A on the Cf track. LVS then fails with Cs at 165.38 um² and Cf at
 496.14 um² of MIM against 330.76 um² each in the schematic.
