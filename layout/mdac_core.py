@@ -6,7 +6,7 @@ import gdstk
 BUILD = Path("build/layout")
 
 # capacitor units
-UNIT_UM = 12.86       # 248 fF of area and 2 fF of fringe, as in spice/capacitor_array.sp
+UNIT_UM = 14.12       # 299 fF of area and 3 fF of fringe, as in spice/capacitor_array.sp
 UNITS_PER_CAP = 2     # even, so that each capacitor has a common centroid
 
 # layers
