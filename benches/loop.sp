@@ -1,5 +1,7 @@
 loop gain of the differential and common-mode loops, cut at the op-amp outputs, pair A amplifying
 
+.include $ROOT/spice/mdac_core.sp
+
 * supplies, references and inputs
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -84,19 +86,18 @@ rd_ph2 d_ph2 ph2 50
 rd_ph2b d_ph2b ph2b 50
 rd_lclk d_lclk lclk 50
 
-* circuit as mdac and mdac_core join it, with both comparators as the load in reset
+* circuit as mdac joins it, with both comparators as the load in reset
 * The op-amp's outputs (oa_outp, oa_outn) reach the network (outp, outn) through the
-* probe sources below; the cmfb sense ports sit on the network side, so one cut opens
-* both the differential and the common-mode loop.
+* probe sources below; the cmfb senses the network side, so one cut opens both the
+* differential and the common-mode loop.
 xbias iref vrefp vrefn vcm vcmi vth_hi vth_lo nbias ncas pbias pcas vdd 0 bias
 xswitches vinp vinn vrefp vrefn vcmi a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n
 + b_tp_p b_tp_n b_cs_p b_cs_n sp sn outp outn cmp_p cmp_n
 + a_in a_in_b a_top a_sum a_fb a_fb_b a_cso a_cso_b a_up a_up_b a_dn a_dn_b a_zero a_zero_b
 + b_top b_sum b_cso b_cso_b b_up b_up_b b_dn b_dn_b b_zero b_zero_b s_rst
 + mux_vin mux_vin_b mux_res mux_res_b vdd 0 mdac_switches
-xopamp sn sp oa_outp oa_outn outp outn vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd 0 opamp
-xcaps a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n outp outn vdd 0
-+ capacitor_array
+xcore a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n
++ sp sn oa_outp oa_outn outp outn vctrl vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd 0 mdac_core
 xcmp_hi cmp_p cmp_n vth_hi vth_lo lclk q_hi qb_hi vdd 0 comparator
 xcmp_lo cmp_p cmp_n vth_lo vth_hi lclk q_lo qb_lo vdd 0 comparator
 
@@ -125,7 +126,7 @@ lsp sp vcmi 1g
 lsn sn vcmi 1g
 vcoarse sense_coarse 0 dc 0
 vsense sense sense_coarse dc 0
-lsense sense xopamp.vctrl 1g
+lsense sense vctrl 1g
 
 .option method=gear reltol=1e-4
 
@@ -140,7 +141,7 @@ repeat 4
   alter vcoarse dc = base
   let stop = span
   dc vsense 0 $&stop $&step
-  let gap = (v(outp) + v(outn))/2 - v(xopamp.vctrl) - (v(vcm) - v(nbias))
+  let gap = (v(outp) + v(outn))/2 - v(vctrl) - (v(vcm) - v(nbias))
   let count = length(gap)
   let k = 0
   let found = -1
@@ -171,33 +172,15 @@ let base = base + share*last
 alter vcoarse dc = base
 op
 
-* operating point and saturation of every op-amp and bias device
+* operating point, and vds, vdsat and current of every device for the saturation check
 let cmerr = (v(outp) + v(outn))/2 - v(vcm)
 let sperr = v(sp) - v(vcmi)
 let snerr = v(sn) - v(vcmi)
 echo "cm_err $&cmerr" > op.txt
 echo "sp_err $&sperr" >> op.txt
 echo "sn_err $&snerr" >> op.txt
-foreach dev xm0 xm1p xm1n xm5p xm5n xm6p xm6n xm7p xm7n xmd
-  let vds = abs(@n.xopamp.{$dev}.nsg13_lv_pmos[vds])
-  let vdsat = abs(@n.xopamp.{$dev}.nsg13_lv_pmos[vdss])
-  echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt
-end
-foreach dev xm3p xm3n xm4p xm4n xm8p xm8n xmc
-  let vds = abs(@n.xopamp.{$dev}.nsg13_lv_nmos[vds])
-  let vdsat = abs(@n.xopamp.{$dev}.nsg13_lv_nmos[vdss])
-  echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt
-end
-foreach dev xmp0 xmpn xmpg xmpr xmpcr xmpv
-  let vds = abs(@n.xbias.{$dev}.nsg13_lv_pmos[vds])
-  let vdsat = abs(@n.xbias.{$dev}.nsg13_lv_pmos[vdss])
-  echo "dev xbias.$dev $&vds $&vdsat" >> op.txt
-end
-foreach dev xmnr xmn0 xmng xmnp xmnm xmncm xmnv
-  let vds = abs(@n.xbias.{$dev}.nsg13_lv_nmos[vds])
-  let vdsat = abs(@n.xbias.{$dev}.nsg13_lv_nmos[vdss])
-  echo "dev xbias.$dev $&vds $&vdsat" >> op.txt
-end
+set width=300
+show all : vds vdss ids > devices.txt
 destroy all
 
 * four injections: voltage then current, differential then common mode

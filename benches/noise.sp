@@ -1,6 +1,6 @@
 noise sampled by pair B, mdac in the amplify connection of pair A
 
-.include $ROOT/spice/mdac.sp
+
 .include $ROOT/spice/mdac_core.sp
 
 * supplies, references and inputs
@@ -87,10 +87,13 @@ rd_lclk d_lclk lclk 50
 
 * circuit, with both comparators as the load in reset
 xbias iref vrefp vrefn vcm vcmi vth_hi vth_lo nbias ncas pbias pcas vdd 0 bias
-xmdac vinp vinn vrefp vrefn vcmi vcm outp outn cmp_p cmp_n
+xswitches vinp vinn vrefp vrefn vcmi a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n
++ b_tp_p b_tp_n b_cs_p b_cs_n sp sn outp outn cmp_p cmp_n
 + a_in a_in_b a_top a_sum a_fb a_fb_b a_cso a_cso_b a_up a_up_b a_dn a_dn_b a_zero a_zero_b
 + b_top b_sum b_cso b_cso_b b_up b_up_b b_dn b_dn_b b_zero b_zero_b s_rst
-+ mux_vin mux_vin_b mux_res mux_res_b ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd 0 mdac
++ mux_vin mux_vin_b mux_res mux_res_b vdd 0 mdac_switches
+xcore a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n
++ sp sn outp outn outp outn vctrl vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd 0 mdac_core
 xcmp_hi cmp_p cmp_n vth_hi vth_lo lclk q_hi qb_hi vdd 0 comparator
 xcmp_lo cmp_p cmp_n vth_lo vth_hi lclk q_lo qb_lo vdd 0 comparator
 
@@ -109,11 +112,11 @@ cw_qblo qb_lo 0 10f
 * their dc instead; above 1 kHz each is 10^4 times the node's own reactance.
 * vsense is solved in the control section so that the sense capacitors hold
 * vcm - nbias, as the refresh leaves them; vcoarse carries it at full precision.
-lsp xmdac.sp vcmi 1g
-lsn xmdac.sn vcmi 1g
+lsp sp vcmi 1g
+lsn sn vcmi 1g
 vcoarse sense_coarse 0 dc 0
 vsense sense sense_coarse dc 0
-lsense sense xmdac.xcore.xopamp.vctrl 1g
+lsense sense vctrl 1g
 
 * noise as pair B holds it
 * Pair B keeps the charge on its top plates when its top-plate switch opens, so the
@@ -121,7 +124,7 @@ lsense sense xmdac.xcore.xopamp.vctrl 1g
 * side, and differentially. Its own switches and capacitors then filter the op-amp
 * noise above their bandwidth, while their kT/C stays in the reading although the
 * estimate counts it again for the next sample. The probe draws no current.
-esample sample 0 vol='(v(outp) + v(xmdac.b_cs_p))/2 - v(xmdac.b_tp_p) - (v(outn) + v(xmdac.b_cs_n))/2 + v(xmdac.b_tp_n)'
+esample sample 0 vol='(v(outp) + v(b_cs_p))/2 - v(b_tp_p) - (v(outn) + v(b_cs_n))/2 + v(b_tp_n)'
 
 * klu gives wrong .noise results on this machine
 .option method=gear reltol=1e-4 sparse
@@ -137,7 +140,7 @@ repeat 4
   alter vcoarse dc = base
   let stop = span
   dc vsense 0 $&stop $&step
-  let gap = (v(outp) + v(outn))/2 - v(xmdac.xcore.xopamp.vctrl) - (v(vcm) - v(nbias))
+  let gap = (v(outp) + v(outn))/2 - v(vctrl) - (v(vcm) - v(nbias))
   let count = length(gap)
   let k = 0
   let found = -1
@@ -168,33 +171,15 @@ let base = base + share*last
 alter vcoarse dc = base
 op
 
-* operating point
+* operating point, and vds, vdsat and current of every device for the saturation check
 let cmerr = (v(outp) + v(outn))/2 - v(vcm)
-let sperr = v(xmdac.sp) - v(vcmi)
-let snerr = v(xmdac.sn) - v(vcmi)
+let sperr = v(sp) - v(vcmi)
+let snerr = v(sn) - v(vcmi)
 echo "cm_err $&cmerr" > op.txt
 echo "sp_err $&sperr" >> op.txt
 echo "sn_err $&snerr" >> op.txt
-foreach dev xm0 xm1p xm1n xm5p xm5n xm6p xm6n xm7p xm7n xmd
-  let vds = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_pmos[vds])
-  let vdsat = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_pmos[vdss])
-  echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt
-end
-foreach dev xm3p xm3n xm4p xm4n xm8p xm8n xmc
-  let vds = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_nmos[vds])
-  let vdsat = abs(@n.xmdac.xcore.xopamp.{$dev}.nsg13_lv_nmos[vdss])
-  echo "dev xopamp.$dev $&vds $&vdsat" >> op.txt
-end
-foreach dev xmp0 xmpn xmpg xmpr xmpcr xmpv
-  let vds = abs(@n.xbias.{$dev}.nsg13_lv_pmos[vds])
-  let vdsat = abs(@n.xbias.{$dev}.nsg13_lv_pmos[vdss])
-  echo "dev xbias.$dev $&vds $&vdsat" >> op.txt
-end
-foreach dev xmnr xmn0 xmng xmnp xmnm xmncm xmnv
-  let vds = abs(@n.xbias.{$dev}.nsg13_lv_nmos[vds])
-  let vdsat = abs(@n.xbias.{$dev}.nsg13_lv_nmos[vdss])
-  echo "dev xbias.$dev $&vds $&vdsat" >> op.txt
-end
+set width=300
+show all : vds vdss ids > devices.txt
 destroy all
 
 * noise, with every device's integrated share kept for the rppd check

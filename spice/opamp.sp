@@ -1,5 +1,5 @@
 * opamp: pmos-input folded cascode, class-a second stage, miller compensation, switched-capacitor cmfb
-.subckt opamp inp inn outp outn senp senn vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss
+.subckt opamp inp inn outp outn senp senn vctrl vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss
 
 * Current sources of one kind share the current density, length and finger width of
 * their reference in bias, so every ratio is a finger count. A 5 uA finger is 1.2 um
@@ -40,7 +40,7 @@ xccn zn outn cap_cmim w=51.6u l=51.6u $ 4.0 pF, set by noise: the amplify connec
 
 * cmfb control
 xmc mc vctrl vss vss sg13_lv_nmos w=4.8u l=2u ng=4 $ 20 uA, four nbias fingers, so vctrl balances near the nbias voltage
-xmcc pg ncas mc vss sg13_lv_nmos w=34.32u l=2u ng=8 $ eight ncas fingers keep the control device near the sinks' vds and pass twenty times its 20 uA at full drive
+xmcc pg ncas mc vss sg13_lv_nmos w=17.16u l=2u ng=4 $ four ncas fingers give the control device the sinks' vds and pass ten times its 20 uA at full drive
 xmd pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 20 uA diode of the steered sources; its gm sets the mirror pole near 60 MHz
 
 * sense capacitors and cm loop gain

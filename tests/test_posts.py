@@ -6,10 +6,57 @@ import pytest
 from oshcyc import loop, measure, noise, operating
 
 
-def write_op(folder, cm=1e-3, sp=2e-3, devices=(("xm1", 0.3, 0.1), ("xm2", 0.2, 0.15))):
+def show_listing(devices):
+    """ngspice 'show all : vds vdss ids' text for (name, vds, vdsat, ids) tuples, with a capacitor block."""
+    lines = [" Capacitor: Fixed capacitor", "     device                cw_one", "      model                     C",
+             "        vds             ?????????", "       vdss             ?????????", "        ids             ?????????", ""]
+    for start in range(0, len(devices), 3):
+        block = devices[start:start + 3]
+        lines.append(" PSP103VA: A simulator independent device loaded with OSDI")
+        lines.append("     device " + " ".join(f"{d[0]:>21s}" for d in block))
+        lines.append("      model " + " ".join(f"{'m':>21s}" for d in block))
+        for k, name in enumerate(("vds", "vdss", "ids"), 1):
+            lines.append(f"{name:>11s} " + " ".join(f"{d[k]:>21.6g}" for d in block))
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+DEVICES = (("n.xcore.xopamp.xm1p.n", 0.3, 0.1, 1e-4), ("n.xbias.xmnr.nsg13_lv", 0.2, 0.15, 1e-5),
+           ("n.xcore.xopamp.xsa1n.n", 1e-6, 0.1, 1e-12), ("n.xswitches.xatop_p.n", 0.01, 0.2, 1e-4))
+
+
+def write_op(folder, cm=1e-3, sp=2e-3, devices=DEVICES):
     lines = [f"cm_err {cm}", f"sp_err {sp}", f"sn_err {-sp}"]
-    lines += [f"dev {name} {vds} {vdsat}" for name, vds, vdsat in devices]
     (folder / "op.txt").write_text("\n".join(lines) + "\n")
+    (folder / "devices.txt").write_text(show_listing(list(devices)))
+
+
+def test_operating_reads_only_checked_devices_that_carry_current(tmp_path):
+    write_op(tmp_path)
+    values, devices = operating.read(tmp_path / "op.txt")
+    # the cmfb switch carries no current and the mdac switch lies outside the op-amp and bias
+    assert devices == {"n.xcore.xopamp.xm1p.n": (0.3, 0.1), "n.xbias.xmnr.nsg13_lv": (0.2, 0.15)}
+    assert values["sp_err"] == pytest.approx(2e-3)
+    assert operating.least_margin(devices) == (pytest.approx(0.05), "n.xbias.xmnr.nsg13_lv")
+    swapped = {"a": (0.2, 0.15), "b": (0.3, 0.1)}
+    assert operating.least_margin(swapped)[1] == "a"
+    assert operating.least_margin(dict(reversed(list(swapped.items()))))[1] == "a"
+
+
+def test_operating_listing_garbled(tmp_path):
+    write_op(tmp_path)
+    text = (tmp_path / "devices.txt").read_text()
+    (tmp_path / "devices.txt").write_text(text.replace("0.15", "x0.15"))
+    with pytest.raises(measure.MeasureError):
+        operating.read(tmp_path / "op.txt")
+    # a value row short of one device
+    lines = [line for line in text.splitlines() if not line.strip().startswith("ids")]
+    (tmp_path / "devices.txt").write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        operating.read(tmp_path / "op.txt")
+    (tmp_path / "devices.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        operating.read(tmp_path / "op.txt")
 
 
 def write_complex(path, frequency, values):
@@ -89,10 +136,11 @@ def test_operating_point_faults_each_kind():
 
 
 def test_operating_file_garbled(tmp_path):
+    write_op(tmp_path)
     (tmp_path / "op.txt").write_text("cm_err 1e-3\nsp_err x\n")
     with pytest.raises(measure.MeasureError):
         operating.read(tmp_path / "op.txt")
-    (tmp_path / "op.txt").write_text("cm_err 1e-3\nsp_err 1e-3\nsn_err 1e-3\n")
+    (tmp_path / "op.txt").write_text("cm_err 1e-3\nsp_err 1e-3\n")
     with pytest.raises(measure.MeasureError):
         operating.read(tmp_path / "op.txt")
 
