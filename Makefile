@@ -43,7 +43,7 @@ picture: layout
 		-rd png=doc/capacitor_array.png -r layout/picture.py
 
 convert: deps rtl
-	$(SIGNOFF) sim signoff/oshcyc.toml convert --corner $(CORNER) --at dc_code=$(CODE)
+	$(PYTHON) -m oshcyc.convert --corner $(CORNER) --code $(CODE)
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

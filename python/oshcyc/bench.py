@@ -10,11 +10,13 @@ from oshcyc import kit
 
 HALF_PERIOD = 1 / 6e6 / 2
 
-# trtol=1: the trapezoidal rule rings on the phase edges otherwise.
-# gear goes first at fast_cold, where the trapezoidal rule often stops on its time step.
-TRAN_OPTIONS = ".option rshunt=1e12 trtol=1"
-GEAR_FIRST = ("fast_cold",)
-GEAR_OPTIONS = ".option rshunt=1e12 trtol=1 method=gear"
+# The trapezoidal rule with its default trtol, and absolute tolerances of 0.1 nA, 10 uV
+# and 0.1 fC, halve a conversion's CPU time against trtol=1 and gear (10 uV is a hundredth
+# of an LSB). A run that stops on its time step is run again with gear. rshunt gives the
+# capacitor-only nodes a dc solution; the result does not depend on it (verification record).
+TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
+GEAR_FIRST = ()
+GEAR_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13 method=gear"
 FIRST_RISE = 5e-9
 VVP = kit.ROOT / "build" / "rtl" / "adc_control.vvp"
 

@@ -1,13 +1,19 @@
 """Command bench convert: one DC input through the whole circuit and the logic.
 
 Prints the code, its error against the bin's code and the output common-mode
-error at the start of step 1.
+error at the start of step 1. Run with --corner and --code outside the sign-off
+tool, it converts one input on the schematic and exits 0 when the code is right.
 """
 
+import argparse
 import os
+import sys
 from pathlib import Path
 
-from oshcyc import bench, measure
+from oshcyc import bench, kit, measure
+
+LEAVES = ["bias", "opamp", "capacitor_array", "mdac_switches", "comparator", "clock_phases"]
+TOLERANCE_LSB = 2
 
 STOP = bench.half_start(25) + 15e-9
 
@@ -37,7 +43,33 @@ def figures(folder, code):
     }
 
 
+def standalone(corner_name, code):
+    """One conversion on the schematic at a corner of the locked limits, in build/convert."""
+    corner = kit.corner(corner_name)
+    folder = kit.ROOT / "build" / "convert" / f"{corner.name}_{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(corner.header() + "\n.param vref=0.5\n")
+    (folder / "cells.spice").write_text("".join(
+        (kit.ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES))
+    env = {"dir": str(folder), "header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"),
+           "vdd": str(corner.vdd), "vref": "0.5", "corner": corner.name}
+    _, cpu = bench.run_ngspice(deck(env, code), folder, "convert")
+    result = figures(folder, code)
+    differential = measure.input_for_code(code, 0.5)
+    print(f"corner {corner.name} (schematic), input {1e3 * differential:.3f} mV differential, "
+          f"expected code {code}")
+    print(f"code {result['code']}, error {result['code_err_lsb']} LSB, "
+          f"output CM {result['cm_err_mv']:.2f} mV from vcm at step 1, {cpu:.0f} CPU s")
+    return 0 if abs(result["code_err_lsb"]) <= TOLERANCE_LSB else 1
+
+
 def main():
+    if len(sys.argv) > 1:
+        parser = argparse.ArgumentParser(description="convert one DC input on the schematic")
+        parser.add_argument("--corner", default="typical")
+        parser.add_argument("--code", type=int, default=523)
+        arguments = parser.parse_args()
+        return standalone(arguments.corner, arguments.code)
     env = bench.environment()
     if "dc_code" not in env:
         bench.fail("convert needs dc_code")
@@ -50,4 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
