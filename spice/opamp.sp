@@ -27,10 +27,10 @@ xm6p xp pcas tp vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; g
 xm6n xn pcas tn vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
 
 * class-a output stage
-xm7p outp xp vdd vdd sg13_lv_pmos w=50u l=0.26u ng=15 $ gm/ID 12 at 120 uA: its vsg is the headroom of the pmos source and cascode
-xm7n outn xn vdd vdd sg13_lv_pmos w=50u l=0.26u ng=15 $ gm/ID 12 at 120 uA: its vsg is the headroom of the pmos source and cascode
-xm8p outp nbias vss vss sg13_lv_nmos w=28.8u l=2u ng=24 $ 120 uA, 24 nbias fingers: slews cc and the load at 20 V/us
-xm8n outn nbias vss vss sg13_lv_nmos w=28.8u l=2u ng=24 $ 120 uA, 24 nbias fingers: slews cc and the load at 20 V/us
+xm7p outp xp vdd vdd sg13_lv_pmos w=66.7u l=0.26u ng=20 $ gm/ID 12 at 160 uA: its vsg is the headroom of the pmos source and cascode
+xm7n outn xn vdd vdd sg13_lv_pmos w=66.7u l=0.26u ng=20 $ gm/ID 12 at 160 uA: its vsg is the headroom of the pmos source and cascode
+xm8p outp nbias vss vss sg13_lv_nmos w=38.4u l=2u ng=32 $ 160 uA, 32 nbias fingers: slews cc and the load at 25 V/us, which ends the slew without a ringing tail
+xm8n outn nbias vss vss sg13_lv_nmos w=38.4u l=2u ng=32 $ 160 uA, 32 nbias fingers: slews cc and the load at 25 V/us, which ends the slew without a ringing tail
 
 * miller compensation with nulling resistors
 xrzp xp zp vss rppd w=1u l=3.6u $ 1 kohm, above 1/gm7 for a left-half-plane zero
