@@ -88,19 +88,5 @@ xsb7p nbias ph1b rbbp vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set 
 xsb8n nbias ph1 rbbn vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, as set a
 xsb8p nbias ph1b rbbn vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set a
 
-* estimated wire loads, not extracted
-cw_tail tail vss 5f
-cw_fp fp vss 5f
-cw_fn fn vss 5f
-cw_tp tp vss 5f
-cw_tn tn vss 5f
-cw_xp xp vss 5f
-cw_xn xn vss 5f
-cw_zp zp vss 3f
-cw_zn zn vss 3f
-* outputs: 10 fF of cc bottom plate over substrate and 10 fF of routing
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_vctrl vctrl vss 3f
-cw_pg pg vss 3f
+* no wire loads here: the layout is drawn, and its extracted netlist carries them
 .ends opamp
