@@ -7,7 +7,7 @@ CODE ?= 523
 export PYTHONPATH := $(CURDIR)/python
 
 rtl_vvp := build/rtl/adc_control.vvp
-layout_gds := build/layout/capacitor_array.gds
+layout_gds := build/layout/mdac_core.gds
 
 .PHONY: all deps rtl layout picture convert test signoff tables clean
 
@@ -40,7 +40,7 @@ $(layout_gds): build/layout/devices.done layout/mdac_core.py
 # the committed picture of the drawn cell
 picture: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd gds=$(layout_gds) \
-		-rd png=doc/capacitor_array.png -r layout/picture.py
+		-rd png=doc/mdac_core.png -r layout/picture.py
 
 convert: deps rtl
 	$(SIGNOFF) sim signoff/oshcyc.toml convert --corner $(CORNER) --at dc_code=$(CODE)

@@ -8,8 +8,8 @@
 
 * input pair and tail
 xm0 tail pbias vdd vdd sg13_lv_pmos w=270u l=1u ng=54 $ 270 uA, 54 pbias fingers; gm1 with cc sets gbw near 60 MHz at slow_hot
-xm1p fp inp tail tail sg13_lv_pmos w=110u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node
-xm1n fn inn tail tail sg13_lv_pmos w=110u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node
+xm1p fp inp tail tail sg13_lv_pmos w=109.98u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node; 3.055 um fingers, on the grid
+xm1n fn inn tail tail sg13_lv_pmos w=109.98u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node; 3.055 um fingers, on the grid
 
 * folding sinks and nmos cascodes
 xm3p fp nbias vss vss sg13_lv_nmos w=51.6u l=2u ng=43 $ 215 uA, 43 nbias fingers: half the tail and the branch
@@ -27,8 +27,8 @@ xm6p xp pcas tp vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; g
 xm6n xn pcas tn vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
 
 * class-a output stage
-xm7p outp xp vdd vdd sg13_lv_pmos w=50u l=0.26u ng=15 $ gm/ID 12 at 120 uA: its vsg is the headroom of the pmos source and cascode
-xm7n outn xn vdd vdd sg13_lv_pmos w=50u l=0.26u ng=15 $ gm/ID 12 at 120 uA: its vsg is the headroom of the pmos source and cascode
+xm7p outp xp vdd vdd sg13_lv_pmos w=50.025u l=0.26u ng=15 $ gm/ID 12 at 120 uA: its vsg is the headroom of the pmos source and cascode; 3.335 um fingers, on the grid
+xm7n outn xn vdd vdd sg13_lv_pmos w=50.025u l=0.26u ng=15 $ gm/ID 12 at 120 uA: its vsg is the headroom of the pmos source and cascode; 3.335 um fingers, on the grid
 xm8p outp nbias vss vss sg13_lv_nmos w=28.8u l=2u ng=24 $ 120 uA, 24 nbias fingers: slews cc and the load at 20 V/us
 xm8n outn nbias vss vss sg13_lv_nmos w=28.8u l=2u ng=24 $ 120 uA, 24 nbias fingers: slews cc and the load at 20 V/us
 
