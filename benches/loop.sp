@@ -1,6 +1,9 @@
 loop gain of the differential and common-mode loops, cut at the op-amp outputs, pair A amplifying
 
 .include $ROOT/spice/mdac_core.sp
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/mdac_switches.sp
+.include $ROOT/spice/comparator.sp
 
 * supplies, references and inputs
 vdd vdd 0 {vdd}

@@ -2,6 +2,9 @@ noise sampled by pair B, mdac in the amplify connection of pair A
 
 
 .include $ROOT/spice/mdac_core.sp
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/mdac_switches.sp
+.include $ROOT/spice/comparator.sp
 
 * supplies, references and inputs
 vdd vdd 0 {vdd}

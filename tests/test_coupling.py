@@ -3,7 +3,8 @@ import pytest
 from oshcyc import coupling
 from oshcyc.measure import MeasureError
 
-PORTS = "a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n outp outn vdd vss"
+PORTS = ("a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n sp sn amp_outp amp_outn outp outn "
+         "vctrl vcm vdd vss")
 UNITS = """X1 b_tp_p b_cs_p cap_cmim l=12.86u w=12.86u
 X2 b_tp_p outp cap_cmim l=12.86u w=12.86u
 X3 b_tp_n b_cs_n cap_cmim l=12.86u w=12.86u
@@ -12,8 +13,8 @@ X4 b_tp_n outn cap_cmim l=12.86u w=12.86u
 
 
 def netlist(tmp_path, body, units=UNITS, ports=PORTS):
-    path = tmp_path / "capacitor_array.spice"
-    path.write_text(f"* extracted\n.subckt capacitor_array {ports}\n{units}{body}.ends capacitor_array\n")
+    path = tmp_path / "mdac_core.spice"
+    path.write_text(f"* extracted\n.subckt mdac_core {ports}\n{units}{body}.ends mdac_core\n")
     return path
 
 
@@ -24,6 +25,15 @@ def test_cross_coupling_read_in_ff(tmp_path):
     assert values["b_tp_n_outp_ff"] == pytest.approx(0.04)
     assert values["a_tp_n_outp_ff"] == 0
     assert values["coupling_ff"] == pytest.approx(0.25)
+
+
+def test_op_amp_summing_node_to_op_amp_output(tmp_path):
+    path = netlist(tmp_path, "C1 amp_outn sp 0.12f\nC2 sn amp_outp 0.03f\nC3 sp outp 0.02f\n")
+    values = coupling.figures(path)
+    assert values["sp_amp_outn_ff"] == pytest.approx(0.12)
+    assert values["sn_amp_outp_ff"] == pytest.approx(0.03)
+    assert values["sp_outp_ff"] == pytest.approx(0.02)
+    assert values["coupling_ff"] == pytest.approx(0.12)
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.07), (0.07, 0.3)])
@@ -62,9 +72,10 @@ def test_garbled_netlist_fails(tmp_path, body):
         coupling.figures(netlist(tmp_path, body))
 
 
-def test_missing_port_fails(tmp_path):
+@pytest.mark.parametrize("port", [" outn", " amp_outp", " sn"])
+def test_missing_port_fails(tmp_path, port):
     with pytest.raises(MeasureError):
-        coupling.figures(netlist(tmp_path, "C1 a_tp_p vss 1f\n", ports=PORTS.replace(" outn", "")))
+        coupling.figures(netlist(tmp_path, "C1 a_tp_p vss 1f\n", ports=PORTS.replace(port, "")))
 
 
 def test_other_cell_fails(tmp_path):

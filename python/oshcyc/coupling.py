@@ -1,4 +1,4 @@
-"""Coupling from the summing nodes to the outputs in an extracted capacitor array."""
+"""Coupling from the summing nodes and top plates to the outputs in the extracted MDAC core."""
 
 import os
 import sys
@@ -6,9 +6,9 @@ from pathlib import Path
 
 from oshcyc.measure import MeasureError
 
-CELL = "capacitor_array"
-SUMMING = ["a_tp_p", "a_tp_n", "b_tp_p", "b_tp_n"]
-OUTPUTS = ["outp", "outn"]
+CELL = "mdac_core"
+SUMMING = ["sp", "sn", "a_tp_p", "a_tp_n", "b_tp_p", "b_tp_n"]
+OUTPUTS = ["outp", "outn", "amp_outp", "amp_outn"]
 
 # Pair B's Cf sits between its summing node and an output, and every unit's top plate
 # couples to its own bottom-plate rim. Cs has the same units, so only the excess over Cs
