@@ -218,6 +218,17 @@ def test_noise_figures(tmp_path):
     assert hotter["vin_uv"] > result["vin_uv"]
 
 
+def test_noise_groups_the_extracted_core_apart(tmp_path):
+    write_op(tmp_path)
+    parts = {"n.xcore.x17.nsg13_lv_pmos_idid": 30e-6, "n.xcore.x212.nsg13_lv_nmos_flicker": 40e-6,
+             "n.xswitches.xasum_p.nsg13_lv_nmos_idid": 20e-6}
+    write_noise_files(tmp_path, parts)
+    result, _ = noise.figures(tmp_path, 85)
+    assert result["out_core_extracted_uv"] == pytest.approx(50, rel=1e-6)
+    assert result["out_sum_switches_uv"] == pytest.approx(20, rel=1e-6)
+    assert "out_other_uv" not in result
+
+
 def test_noise_refuses_parts_that_miss_the_total(tmp_path):
     write_op(tmp_path)
     write_noise_files(tmp_path, NOISE_PARTS, total=200e-6)

@@ -36,7 +36,8 @@ def environment():
 
 
 def levels():
-    return "\n".join(f".include {kit.ROOT / 'spice' / name}.sp" for name in ("mdac_core", "mdac", "adc"))
+    """The undrawn levels above the leaves; the netlist of the sign-off tool holds mdac_core."""
+    return "\n".join(f".include {kit.ROOT / 'spice' / name}.sp" for name in ("mdac", "adc"))
 
 
 def supplies(vdd, vref, supply=True):

@@ -30,6 +30,8 @@ GROUPS = [
     ("output_stage", r"\.xopamp\.xm[78][pn]$"),
     ("nulling_resistors", r"\.xopamp\.xrz[pn]$"),
     ("cmfb", r"\.xopamp\."),
+    # the extracted core renumbers its devices, so its op-amp is one group
+    ("core_extracted", r"\.xcore\.x\d+$"),
     ("sum_switches", r"\.xswitches\.xasum_"),
     ("reference_switches", r"\.xswitches\.xa(up|dn|zero|cm)"),
     ("feedback_switches", r"\.xswitches\.xafb_"),
