@@ -1,21 +1,25 @@
 Layout of the MDAC core
 =======================
 
-The MDAC core is drawn by ``layout/mdac_core.py``, a gdstk script that places device
-cells written from the kit's PCells by ``layout/devices.py``. ``make layout`` builds
-both into ``build/layout/``, and no GDS is committed. The capacitor pairs are drawn.
-The op-amp is not, so the pairs are judged alone as the cell ``capacitor_array``
-in ``signoff/mdac_core.toml``, and ``signoff/oshcyc.toml`` simulates them as extracted.
+The MDAC core (``spice/mdac_core.sp``) is drawn by ``layout/mdac_core.py``, a gdstk
+script that places device cells written from the kit's SG13_dev PCells by
+``layout/devices.py`` and draws every gate contact, strap and wire itself. ``make
+layout`` builds both into ``build/layout/``, and no GDS is committed. The cell
+``mdac_core`` holds both capacitor pairs and, below them, the op-amp. It is judged in
+``signoff/mdac_core.toml`` against its schematic with the children ``opamp`` and
+``capacitor_array``, and ``signoff/oshcyc.toml`` simulates it as extracted.
 
-.. image:: capacitor_array.png
-   :width: 280
+.. image:: mdac_core.png
+   :width: 180
 
-The picture is made by ``make picture`` (``layout/picture.py``).
+The picture is made by ``make picture`` (``layout/picture.py``). The core is
+127.7 um wide and 386.6 um high. Pair A is at the top, pair B below it and the
+op-amp at the bottom, with its axis under the centre of the capacitor units.
 
 Capacitor pairs
 ---------------
 
-Every capacitor is a set of ``cap_cmim`` units, 12.86 um square (0.25 pF), with
+Every capacitor is a set of ``cap_cmim`` units, 14.12 um square (0.3 pF), with
 ``UNITS_PER_CAP`` units each (two now). Each pair is an array of four core rows in a
 ring of dummy units whose plates are both on vss, so that LVS drops them. The
 positive side takes the outer two core rows and the negative side the inner two,
@@ -26,10 +30,8 @@ abutting. The unit count must be even.
 The top plate (the PCell's TopMetal1, the first terminal in the schematic) always
 faces the summing node. The bottom plates are tied from below, by Via4 to a
 Metal4 track for each net under each row, and the tracks of one net meet in Metal3
-west of the array. Pair B's Cf bottom plates are ``outp`` and ``outn``.
-
-Shielding of the summing nodes
-------------------------------
+west of the array. Pair B's Cf bottom plates are ``outp`` and ``outn``, and their
+Metal3 bars run on down to the op-amp.
 
 Every piece of Metal5 that is not an active bottom plate is vss, with 0.6 um of
 clearance to the plates. The plane also covers the bottom-plate connectors west of
@@ -39,6 +41,74 @@ the positive one in TopMetal2 over its own rows, joined over the plane west of t
 array. No summing-node wire therefore runs beside a bottom plate of the other side,
 nor over a bottom-plate track.
 
+The positive side's TopMetal2 sees more of the vss plane than the negative side's
+TopMetal1 strip. The negative summing node of each pair therefore carries a
+TopMetal1 ballast over the east band (``BALLAST``, 33.5 um long), sized from the
+extraction so that both sides have the same capacitance to vss.
+
+Op-amp
+------
+
+The op-amp is drawn in its own frame, mirrored about its axis, with every p device
+west and its n partner east. Devices of one row share a gate bar of poly, contacted to
+Metal1 and strapped in Metal2 along the bar. Sources and drains are strapped by Via1
+to Metal2 tracks over the active, and Metal3 trunks join the rows. From the top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Arrangement
+   * - Input pair
+     - xm1p, xm1n
+     - One row of 72 fingers in units of two around a shared drain, ABBA nine
+       times, a dummy finger at each end with its gate, source and drain on tail.
+       Own NWell on tail, tied at both ends and along both sides.
+   * - Tail
+     - xm0
+     - One row of 54 fingers on the vdd well
+   * - Sources
+     - xm5p, xmd, xm5n
+     - One pg bar, the CMFB diode between the two sources
+   * - Cascodes and outputs
+     - xm7p, xm6p, xm6n, xm7n
+     - xm7's gate bar lies on xm6's drain track, and a vdd tie sits on the axis
+   * - NMOS cascodes
+     - xm4p, xmcc, xm4n
+     - One ncas bar
+   * - Sinks
+     - xm3p, xm3n
+     - Two rows of 22 and 21 fingers on one shared nbias bar
+   * - Output sinks
+     - xm8p, xmc, xm8n
+     - Two rows of 12 fingers on one shared nbias bar, the CMFB control device
+       between them with its vctrl bar below
+   * - CMFB
+     - 32 switches, sense, divider and refresh capacitors
+     - Transmission gates in two groups of eight columns at the ends, eight Metal2
+       buses across the band, the capacitors below
+   * - Compensation
+     - xrzp, xrzn, xccp, xccn
+     - Nulling resistors under the CMFB, Miller capacitors side by side at the bottom
+
+A vdd NWell holds every PMOS row but the input pair and has ntap1 ties at both ends
+and on the axis. A ring of ptap1 ties surrounds the NMOS rows, and the switch wells
+of the CMFB have their own ntap1 ties.
+
+The op-amp's summing nodes (``sp`` and ``sn``) are the two gate bars of the input
+pair. They leave east in Metal2 with vss Metal2 lines between and beside them and a
+vss Metal3 plate over them. Tail ties lie along both bars, so the two leads see the
+same surroundings. The outputs leave the op-amp far from them: ``amp_outp`` and
+``amp_outn`` run down Metal3 trunks to the bottom plates of the Miller capacitors,
+and ``outp`` and ``outn`` run from pair B's bars down the west edge and along the
+bottom, ``outn`` up the east edge to the CMFB's negative half.
+
+Two device widths are on the 5 nm grid only after rounding. The input pair's fingers
+are 3.055 um (xm1 is 109.98 um in 36 fingers, not 110 um) and the output devices'
+are 3.335 um (xm7 is 50.025 um in 15 fingers, not 50 um). ``spice/opamp.sp`` gives the
+drawn values.
+
 Ports
 -----
 
@@ -47,67 +117,114 @@ Ports
 
    * - Port
      - Layer
-     - Edge
+     - Place
    * - a_tp_p, b_tp_p
      - TopMetal2
-     - east
+     - east edge of each pair
    * - a_tp_n, b_tp_n
      - TopMetal1
-     - east
-   * - a_cs_p, a_cs_n, a_cf_p, a_cf_n, b_cs_p, b_cs_n, outp, outn
+     - east edge of each pair
+   * - a_cs_p, a_cs_n, a_cf_p, a_cf_n, b_cs_p, b_cs_n
      - Metal4
-     - west
+     - west of each pair
+   * - sp, sn
+     - Metal2
+     - east edge, at the top of the op-amp
+   * - outp, amp_outp
+     - Metal4
+     - bottom edge, side by side under the west Miller capacitor
+   * - outn, amp_outn
+     - Metal4
+     - bottom edge, side by side under the east Miller capacitor
+   * - vctrl
+     - Metal3
+     - on the axis, between the NMOS rows and the CMFB
+   * - vcm
+     - Metal2
+     - east edge of the CMFB
+   * - ph1, ph2, ph1b, ph2b
+     - Metal4
+     - east edge, above and below the CMFB switches
+   * - pbias, pcas, ncas
+     - Metal2
+     - east edge, at their gate bars
+   * - nbias, vdd
+     - Metal3
+     - east edge
    * - vss
      - Metal5
      - west, between the pairs
-   * - vdd
-     - Metal4
-     - north-west corner, not connected
+
+``amp_outp`` and ``outp`` (and ``amp_outn`` and ``outn``) are separate nets in the
+cell. ``spice/mdac.sp`` joins them one level up, so their pins are placed side by side.
 
 Results
 -------
 
-The figures come from ``signoff run signoff/mdac_core.toml --only drc,lvs,pex``,
-``signoff extract signoff/mdac_core.toml`` and ``signoff sim signoff/mdac_core.toml
-coupling --corner typical`` on the extracted netlist of the drawn cell. The whole
-configuration was not run.
+The figures come from ``signoff run signoff/mdac_core.toml --only drc,lvs,pex`` and
+from ``signoff sim`` runs of the loop, noise and coupling benches on the extracted
+netlist of the drawn core, with bias, switches and comparators as schematic. The
+whole configurations were not run, and no conversion, residue, settling, start-up or
+power run was made on the extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Check or figure
      - Result
-   * - DRC (the kit's KLayout deck)
-     - no error
+     - Run
+   * - DRC (the kit's KLayout decks)
+     - no violation, 6 s
+     - mdac_core.toml, drc
    * - LVS
-     - match
+     - 77 merged devices and 28 ports match, 2 s
+     - mdac_core.toml, lvs
+   * - Extraction
+     - 1,371 fF of wiring capacitance, 2 s
+     - mdac_core.toml, pex
    * - Area
-     - 21,987 um²
-   * - Summing node to the output of the other side
+     - 49,368 um²
+     - mdac_core.toml, lvs
+   * - sp, sn, any top plate to amp_outp, amp_outn, outp or outn
      - none extracted
-   * - Summing node of pair A to either output
-     - none extracted
+     - coupling
    * - b_tp_p to outp beyond the same coupling to b_cs_p
-     - 0.029 fF (the row allows 0.1 fF)
-   * - Summing node to vss and substrate, positive side
-     - 28.0 fF
-   * - Summing node to vss and substrate, negative side
-     - 19.8 fF
+     - 0.033 fF (the row allows 0.1 fF)
+     - coupling
+   * - Summing node sp, sn (op-amp side, all wiring)
+     - 27.7 fF, 28.7 fF
+     - mdac_core.toml, pex
+   * - Top plates to vss, positive and negative side (each pair)
+     - 30.04 fF, 30.08 fF
+     - mdac_core.toml, pex
+   * - Phase margin, typical, slow_hot, fast_cold
+     - 80.6, 80.5, 79.8 deg
+     - loop, mdac_core.toml
+   * - Unity-gain frequency and GBW, typical
+     - 31.3 MHz, 69.5 MHz
+     - loop, mdac_core.toml
+   * - CM phase margin, typical, slow_hot, fast_cold
+     - 58.6, 62.3, 54.4 deg
+     - loop, mdac_core.toml
+   * - Input-referred noise (estimate), slow_hot
+     - 133.2 uV
+     - noise, oshcyc.toml
 
-Magic extracts 1.1 fF to 1.2 fF from every unit's top plate to its own Metal5 rim
-beyond the MIM. That coupling is the same on Cs and Cf units, so it adds to each
-capacitor and not to the ratio. The coupling row therefore takes the excess of
-``b_tp_p`` to ``outp`` over ``b_tp_p`` to ``b_cs_p`` (and the same for the negative
-side), and ``python/oshcyc/coupling.py`` refuses a netlist where the two do not have
-the same units.
+The summing-node figures are the extracted capacitance of each net to every other
+net, the gates' own capacitance aside. sp and sn include 13.7 fF to tail, of which
+about 4.6 fF comes from the tie along each bar. The top plates' figures exclude the
+2.4 fF to 2.7 fF from each unit's top plate to its own Metal5 rim beyond the MIM, which is the same on Cs
+and Cf units and so adds to each capacitor and not to the ratio. The coupling row
+therefore takes the excess of ``b_tp_p`` to ``outp`` over ``b_tp_p`` to ``b_cs_p``
+(and the same for the negative side), and ``python/oshcyc/coupling.py`` refuses a
+netlist where the two do not have the same units.
 
-With the extracted pairs and every other block as schematic, ``signoff sim
-signoff/oshcyc.toml residue --corner typical`` gave residue gain errors of -0.0018 %
-(pair A) and -0.0259 % (pair B), and the loop bench at typical gave 72.8 degrees of
-phase margin and 45.9 MHz of unity-gain frequency (73.5 degrees and 47.0 MHz with
-the pairs as schematic and no wire loads). No other corner or bench was run on the
-extracted pairs.
+On the schematic the loop bench gives 82.5 deg and 71.5 MHz of GBW at typical, and
+the noise bench 132.9 uV at slow_hot. The noise bench lists the extracted core's
+devices as one group (``out_core_extracted_uv``, 115.6 uV at the output), because
+the extraction renumbers them.
 
 The planted fault ``tests/faults/layout_cs_to_cf.patch`` lands the bottom plate of one
-Cs unit of pair A on the Cf track. LVS then fails with Cs at 165.38 um² and Cf at
-496.14 um² of MIM against 330.76 um² each in the schematic.
+Cs unit of pair A on the Cf track. LVS then fails with Cs at 199.37 um² and Cf at
+598.12 um² of MIM against 398.75 um² each in the schematic, and
+``signoff run signoff/mdac_core.toml --only faults`` passes.

@@ -1,10 +1,10 @@
 # Draws a GDS to a PNG with the kit's layer colours, for doc/ (make picture).
-# klayout -zz -rd gds=build/layout/capacitor_array.gds -rd png=doc/capacitor_array.png -r layout/picture.py
+# klayout -zz -rd gds=build/layout/mdac_core.gds -rd png=doc/mdac_core.png -r layout/picture.py
 import os
 
 import pya
 
-WIDTH = 560
+SIDE = 800           # pixels along the longer side
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
@@ -23,6 +23,7 @@ while not layer.at_end():
     layer.next()
 
 box = view.active_cellview().cell.dbbox()
-height = round(WIDTH * box.height() / box.width())
-view.save_image(png, WIDTH, height)
-print(f"{png}: {WIDTH} x {height}")
+scale = SIDE / max(box.width(), box.height())
+width, height = round(scale * box.width()), round(scale * box.height())
+view.save_image(png, width, height)
+print(f"{png}: {width} x {height}")

@@ -32,11 +32,11 @@ their reasons.
 |---|---|
 | `make convert` | the main job: one conversion at the typical corner (code 523), whole circuit on transistors with the logic in the loop |
 | `make test` | the tests: measurement code, the conversion control in Icarus, the phase-generator checks |
-| `make layout` | the drawn capacitor pairs, `build/layout/capacitor_array.gds`, from the kit's PCells (KLayout) and gdstk |
+| `make layout` | the drawn MDAC core (op-amp and both capacitor pairs), `build/layout/mdac_core.gds`, from the kit's PCells (KLayout) and gdstk |
 
 `make signoff` runs the whole sign-off, `make tables` regenerates the gm/ID and
 inverter tables in `python/oshcyc/tables/`, and `make picture` redraws
-`doc/capacitor_array.png`. The layout also needs KLayout and gdstk. `.ci/run` installs what the project uses,
+`doc/mdac_core.png`. The layout also needs KLayout and gdstk. `.ci/run` installs what the project uses,
 runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Layout of the project
@@ -55,8 +55,8 @@ runs `make test` and then `signoff run` on every configuration in `signoff/`.
 ## Results
 
 Every figure below comes from the schematic, from the CI run of `.ci/run` in a fresh
-clone on 2026-12-23, which ended `SIGNOFF OPEN`. That run predates the drawn capacitor
-pairs, which `signoff/oshcyc.toml` now simulates as extracted, and the table has not
+clone on 2026-12-23, which ended `SIGNOFF OPEN`. That run predates the drawn MDAC core,
+which `signoff/oshcyc.toml` now simulates as extracted, and the table has not
 been remade since. The layout and its figures are in `doc/layout.rst`. The worst value
 over the row's corners is given with the corner that set it.
 
