@@ -162,10 +162,10 @@ Results
 -------
 
 The figures come from ``signoff run signoff/mdac_core.toml --only drc,lvs,pex`` and
-from ``signoff sim`` runs of the loop, noise and coupling benches on the extracted
-netlist of the drawn core, with bias, switches and comparators as schematic. The
-whole configurations were not run, and no conversion, residue, settling, start-up or
-power run was made on the extracted core.
+from ``signoff sim`` runs of the loop, noise, coupling and power benches on the
+extracted netlist of the drawn core, with the other blocks as schematic. The whole
+configurations were not run, and no conversion, residue, settling or start-up run was
+made on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +209,9 @@ power run was made on the extracted core.
    * - Input-referred noise (estimate), slow_hot
      - 133.2 uV
      - noise, oshcyc.toml
+   * - Power over one conversion, typical
+     - 0.945 mW
+     - power, oshcyc.toml
 
 The summing-node figures are the extracted capacitance of each net to every other
 net, the gates' own capacitance aside. sp and sn include 13.7 fF to tail, of which

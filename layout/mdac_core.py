@@ -448,7 +448,7 @@ class Opamp:
             pen.square(VIA2, 56.0, y, 0.19)
         pen.rect(M3, 23.4, self.sp_y - 1.1, 57.15, self.sn_y + 1.1)
 
-        # fp and fn down to the fold, tail up from xm0
+        # where the fold trunks start, and the pins
         self.fold = {-1: self.fp_y, 1: self.fn_y}
         self.ports["sn"] = (M2, EDGE - 1.0, self.sn_y - 0.1, EDGE, self.sn_y + 0.1)
         self.ports["sp"] = (M2, EDGE - 1.0, self.sp_y - 0.1, EDGE, self.sp_y + 0.1)
