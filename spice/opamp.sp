@@ -8,8 +8,8 @@
 
 * input pair and tail
 xm0 tail pbias vdd vdd sg13_lv_pmos w=270u l=1u ng=54 $ 270 uA, 54 pbias fingers; gm1 with cc sets gbw near 60 MHz at slow_hot
-xm1p fp inp tail tail sg13_lv_pmos w=110u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node
-xm1n fn inn tail tail sg13_lv_pmos w=110u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node
+xm1p fp inp tail tail sg13_lv_pmos w=109.98u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node; 3.055 um fingers, on the grid
+xm1n fn inn tail tail sg13_lv_pmos w=109.98u l=0.18u ng=36 $ gm/ID 16 at 135 uA; l = 0.18 um holds cgg near 70 fF on the summing node; 3.055 um fingers, on the grid
 
 * folding sinks and nmos cascodes
 xm3p fp nbias vss vss sg13_lv_nmos w=51.6u l=2u ng=43 $ 215 uA, 43 nbias fingers: half the tail and the branch
@@ -27,8 +27,8 @@ xm6p xp pcas tp vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; g
 xm6n xn pcas tn vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
 
 * class-a output stage
-xm7p outp xp vdd vdd sg13_lv_pmos w=66.7u l=0.26u ng=20 $ gm/ID 12 at 160 uA: its vsg is the headroom of the pmos source and cascode
-xm7n outn xn vdd vdd sg13_lv_pmos w=66.7u l=0.26u ng=20 $ gm/ID 12 at 160 uA: its vsg is the headroom of the pmos source and cascode
+xm7p outp xp vdd vdd sg13_lv_pmos w=66.7u l=0.26u ng=20 $ gm/ID 12 at 160 uA: its vsg is the headroom of the pmos source and cascode; 3.335 um fingers, on the grid
+xm7n outn xn vdd vdd sg13_lv_pmos w=66.7u l=0.26u ng=20 $ gm/ID 12 at 160 uA: its vsg is the headroom of the pmos source and cascode; 3.335 um fingers, on the grid
 xm8p outp nbias vss vss sg13_lv_nmos w=38.4u l=2u ng=32 $ 160 uA, 32 nbias fingers: slews cc and the load at 25 V/us, which ends the slew without a ringing tail
 xm8n outn nbias vss vss sg13_lv_nmos w=38.4u l=2u ng=32 $ 160 uA, 32 nbias fingers: slews cc and the load at 25 V/us, which ends the slew without a ringing tail
 
@@ -88,19 +88,5 @@ xsb7p nbias ph1b rbbp vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set 
 xsb8n nbias ph1 rbbn vss sg13_lv_nmos w=2u l=0.26u $ transmission gate, as set a
 xsb8p nbias ph1b rbbn vdd sg13_lv_pmos w=4u l=0.26u $ transmission gate, as set a
 
-* estimated wire loads, not extracted
-cw_tail tail vss 5f
-cw_fp fp vss 5f
-cw_fn fn vss 5f
-cw_tp tp vss 5f
-cw_tn tn vss 5f
-cw_xp xp vss 5f
-cw_xn xn vss 5f
-cw_zp zp vss 3f
-cw_zn zn vss 3f
-* outputs: 10 fF of cc bottom plate over substrate and 10 fF of routing
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_vctrl vctrl vss 3f
-cw_pg pg vss 3f
+* no wire loads here: the layout is drawn, and its extracted netlist carries them
 .ends opamp
