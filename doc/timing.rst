@@ -75,9 +75,9 @@ Switch drives
      - phi1 halves h16 to h22, and h0 to h14, the reference by the captured decision
      - main
    * - s_rst
-     - a pulse in every gap, from about 0.1 ns after the ending phase falls to at least
-       0.36 ns before the next phase rises
-     -
+     - a pulse in every gap, from after both a_sum and b_sum have fallen to at least
+       0.3 ns before the next phase rises
+     - the later sum drive's fall, and a delay from the gap's start
    * - mux_vin, mux_res
      - the input from phi1's rise in h0 to phi2's rise in h15, the residue otherwise
      - phase rise

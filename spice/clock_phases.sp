@@ -334,8 +334,17 @@ xrstn0 s_rst_x gap_n vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 $ 1.5x, two-high 
 xrstn3 s_rst_x rst_late_n vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 $ 1.5x, two-high pmos stack
 xrstp0 rst_s0 gap_n vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 1.5x, two-high pmos stack
 xrstp3 s_rst_x rst_late_n rst_s0 vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 1.5x, two-high pmos stack
-xrstan s_rst_n s_rst_x vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit
-xrstap s_rst_n s_rst_x vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit
+
+* The pulse waits for both sum drives to be low, sensed on the drive nets, so the
+* reset never meets a sum switch that is still on whatever the corner skews.
+xsoffn0 sum_off a_sum vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, adds 2 fF to each sum drive
+xsoffn1 sum_off b_sum vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, adds 2 fF to each sum drive
+xsoffp0 sum_off_s0 a_sum vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ half the stack rule: low threshold, waits for the drives to be well down
+xsoffp1 sum_off b_sum sum_off_s0 vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ half the stack rule: low threshold, waits for the drives to be well down
+xrstan0 s_rst_n sum_off rst_s1 vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ unit nand, late input next to the output
+xrstan1 rst_s1 s_rst_x vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ unit nand, late input next to the output
+xrstap0 s_rst_n s_rst_x vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit nand
+xrstap1 s_rst_n sum_off vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit nand
 xrstbn s_rst s_rst_n vss vss sg13_lv_nmos w=3.26u l=0.13u ng=1 $ 18 fF
 xrstbp s_rst s_rst_n vdd vdd sg13_lv_pmos w=4.93u l=0.13u ng=2 $ 18 fF
 
@@ -389,6 +398,7 @@ cw_t_ph t_ph vss 3f
 cw_t_ph_n t_ph_n vss 3f
 cw_capture capture vss 3f
 cw_capture_n capture_n vss 3f
+cw_sum_off sum_off vss 3f
 cw_up up vss 3f
 cw_dn dn vss 3f
 cw_dzero dzero vss 3f
