@@ -42,10 +42,10 @@ xphe1n0 phe1_s0 early1_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 in
 xphe1n1 phi1e req1_n phe1_s0 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 into the early buffer
 xphe1p0 phi1e req1_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the early buffer
 xphe1p1 phi1e early1_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the early buffer
-xph1n0 ph1_s0 late1_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 into the main buffer
-xph1n1 phi1 req1_n ph1_s0 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 into the main buffer
-xph1p0 phi1 req1_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the main buffer
-xph1p1 phi1 late1_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the main buffer
+xph1n0 ph1_s0 late1_n vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph1n1 phi1 req1_n ph1_s0 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph1p0 phi1 req1_n vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph1p1 phi1 late1_n vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
 xgap1r req1 gap1_rc vss rppd w=0.5u l=170u $ gap plus lead, started with the lead so that their drifts cancel
 xgap1n done1 gap1_rc vss vss sg13_lv_nmos w=3.7u l=0.13u ng=1 $ 5x gate is the delay capacitance, its corner drift offsets the resistor's
 xgap1p done1 gap1_rc vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 $ gate is the delay capacitance
@@ -75,10 +75,10 @@ xphe2n0 phe2_s0 early2_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 in
 xphe2n1 phi2e req2_n phe2_s0 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 into the early buffer
 xphe2p0 phi2e req2_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the early buffer
 xphe2p1 phi2e early2_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the early buffer
-xph2n0 ph2_s0 late2_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 into the main buffer
-xph2n1 phi2 req2_n ph2_s0 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 into the main buffer
-xph2p0 phi2 req2_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the main buffer
-xph2p1 phi2 late2_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the main buffer
+xph2n0 ph2_s0 late2_n vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph2n1 phi2 req2_n ph2_s0 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph2p0 phi2 req2_n vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph2p1 phi2 late2_n vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
 xgap2r req2 gap2_rc vss rppd w=0.5u l=170u $ gap plus lead, started with the lead so that their drifts cancel
 xgap2n done2 gap2_rc vss vss sg13_lv_nmos w=3.7u l=0.13u ng=1 $ 5x gate is the delay capacitance, its corner drift offsets the resistor's
 xgap2p done2 gap2_rc vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 $ gate is the delay capacitance
@@ -160,48 +160,87 @@ xtphin t_ph t_ph_n vss vss sg13_lv_nmos w=1.91u l=0.13u ng=1 $ 2x, fast edge int
 xtphip t_ph t_ph_n vdd vdd sg13_lv_pmos w=2.89u l=0.13u ng=1 $ 2x, fast edge into the mux gates
 
 * decision capture, in the gaps before h15 to h23 and h0
+* The capture closes as the next phase's gate output rises, four gates ahead of the
+* drives, so the decision has settled through the decode before the reference drives
+* turn on. The request would close it 0.6 ns ahead at slow_cold, too much of the
+* comparators' time.
 xholdn0 hold t_ph_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, one gate load
 xholdn1 hold t_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, one gate load
 xholdp0 hold_s0 t_ph_n vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ unit, one gate load
 xholdp1 hold t_n hold_s0 vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ unit, one gate load
 xcapn0 capture gap_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, two latch gates
 xcapn1 capture hold vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, two latch gates
-xcapp0 cap_s0 gap_n vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ unit, two latch gates
-xcapp1 capture hold cap_s0 vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ unit, two latch gates
+xcapn2 capture phi1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, two latch gates
+xcapn3 capture phi2 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, two latch gates
+xcapp2 cap_s2 phi1 vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ half the stack rule, light load on the phase gates; the opening edge is not critical
+xcapp3 cap_s1 phi2 cap_s2 vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ half the stack rule, light load on the phase gates; the opening edge is not critical
+xcapp1 cap_s0 hold cap_s1 vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ half the stack rule, light load on the phase gates; the opening edge is not critical
+xcapp0 capture gap_n cap_s0 vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ half the stack rule, opening input next to the output
 xcapnn capture_n capture vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, two latch gates
 xcapnp capture_n capture vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, two latch gates
-xduptn dup_s capture q_hi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper
-xduptp dup_s capture_n q_hi vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper
-xdupqn up_bit_n dup_s vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, drives the output stage
-xdupqp up_bit_n dup_s vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, drives the output stage
+xduptn dup_s capture q_hi vss sg13_lv_nmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 3x inverter fast
+xduptp dup_s capture_n q_hi vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 3x inverter fast
+xdupqn up_bit_n dup_s vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 3x, effort 5 into the decode
+xdupqp up_bit_n dup_s vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 3x, effort 5 into the decode
 xdupfp1 dup_f1 up_bit_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
 xdupfp2 dup_s capture dup_f1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xdupfn2 dup_s capture_n dup_f2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xdupfn1 dup_f2 up_bit_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
-xddntn ddn_s capture qb_lo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper
-xddntp ddn_s capture_n qb_lo vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper
-xddnqn dn_bit_n ddn_s vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, drives the output stage
-xddnqp dn_bit_n ddn_s vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, drives the output stage
+xddntn ddn_s capture qb_lo vss sg13_lv_nmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 3x inverter fast
+xddntp ddn_s capture_n qb_lo vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 3x inverter fast
+xddnqn dn_bit_n ddn_s vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 3x, effort 5 into the decode
+xddnqp dn_bit_n ddn_s vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 3x, effort 5 into the decode
 xddnfp1 ddn_f1 dn_bit_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
 xddnfp2 ddn_s capture ddn_f1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xddnfn2 ddn_s capture_n ddn_f2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xddnfn1 ddn_f2 dn_bit_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
-xoutupn dec_up up_bit_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, logic input and one decode gate
-xoutupp dec_up up_bit_n vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, logic input and one decode gate
-xoutdnn dec_dn dn_bit_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, logic input and one decode gate
-xoutdnp dec_dn dn_bit_n vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, logic input and one decode gate
-xupn0 up up_bit_n vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
-xupn1 up dec_dn vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
-xupp0 up_s0 up_bit_n vdd vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
-xupp1 up dec_dn up_s0 vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
-xdnn0 dn dn_bit_n vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
-xdnn1 dn dec_up vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
-xdnp0 dn_s0 dn_bit_n vdd vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
-xdnp1 dn dec_up dn_s0 vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
-xzeron0 dzero up vss vss sg13_lv_nmos w=7.36u l=0.13u ng=3 $ effort 4 into the drive gates
-xzeron1 dzero dn vss vss sg13_lv_nmos w=7.36u l=0.13u ng=3 $ effort 4 into the drive gates
-xzerop0 zero_s0 up vdd vdd sg13_lv_pmos w=22.28u l=0.13u ng=9 $ effort 4 into the drive gates
-xzerop1 dzero dn zero_s0 vdd sg13_lv_pmos w=22.28u l=0.13u ng=9 $ effort 4 into the drive gates
+xoutupn dec_up up_bit_n vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 3x, logic input and two decode gates
+xoutupp dec_up up_bit_n vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 3x, logic input and two decode gates
+xoutdnn dec_dn dn_bit_n vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 3x, logic input and two decode gates
+xoutdnp dec_dn dn_bit_n vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 3x, logic input and two decode gates
+
+* decode of the captured bits, one gate deep, settled while the reference drives wait
+xrupn0 up_raw_n dec_up rup_s0 vss sg13_lv_nmos w=4.8u l=0.13u ng=2 $ effort 4 into the up nor
+xrupn1 rup_s0 dn_bit_n vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 $ effort 4 into the up nor
+xrupp0 up_raw_n dec_up vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 $ effort 4 into the up nor
+xrupp1 up_raw_n dn_bit_n vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 $ effort 4 into the up nor
+xrdnn0 dn_raw_n dec_dn rdn_s0 vss sg13_lv_nmos w=4.8u l=0.13u ng=2 $ effort 4 into the down nor
+xrdnn1 rdn_s0 up_bit_n vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 $ effort 4 into the down nor
+xrdnp0 dn_raw_n dec_dn vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 $ effort 4 into the down nor
+xrdnp1 dn_raw_n up_bit_n vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 $ effort 4 into the down nor
+xrzrn0 zero_raw_n up_bit_n rzr_s0 vss sg13_lv_nmos w=5.92u l=0.13u ng=2 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrn1 zero_raw_n dec_dn rzr_s0 vss sg13_lv_nmos w=5.92u l=0.13u ng=2 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrn2 rzr_s0 dn_bit_n vss vss sg13_lv_nmos w=5.92u l=0.13u ng=2 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrn3 rzr_s0 dec_up vss vss sg13_lv_nmos w=5.92u l=0.13u ng=2 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrp0 rzr_s1 up_bit_n vdd vdd sg13_lv_pmos w=8.96u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrp1 zero_raw_n dec_dn rzr_s1 vdd sg13_lv_pmos w=8.96u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrp2 rzr_s2 dn_bit_n vdd vdd sg13_lv_pmos w=8.96u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrp3 zero_raw_n dec_up rzr_s2 vdd sg13_lv_pmos w=8.96u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+
+* The reference drives turn on only once ref_wait falls, 0.2 ns (fast_cold) to 0.5 ns
+* (slow_cold) after the phase rises, so that a decision still settling in the capture
+* latch never closes two reference switches of one plate at once. A gate chain tracks
+* the latch and decode over the corners. The drives still open with the phase fall.
+xrw0n ref_wait0 gap vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, one more load on gap
+xrw0p ref_wait0 gap vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, one more load on gap
+xrw1n ref_wait1 ref_wait0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit
+xrw1p ref_wait1 ref_wait0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit
+xrw2n ref_wait2 ref_wait1 vss vss sg13_lv_nmos w=1.95u l=0.13u ng=1 $ effort 4
+xrw2p ref_wait2 ref_wait1 vdd vdd sg13_lv_pmos w=2.95u l=0.13u ng=1 $ effort 4
+xrw3n ref_wait ref_wait2 vss vss sg13_lv_nmos w=7.72u l=0.13u ng=3 $ effort 4 into the three decode nors
+xrw3p ref_wait ref_wait2 vdd vdd sg13_lv_pmos w=11.68u l=0.13u ng=5 $ effort 4 into the three decode nors
+xupn0 up up_raw_n vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
+xupn1 up ref_wait vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
+xupp0 up_s0 up_raw_n vdd vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
+xupp1 up ref_wait up_s0 vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
+xdnn0 dn dn_raw_n vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
+xdnn1 dn ref_wait vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
+xdnp0 dn_s0 dn_raw_n vdd vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
+xdnp1 dn ref_wait dn_s0 vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
+xzeron0 dzero zero_raw_n vss vss sg13_lv_nmos w=7.36u l=0.13u ng=3 $ effort 4 into the drive gates
+xzeron1 dzero ref_wait vss vss sg13_lv_nmos w=7.36u l=0.13u ng=3 $ effort 4 into the drive gates
+xzerop0 zero_s0 zero_raw_n vdd vdd sg13_lv_pmos w=22.28u l=0.13u ng=9 $ effort 4 into the drive gates
+xzerop1 dzero ref_wait zero_s0 vdd sg13_lv_pmos w=22.28u l=0.13u ng=9 $ effort 4 into the drive gates
 cqbhi qb_hi vss 2f $ unused output, estimated routing
 cqlo q_lo vss 2f $ unused output, estimated routing
 
@@ -402,6 +441,10 @@ cw_sum_off sum_off vss 3f
 cw_up up vss 3f
 cw_dn dn vss 3f
 cw_dzero dzero vss 3f
+cw_up_raw_n up_raw_n vss 3f
+cw_dn_raw_n dn_raw_n vss 3f
+cw_zero_raw_n zero_raw_n vss 3f
+cw_ref_wait ref_wait vss 8f
 cw_a_in a_in vss 10f
 cw_a_in_b a_in_b vss 10f
 cw_a_fb a_fb vss 10f
