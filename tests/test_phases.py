@@ -20,6 +20,8 @@ SCHEDULE = [
     (2, 0, "a_fb a_sum a_dn b_top b_cso ph2 mux_res", (0, 1)),
     (1, 0, "a_fb a_cso a_top b_sum b_up ph1 mux_res", (1, 0)),
     (2, 0, "a_fb a_sum a_zero b_top b_cso ph2 mux_res", (0, 0)),
+    (1, 0, "a_fb a_cso a_top b_sum b_dn ph1 mux_res", (0, 1)),
+    (2, 0, "a_fb a_sum a_up b_top b_cso ph2 mux_res", (1, 0)),
 ]
 
 
@@ -34,8 +36,11 @@ def pulse(time, start, stop):
 
 
 def build(gap12=1.2e-9, gap21=1.7e-9, lead=None, margin=0.5e-9, mux_gap=0.2e-9,
-          reset_start=0.3e-9, reset_margin=0.5e-9, schedule=SCHEDULE):
+          reset_start=0.3e-9, reset_margin=0.5e-9, schedule=SCHEDULE, late_off=None,
+          reference_delay=None):
     lead = lead or {"a_top": 0.4e-9, "b_top": 0.4e-9}
+    late_off = late_off or {}
+    reference_delay = reference_delay or {}
     count = len(schedule)
     time = np.arange(0, edge_time(count) + 0.5e-9, 5e-12)
     gap = [gap12 if schedule[k][0] == 2 else gap21 for k in range(count)]
@@ -59,10 +64,11 @@ def build(gap12=1.2e-9, gap21=1.7e-9, lead=None, margin=0.5e-9, mux_gap=0.2e-9,
                     start = -1.0 if k == 0 else rise[k] + 0.2e-9 + mux_gap
                     level = np.maximum(level, pulse(time, start, stop + 0.2e-9))
         else:
-            early = lead.get(name, 0.0)
+            early = lead.get(name, 0.0) - late_off.get(name, 0.0)
+            wait = reference_delay.get(name[0], 0.0) if name in phases.REFERENCES else 0.0
             for k in range(count):
                 if on(k, name):
-                    start = -1.0 if k == 0 else rise[k]
+                    start = -1.0 if k == 0 else rise[k] + wait
                     level = np.maximum(level, pulse(time, start, fall[k + 1] - early))
         waves[name] = VDD * level
         if name in phases.PAIRS:
@@ -138,6 +144,75 @@ def test_reset_too_late_and_capture_margin_scale():
     assert figures["s_rst_margin_ns"] == pytest.approx(0.1, abs=2e-3)
 
 
+def test_break_before_make_known_answer():
+    figures = phases.measure(build(reset_start=0.2e-9, reset_margin=0.6e-9))
+    assert figures["bbm_a_sum_s_rst_ns"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["bbm_b_sum_s_rst_ns"] == pytest.approx(0.2, abs=2e-3)
+    figures = phases.measure(build(reset_start=0.6e-9, reset_margin=0.2e-9))
+    assert figures["bbm_a_sum_s_rst_ns"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["bbm_a_in_a_fb_ns"] == pytest.approx(1.16, abs=2e-3)
+    assert figures["bbm_mux_vin_mux_res_ns"] == pytest.approx(0.16, abs=2e-3)
+    assert figures["bbm_b_cso_b_dn_ns"] == pytest.approx(1.16, abs=2e-3)
+    assert phases.failures(figures) == []
+
+
+@pytest.mark.parametrize("a_late, b_late", [(0.05e-9, 0.1e-9), (0.1e-9, 0.05e-9)])
+def test_break_before_make_keeps_each_pair_apart(a_late, b_late):
+    figures = phases.measure(build(late_off={"a_sum": a_late, "b_sum": b_late}))
+    assert figures["bbm_a_sum_s_rst_ns"] == pytest.approx(0.3 - a_late * 1e9, abs=2e-3)
+    assert figures["bbm_b_sum_s_rst_ns"] == pytest.approx(0.3 - b_late * 1e9, abs=2e-3)
+
+
+@pytest.mark.parametrize("gap12, gap21", [(1.1e-9, 1.9e-9), (1.9e-9, 1.1e-9)])
+def test_break_before_make_takes_the_worst_gap(gap12, gap21):
+    figures = phases.measure(build(gap12=gap12, gap21=gap21))
+    assert figures["bbm_ph1_ph2_ns"] == pytest.approx(1.06, abs=2e-3)
+
+
+def test_overlap_reads_negative_and_fails(tmp_path):
+    figures = phases.measure(build(reset_margin=-0.1e-9))
+    assert figures["bbm_a_sum_s_rst_ns"] == pytest.approx(-0.1, abs=2e-3)
+    assert figures["bbm_b_sum_s_rst_ns"] == pytest.approx(-0.1, abs=2e-3)
+    assert phases.failures(figures)
+    path = tmp_path / "phases.txt"
+    write(path, build(reset_margin=-0.1e-9))
+    with pytest.raises(SystemExit) as stop:
+        phases.main(["phases", str(path)])
+    assert stop.value.code == 1
+
+
+def test_pmos_side_overlap_reads_negative():
+    waves = build()
+    time = waves["time"]
+    waves["a_up_b"] = np.interp(time + 1.3e-9, time, waves["a_up_b"])
+    figures = phases.measure(waves)
+    assert figures["bbm_a_cso_a_up_ns"] == pytest.approx(-0.14, abs=2e-3)
+
+
+@pytest.mark.parametrize("a_wait, b_wait", [(0.2e-9, 0.3e-9), (0.3e-9, 0.2e-9)])
+def test_reference_delay(a_wait, b_wait):
+    figures = phases.measure(build(reference_delay={"a": a_wait, "b": b_wait}))
+    assert figures["ref_delay_min_ns"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["ref_delay_max_ns"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["ref_off_lag_max_ns"] == pytest.approx(0.0, abs=2e-3)
+    assert figures["bbm_a_cso_a_up_ns"] == pytest.approx(1.16 + a_wait * 1e9, abs=2e-3)
+    assert figures["gap_max_ns"] == pytest.approx(1.7, abs=2e-3)
+
+
+def test_good_run_passes(tmp_path, capsys):
+    path = tmp_path / "phases.txt"
+    write(path, build())
+    phases.main(["phases", str(path)])
+    assert "bbm_a_sum_s_rst_ns = 0.3000" in capsys.readouterr().out
+
+
+def test_switch_that_never_closes_fails():
+    schedule = [(phase, track, drives.replace("b_dn", "b_up"), bits)
+                for phase, track, drives, bits in SCHEDULE]
+    with pytest.raises(ValueError, match="b_dn"):
+        phases.measure(build(schedule=schedule))
+
+
 def test_glitch_on_a_held_drive():
     waves = build()
     bump = pulse(waves["time"], edge_time(6) + 8e-9, edge_time(6) + 8.5e-9)
@@ -149,7 +224,7 @@ def test_glitch_on_a_held_drive():
 
 def test_wrong_decision_is_a_decode_error():
     schedule = list(SCHEDULE)
-    schedule[5] = (2, 0, "a_fb a_sum a_up b_top b_cso ph2 mux_res", (0, 1))
+    schedule[9] = (2, 0, "a_fb a_sum a_dn b_top b_cso ph2 mux_res", (1, 0))
     assert phases.measure(build(schedule=schedule))["decode_errors"] > 0
 
 

@@ -29,6 +29,20 @@ SHARED = (
     ("b_cso", "b_up", "b_dn", "b_zero"), ("ph1", "ph2"),
 )
 MUX = ("mux_vin", "mux_res")
+REFERENCES = ("a_up", "a_dn", "a_zero", "b_up", "b_dn", "b_zero")
+
+# switches by the signal node that they share; reference, vcm and vcmi nodes are left
+# out, and so is the output, where every switch ends on the op-amp's own drive
+NODES = {
+    "a_tp": ("a_top", "a_sum"),
+    "b_tp": ("b_top", "b_sum"),
+    "sp": ("a_sum", "b_sum", "s_rst"),
+    "a_cs": ("a_in", "a_cso", "a_up", "a_dn", "a_zero"),
+    "a_cf": ("a_in", "a_fb"),
+    "b_cs": ("b_cso", "b_up", "b_dn", "b_zero"),
+    "cmp": MUX,
+    "cmfb": ("ph1", "ph2"),
+}
 
 # bottom-plate sampling: the early drive opens first, then these
 SAMPLING = {"a_top": ("a_in", "a_cso", "a_fb"), "b_top": ("b_cso",)}
@@ -182,6 +196,71 @@ def _on(found, name, window):
     return None if None in times else min(times)
 
 
+def on_intervals(waves, found, name, vdd):
+    """Spans in which a switch conducts: its nmos drive is high or its pmos drive low.
+
+    Edges are the drives' 50% crossings. A span open at either end of the record
+    starts or stops at that end."""
+    time = waves["time"]
+    spans = []
+    for net, on_high in [(name, True)] + ([(PAIRS[name], False)] if name in PAIRS else []):
+        transitions, _ = found[net]
+        start = time[0] if (waves[net][0] > 0.5 * vdd) == on_high else None
+        for moment, rising, _ in transitions:
+            if rising == on_high:
+                start = moment if start is None else start
+            elif start is not None:
+                spans.append((start, moment))
+                start = None
+        if start is not None:
+            spans.append((start, time[-1]))
+    spans.sort()
+    merged = []
+    for begin, end in spans:
+        if merged and begin <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((begin, end))
+    return merged
+
+
+def separation(first, second, span):
+    """Least time from one switch opening to the other closing, within span.
+
+    Negative when the two conduct together, by the length of that overlap. None when
+    no edge of the two lies in the span."""
+    low, high = span
+    found = []
+    for a_begin, a_end in first:
+        for b_begin, b_end in second:
+            overlap = min(a_end, b_end) - max(a_begin, b_begin)
+            if overlap > 0:
+                if min(a_end, b_end) >= low and max(a_begin, b_begin) <= high:
+                    found.append(-overlap)
+                continue
+            for off, on in ((a_end, b_begin), (b_end, a_begin)):
+                if on >= off and low <= off <= high and low <= on <= high:
+                    found.append(on - off)
+    return min(found) if found else None
+
+
+def break_before_make(waves, found, span, vdd):
+    """Margin of every pair of switches that share a node, keyed by figure name."""
+    margins = {}
+    for switches in NODES.values():
+        for index, first in enumerate(switches):
+            for second in switches[index + 1:]:
+                name = f"bbm_{first}_{second}_ns"
+                if name in margins:
+                    continue
+                value = separation(on_intervals(waves, found, first, vdd),
+                                   on_intervals(waves, found, second, vdd), span)
+                if value is None:
+                    raise ValueError(f"no edge of {first} against {second}")
+                margins[name] = value * 1e9
+    return margins
+
+
 def measure(waves, vdd=None):
     """Figures of one run, as a dict of name to value."""
     missing = [name for name in ("time",) + INPUTS + OUTPUTS + DRIVES + tuple(PAIRS.values())
@@ -273,7 +352,7 @@ def measure(waves, vdd=None):
                         figures["decode_errors"] += 1
                         continue
                     into.append(t_on - t_off)
-                    if into is gaps and off not in EARLY:
+                    if into is gaps and off not in EARLY and on not in REFERENCES:
                         gaps_main.append(t_on - t_off)
 
     # early lead at each bottom-plate opening
@@ -314,6 +393,26 @@ def measure(waves, vdd=None):
             reset_start.append(start - phase_fall)
             reset_end.append(rise - stop)
 
+    # reference drives wait after the phase rise and open with its fall
+    ref_delays, ref_lags = [], []
+    for k in checked:
+        after, window = levels[k], windows[k]
+        phase = "ph1" if halves.phase[k] == 1 else "ph2"
+        ending = "ph2" if halves.phase[k] == 1 else "ph1"
+        for name in REFERENCES:
+            if after[name] and not levels[k - 1][name]:
+                t_ref, t_phase = _on(found, name, window), _on(found, phase, window)
+                if None in (t_ref, t_phase):
+                    figures["decode_errors"] += 1
+                else:
+                    ref_delays.append(t_ref - t_phase)
+            if levels[k - 1][name]:
+                t_ref, t_phase = _off(found, name, window), _off(found, ending, window)
+                if None in (t_ref, t_phase):
+                    figures["decode_errors"] += 1
+                else:
+                    ref_lags.append(t_ref - t_phase)
+
     edge_times = {}
     for name in DRIVES + tuple(PAIRS.values()):
         times = [edge for t, _, edge in found[name][0] if first <= t <= last]
@@ -322,6 +421,7 @@ def measure(waves, vdd=None):
 
     for label, items in (("gap", gaps), ("gap_main", gaps_main), ("lead", leads),
                          ("capture margin", margins), ("reset", reset_start), ("mux gap", mux_gaps),
+                         ("reference delay", ref_delays), ("reference opening", ref_lags),
                          ("edge", edge_times)):
         if not items:
             raise ValueError(f"no {label} found")
@@ -334,14 +434,29 @@ def measure(waves, vdd=None):
         "s_rst_start_ns": min(reset_start) * 1e9,
         "s_rst_margin_ns": min(reset_end) * 1e9,
         "mux_gap_ns": min(mux_gaps) * 1e9,
+        "ref_delay_min_ns": min(ref_delays) * 1e9,
+        "ref_delay_max_ns": max(ref_delays) * 1e9,
+        "ref_off_lag_max_ns": max(ref_lags) * 1e9,
         "edge_max_ns": max(edge_times.values()) * 1e9,
         "halves_checked": len(checked) + 1,
     })
+    figures.update(break_before_make(waves, found, (first, last), vdd))
     figures["edges"] = edge_times
     return figures
 
 
-def report(figures, out=sys.stdout):
+def failures(figures):
+    """Reasons to fail the run: an overlap of two switches, a decode error or a glitch."""
+    found = [f"{name} = {value:.4f}" for name, value in figures.items()
+             if name.startswith("bbm_") and value < 0]
+    for name in ("decode_errors", "glitch_count"):
+        if figures[name]:
+            found.append(f"{name} = {figures[name]}")
+    return found
+
+
+def report(figures, out=None):
+    out = out or sys.stdout
     for name, value in figures.items():
         if name == "edges":
             continue
@@ -361,7 +476,12 @@ def main(argv):
         if not folder:
             raise SystemExit("phases: no file given and SIGNOFF_DIR is not set")
         path = Path(folder) / "phases.txt"
-    report(measure(read(path)))
+    figures = measure(read(path))
+    report(figures)
+    wrong = failures(figures)
+    if wrong:
+        print("phases: " + ", ".join(wrong), file=sys.stderr)
+        raise SystemExit(1)
 
 
 if __name__ == "__main__":
