@@ -31,7 +31,7 @@ xdut clk track q_hi qb_hi q_lo qb_lo lclk ph1 ph1b ph2 ph2b
 + a_in a_in_b a_top a_sum a_fb a_fb_b a_cso a_cso_b a_up a_up_b a_dn a_dn_b a_zero a_zero_b b_top b_sum b_cso b_cso_b b_up b_up_b b_dn b_dn_b b_zero b_zero_b s_rst mux_vin mux_vin_b mux_res mux_res_b dec_up dec_dn vdd_block 0 clock_phases
 
 * load: the switch gates, their channels held near the common mode through 10 kohm
-xswitches vin vin vrefp vrefn vcmi a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n
+xswitches vin vin vrefp vrefn vcmi vcm a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n
 + b_tp_p b_tp_n b_cs_p b_cs_n sp sn outp outn cmp_p cmp_n
 + a_in a_in_b a_top a_sum a_fb a_fb_b a_cso a_cso_b a_up a_up_b a_dn a_dn_b a_zero a_zero_b b_top b_sum b_cso b_cso_b b_up b_up_b b_dn b_dn_b b_zero b_zero_b s_rst mux_vin mux_vin_b mux_res mux_res_b vdd_bench 0 mdac_switches
 vvcm vcm 0 {vdd/2}

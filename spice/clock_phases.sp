@@ -42,10 +42,10 @@ xphe1n0 phe1_s0 early1_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 in
 xphe1n1 phi1e req1_n phe1_s0 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 into the early buffer
 xphe1p0 phi1e req1_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the early buffer
 xphe1p1 phi1e early1_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the early buffer
-xph1n0 ph1_s0 late1_n vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
-xph1n1 phi1 req1_n ph1_s0 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
-xph1p0 phi1 req1_n vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
-xph1p1 phi1 late1_n vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph1n0 ph1_s0 late1_n vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph1n1 phi1 req1_n ph1_s0 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph1p0 phi1 req1_n vdd vdd sg13_lv_pmos w=0.69u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph1p1 phi1 late1_n vdd vdd sg13_lv_pmos w=0.69u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
 xgap1r req1 gap1_rc vss rppd w=0.5u l=170u $ gap plus lead, started with the lead so that their drifts cancel
 xgap1n done1 gap1_rc vss vss sg13_lv_nmos w=3.7u l=0.13u ng=1 $ 5x gate is the delay capacitance, its corner drift offsets the resistor's
 xgap1p done1 gap1_rc vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 $ gate is the delay capacitance
@@ -75,23 +75,23 @@ xphe2n0 phe2_s0 early2_n vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 in
 xphe2n1 phi2e req2_n phe2_s0 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ effort 4 into the early buffer
 xphe2p0 phi2e req2_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the early buffer
 xphe2p1 phi2e early2_n vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4 into the early buffer
-xph2n0 ph2_s0 late2_n vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
-xph2n1 phi2 req2_n ph2_s0 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
-xph2p0 phi2 req2_n vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
-xph2p1 phi2 late2_n vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph2n0 ph2_s0 late2_n vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph2n1 phi2 req2_n ph2_s0 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph2p0 phi2 req2_n vdd vdd sg13_lv_pmos w=0.69u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
+xph2p1 phi2 late2_n vdd vdd sg13_lv_pmos w=0.69u l=0.13u ng=1 $ effort 4 into the main buffer and a capture gate
 xgap2r req2 gap2_rc vss rppd w=0.5u l=170u $ gap plus lead, started with the lead so that their drifts cancel
 xgap2n done2 gap2_rc vss vss sg13_lv_nmos w=3.7u l=0.13u ng=1 $ 5x gate is the delay capacitance, its corner drift offsets the resistor's
 xgap2p done2 gap2_rc vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 $ gate is the delay capacitance
 
 * phase buffers, each sized for its fan-out at effort 4
-xpb1an p1_n phi1 vss vss sg13_lv_nmos w=9.55u l=0.13u ng=4 $ effort 4
-xpb1ap p1_n phi1 vdd vdd sg13_lv_pmos w=14.45u l=0.13u ng=6 $ effort 4
-xpb1bn p1 p1_n vss vss sg13_lv_nmos w=36.19u l=0.13u ng=14 $ effort 4 into the drive-gate inputs
-xpb1bp p1 p1_n vdd vdd sg13_lv_pmos w=54.78u l=0.13u ng=22 $ effort 4 into the drive-gate inputs
-xpb2an p2_n phi2 vss vss sg13_lv_nmos w=11.15u l=0.13u ng=4 $ effort 4
-xpb2ap p2_n phi2 vdd vdd sg13_lv_pmos w=16.88u l=0.13u ng=7 $ effort 4
-xpb2bn p2 p2_n vss vss sg13_lv_nmos w=43.08u l=0.13u ng=17 $ effort 4 into the drive-gate inputs
-xpb2bp p2 p2_n vdd vdd sg13_lv_pmos w=65.2u l=0.13u ng=26 $ effort 4 into the drive-gate inputs
+xpb1an p1_n phi1 vss vss sg13_lv_nmos w=10.6u l=0.13u ng=4 $ effort 4
+xpb1ap p1_n phi1 vdd vdd sg13_lv_pmos w=16.04u l=0.13u ng=7 $ effort 4
+xpb1bn p1 p1_n vss vss sg13_lv_nmos w=40.32u l=0.13u ng=16 $ effort 4 into the drive-gate inputs
+xpb1bp p1 p1_n vdd vdd sg13_lv_pmos w=61.03u l=0.13u ng=24 $ effort 4 into the drive-gate inputs
+xpb2an p2_n phi2 vss vss sg13_lv_nmos w=12.93u l=0.13u ng=5 $ effort 4
+xpb2ap p2_n phi2 vdd vdd sg13_lv_pmos w=19.58u l=0.13u ng=8 $ effort 4
+xpb2bn p2 p2_n vss vss sg13_lv_nmos w=50.27u l=0.13u ng=20 $ effort 4 into the drive-gate inputs
+xpb2bp p2 p2_n vdd vdd sg13_lv_pmos w=76.09u l=0.13u ng=30 $ effort 4 into the drive-gate inputs
 xpb1ean p1e_n phi1e vss vss sg13_lv_nmos w=0.37u l=0.13u ng=1 $ effort 4
 xpb1eap p1e_n phi1e vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ effort 4
 xpb1ebn p1e p1e_n vss vss sg13_lv_nmos w=1.31u l=0.13u ng=1 $ effort 4 into the drive-gate inputs
@@ -142,12 +142,12 @@ xtgapfp1 tgap_f1 t_q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper, weaker t
 xtgapfp2 tgap_s gap tgap_f1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xtgapfn2 tgap_s gap_n tgap_f2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xtgapfn1 tgap_f2 t_q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
-xtbufan t_a t_q vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ 2x, effort 4 into the next stage
-xtbufap t_a t_q vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ 2x, effort 4 into the next stage
-xtbufnn t_n t_a vss vss sg13_lv_nmos w=25.67u l=0.13u ng=10 $ effort 4 into the drive-gate inputs
-xtbufnp t_n t_a vdd vdd sg13_lv_pmos w=38.85u l=0.13u ng=16 $ effort 4 into the drive-gate inputs
-xtbufpn t t_n vss vss sg13_lv_nmos w=19.63u l=0.13u ng=8 $ effort 4 into the drive-gate inputs
-xtbufpp t t_n vdd vdd sg13_lv_pmos w=29.71u l=0.13u ng=12 $ effort 4 into the drive-gate inputs
+xtbufan t_a t_q vss vss sg13_lv_nmos w=1.72u l=0.13u ng=1 $ 2x, effort 4 into the next stage
+xtbufap t_a t_q vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 $ 2x, effort 4 into the next stage
+xtbufnn t_n t_a vss vss sg13_lv_nmos w=29.8u l=0.13u ng=12 $ effort 4 into the drive-gate inputs
+xtbufnp t_n t_a vdd vdd sg13_lv_pmos w=45.1u l=0.13u ng=18 $ effort 4 into the drive-gate inputs
+xtbufpn t t_n vss vss sg13_lv_nmos w=23.75u l=0.13u ng=10 $ effort 4 into the drive-gate inputs
+xtbufpp t t_n vdd vdd sg13_lv_pmos w=35.95u l=0.13u ng=14 $ effort 4 into the drive-gate inputs
 xtphtn tph_s gap_n t vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper
 xtphtp tph_s gap t vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper
 xtphqn t_ph_n tph_s vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, drives the output stage
@@ -178,26 +178,26 @@ xcapp1 cap_s0 hold cap_s1 vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ half the stack
 xcapp0 capture gap_n cap_s0 vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 $ half the stack rule, opening input next to the output
 xcapnn capture_n capture vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, two latch gates
 xcapnp capture_n capture vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, two latch gates
-xduptn dup_s capture q_hi vss sg13_lv_nmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 3x inverter fast
-xduptp dup_s capture_n q_hi vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 3x inverter fast
-xdupqn up_bit_n dup_s vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 3x, effort 5 into the decode
-xdupqp up_bit_n dup_s vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 3x, effort 5 into the decode
+xduptn dup_s capture q_hi vss sg13_lv_nmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 4x inverter fast
+xduptp dup_s capture_n q_hi vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 4x inverter fast
+xdupqn up_bit_n dup_s vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 $ 4x, effort 5 into the decode
+xdupqp up_bit_n dup_s vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 $ 4x, effort 5 into the decode
 xdupfp1 dup_f1 up_bit_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
 xdupfp2 dup_s capture dup_f1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xdupfn2 dup_s capture_n dup_f2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xdupfn1 dup_f2 up_bit_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
-xddntn ddn_s capture qb_lo vss sg13_lv_nmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 3x inverter fast
-xddntp ddn_s capture_n qb_lo vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 3x inverter fast
-xddnqn dn_bit_n ddn_s vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 3x, effort 5 into the decode
-xddnqp dn_bit_n ddn_s vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 3x, effort 5 into the decode
+xddntn ddn_s capture qb_lo vss sg13_lv_nmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 4x inverter fast
+xddntp ddn_s capture_n qb_lo vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ input gate, overrides the 0.3u keeper and charges the 4x inverter fast
+xddnqn dn_bit_n ddn_s vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 $ 4x, effort 5 into the decode
+xddnqp dn_bit_n ddn_s vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 $ 4x, effort 5 into the decode
 xddnfp1 ddn_f1 dn_bit_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
 xddnfp2 ddn_s capture ddn_f1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xddnfn2 ddn_s capture_n ddn_f2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper off while transparent
 xddnfn1 ddn_f2 dn_bit_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper, weaker than the input gate
-xoutupn dec_up up_bit_n vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 3x, logic input and two decode gates
-xoutupp dec_up up_bit_n vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 3x, logic input and two decode gates
-xoutdnn dec_dn dn_bit_n vss vss sg13_lv_nmos w=2.22u l=0.13u ng=1 $ 3x, logic input and two decode gates
-xoutdnp dec_dn dn_bit_n vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 3x, logic input and two decode gates
+xoutupn dec_up up_bit_n vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 $ 4x, logic input and two decode gates
+xoutupp dec_up up_bit_n vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 $ 4x, logic input and two decode gates
+xoutdnn dec_dn dn_bit_n vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 $ 4x, logic input and two decode gates
+xoutdnp dec_dn dn_bit_n vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=2 $ 4x, logic input and two decode gates
 
 * decode of the captured bits, one gate deep, settled while the reference drives wait
 xrupn0 up_raw_n dec_up rup_s0 vss sg13_lv_nmos w=4.8u l=0.13u ng=2 $ effort 4 into the up nor
@@ -208,14 +208,14 @@ xrdnn0 dn_raw_n dec_dn rdn_s0 vss sg13_lv_nmos w=4.8u l=0.13u ng=2 $ effort 4 in
 xrdnn1 rdn_s0 up_bit_n vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 $ effort 4 into the down nor
 xrdnp0 dn_raw_n dec_dn vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 $ effort 4 into the down nor
 xrdnp1 dn_raw_n up_bit_n vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 $ effort 4 into the down nor
-xrzrn0 zero_raw_n up_bit_n rzr_s0 vss sg13_lv_nmos w=5.92u l=0.13u ng=2 $ oai22, low when the bits agree; effort 4 into the zero nor
-xrzrn1 zero_raw_n dec_dn rzr_s0 vss sg13_lv_nmos w=5.92u l=0.13u ng=2 $ oai22, low when the bits agree; effort 4 into the zero nor
-xrzrn2 rzr_s0 dn_bit_n vss vss sg13_lv_nmos w=5.92u l=0.13u ng=2 $ oai22, low when the bits agree; effort 4 into the zero nor
-xrzrn3 rzr_s0 dec_up vss vss sg13_lv_nmos w=5.92u l=0.13u ng=2 $ oai22, low when the bits agree; effort 4 into the zero nor
-xrzrp0 rzr_s1 up_bit_n vdd vdd sg13_lv_pmos w=8.96u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
-xrzrp1 zero_raw_n dec_dn rzr_s1 vdd sg13_lv_pmos w=8.96u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
-xrzrp2 rzr_s2 dn_bit_n vdd vdd sg13_lv_pmos w=8.96u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
-xrzrp3 zero_raw_n dec_up rzr_s2 vdd sg13_lv_pmos w=8.96u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrn0 zero_raw_n up_bit_n rzr_s0 vss sg13_lv_nmos w=10.5u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrn1 zero_raw_n dec_dn rzr_s0 vss sg13_lv_nmos w=10.5u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrn2 rzr_s0 dn_bit_n vss vss sg13_lv_nmos w=10.5u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrn3 rzr_s0 dec_up vss vss sg13_lv_nmos w=10.5u l=0.13u ng=4 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrp0 rzr_s1 up_bit_n vdd vdd sg13_lv_pmos w=15.9u l=0.13u ng=6 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrp1 zero_raw_n dec_dn rzr_s1 vdd sg13_lv_pmos w=15.9u l=0.13u ng=6 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrp2 rzr_s2 dn_bit_n vdd vdd sg13_lv_pmos w=15.9u l=0.13u ng=6 $ oai22, low when the bits agree; effort 4 into the zero nor
+xrzrp3 zero_raw_n dec_up rzr_s2 vdd sg13_lv_pmos w=15.9u l=0.13u ng=6 $ oai22, low when the bits agree; effort 4 into the zero nor
 
 * The reference drives turn on only once ref_wait falls, 0.2 ns (fast_cold) to 0.5 ns
 * (slow_cold) after the phase rises, so that a decision still settling in the capture
@@ -225,10 +225,10 @@ xrw0n ref_wait0 gap vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, one more l
 xrw0p ref_wait0 gap vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, one more load on gap
 xrw1n ref_wait1 ref_wait0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit
 xrw1p ref_wait1 ref_wait0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit
-xrw2n ref_wait2 ref_wait1 vss vss sg13_lv_nmos w=1.95u l=0.13u ng=1 $ effort 4
-xrw2p ref_wait2 ref_wait1 vdd vdd sg13_lv_pmos w=2.95u l=0.13u ng=1 $ effort 4
-xrw3n ref_wait ref_wait2 vss vss sg13_lv_nmos w=7.72u l=0.13u ng=3 $ effort 4 into the three decode nors
-xrw3p ref_wait ref_wait2 vdd vdd sg13_lv_pmos w=11.68u l=0.13u ng=5 $ effort 4 into the three decode nors
+xrw2n ref_wait2 ref_wait1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ effort 4
+xrw2p ref_wait2 ref_wait1 vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=2 $ effort 4
+xrw3n ref_wait ref_wait2 vss vss sg13_lv_nmos w=10.0u l=0.13u ng=4 $ effort 4 into the three decode nors
+xrw3p ref_wait ref_wait2 vdd vdd sg13_lv_pmos w=15.1u l=0.13u ng=6 $ effort 4 into the three decode nors
 xupn0 up up_raw_n vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
 xupn1 up ref_wait vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
 xupp0 up_s0 up_raw_n vdd vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
@@ -237,10 +237,10 @@ xdnn0 dn dn_raw_n vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the 
 xdnn1 dn ref_wait vss vss sg13_lv_nmos w=5.95u l=0.13u ng=2 $ effort 4 into the drive gates
 xdnp0 dn_s0 dn_raw_n vdd vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
 xdnp1 dn ref_wait dn_s0 vdd sg13_lv_pmos w=18.02u l=0.13u ng=7 $ effort 4 into the drive gates
-xzeron0 dzero zero_raw_n vss vss sg13_lv_nmos w=7.36u l=0.13u ng=3 $ effort 4 into the drive gates
-xzeron1 dzero ref_wait vss vss sg13_lv_nmos w=7.36u l=0.13u ng=3 $ effort 4 into the drive gates
-xzerop0 zero_s0 zero_raw_n vdd vdd sg13_lv_pmos w=22.28u l=0.13u ng=9 $ effort 4 into the drive gates
-xzerop1 dzero ref_wait zero_s0 vdd sg13_lv_pmos w=22.28u l=0.13u ng=9 $ effort 4 into the drive gates
+xzeron0 dzero zero_raw_n vss vss sg13_lv_nmos w=13.07u l=0.13u ng=5 $ effort 4 into the zero drive gates, 131 um
+xzeron1 dzero ref_wait vss vss sg13_lv_nmos w=13.07u l=0.13u ng=5 $ effort 4 into the zero drive gates, 131 um
+xzerop0 zero_s0 zero_raw_n vdd vdd sg13_lv_pmos w=39.56u l=0.13u ng=15 $ effort 4 into the zero drive gates, 131 um
+xzerop1 dzero ref_wait zero_s0 vdd sg13_lv_pmos w=39.56u l=0.13u ng=15 $ effort 4 into the zero drive gates, 131 um
 cqbhi qb_hi vss 2f $ unused output, estimated routing
 cqlo q_lo vss 2f $ unused output, estimated routing
 
@@ -319,24 +319,24 @@ xg_b_dnp3 b_dn_b p2 g_b_dn_m2 vdd sg13_lv_pmos w=9.21u l=0.13u ng=4 $ 37 fF at 9
 xg_b_dnp4 b_dn_b t g_b_dn_m2 vdd sg13_lv_pmos w=9.21u l=0.13u ng=4 $ 37 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
 xi_b_dnn b_dn b_dn_b vss vss sg13_lv_nmos w=3.26u l=0.13u ng=1 $ 18 fF at effort 2
 xi_b_dnp b_dn b_dn_b vdd vdd sg13_lv_pmos w=4.93u l=0.13u ng=2 $ 18 fF at effort 2
-xg_a_zeron0 g_a_zero_s0 dzero vss vss sg13_lv_nmos w=23.68u l=0.13u ng=9 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_a_zeron1 g_a_zero_s1 t_n g_a_zero_s0 vss sg13_lv_nmos w=23.68u l=0.13u ng=9 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_a_zeron2 a_zero_b p2 g_a_zero_s1 vss sg13_lv_nmos w=23.68u l=0.13u ng=9 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_a_zerop0 a_zero_b p2 vdd vdd sg13_lv_pmos w=11.95u l=0.13u ng=5 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_a_zerop1 a_zero_b t_n vdd vdd sg13_lv_pmos w=11.95u l=0.13u ng=5 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_a_zerop2 a_zero_b dzero vdd vdd sg13_lv_pmos w=11.95u l=0.13u ng=5 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xi_a_zeron a_zero a_zero_b vss vss sg13_lv_nmos w=7.6u l=0.13u ng=3 $ 42 fF at effort 2
-xi_a_zerop a_zero a_zero_b vdd vdd sg13_lv_pmos w=11.5u l=0.13u ng=5 $ 42 fF at effort 2
-xg_b_zeron1 g_b_zero_m dzero vss vss sg13_lv_nmos w=23.68u l=0.13u ng=9 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_b_zeron2 b_zero_b p1 g_b_zero_m vss sg13_lv_nmos w=23.68u l=0.13u ng=9 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_b_zeron3 g_b_zero_m3 t g_b_zero_m vss sg13_lv_nmos w=23.68u l=0.13u ng=9 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_b_zeron4 b_zero_b p2 g_b_zero_m3 vss sg13_lv_nmos w=23.68u l=0.13u ng=9 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_b_zerop1 b_zero_b dzero vdd vdd sg13_lv_pmos w=11.95u l=0.13u ng=5 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_b_zerop2 g_b_zero_m2 p1 vdd vdd sg13_lv_pmos w=23.9u l=0.13u ng=10 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_b_zerop3 b_zero_b p2 g_b_zero_m2 vdd sg13_lv_pmos w=23.9u l=0.13u ng=10 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xg_b_zerop4 b_zero_b t g_b_zero_m2 vdd sg13_lv_pmos w=23.9u l=0.13u ng=10 $ 96 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
-xi_b_zeron b_zero b_zero_b vss vss sg13_lv_nmos w=7.6u l=0.13u ng=3 $ 42 fF at effort 2
-xi_b_zerop b_zero b_zero_b vdd vdd sg13_lv_pmos w=11.5u l=0.13u ng=5 $ 42 fF at effort 2
+xg_a_zeron0 g_a_zero_s0 dzero vss vss sg13_lv_nmos w=43.66u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_a_zeron1 g_a_zero_s1 t_n g_a_zero_s0 vss sg13_lv_nmos w=43.66u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_a_zeron2 a_zero_b p2 g_a_zero_s1 vss sg13_lv_nmos w=43.66u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_a_zerop0 a_zero_b p2 vdd vdd sg13_lv_pmos w=22.03u l=0.13u ng=9 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_a_zerop1 a_zero_b t_n vdd vdd sg13_lv_pmos w=22.03u l=0.13u ng=9 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_a_zerop2 a_zero_b dzero vdd vdd sg13_lv_pmos w=22.03u l=0.13u ng=9 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xi_a_zeron a_zero a_zero_b vss vss sg13_lv_nmos w=13.56u l=0.13u ng=5 $ 75 fF at effort 2: 54 fF of vcm-switch nmos gates and wiring
+xi_a_zerop a_zero a_zero_b vdd vdd sg13_lv_pmos w=20.53u l=0.13u ng=8 $ 75 fF at effort 2: 54 fF of vcm-switch nmos gates and wiring
+xg_b_zeron1 g_b_zero_m dzero vss vss sg13_lv_nmos w=43.66u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_b_zeron2 b_zero_b p1 g_b_zero_m vss sg13_lv_nmos w=43.66u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_b_zeron3 g_b_zero_m3 t g_b_zero_m vss sg13_lv_nmos w=43.66u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_b_zeron4 b_zero_b p2 g_b_zero_m3 vss sg13_lv_nmos w=43.66u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_b_zerop1 b_zero_b dzero vdd vdd sg13_lv_pmos w=22.03u l=0.13u ng=9 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_b_zerop2 g_b_zero_m2 p1 vdd vdd sg13_lv_pmos w=44.06u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_b_zerop3 b_zero_b p2 g_b_zero_m2 vdd sg13_lv_pmos w=44.06u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xg_b_zerop4 b_zero_b t g_b_zero_m2 vdd sg13_lv_pmos w=44.06u l=0.13u ng=17 $ 177 fF at 9 fF a unit: 108 fF of vcm-switch pmos gates, the inverter and wiring
+xi_b_zeron b_zero b_zero_b vss vss sg13_lv_nmos w=13.56u l=0.13u ng=5 $ 75 fF at effort 2: 54 fF of vcm-switch nmos gates and wiring
+xi_b_zerop b_zero b_zero_b vdd vdd sg13_lv_pmos w=20.53u l=0.13u ng=8 $ 75 fF at effort 2: 54 fF of vcm-switch nmos gates and wiring
 xg_ph1n ph1b p1 vss vss sg13_lv_nmos w=3.7u l=0.13u ng=1 $ 45 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
 xg_ph1p ph1b p1 vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2 $ 45 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
 xi_ph1n ph1 ph1b vss vss sg13_lv_nmos w=5.43u l=0.13u ng=2 $ 30 fF at effort 2

@@ -1,5 +1,5 @@
 * mdac_switches: bottom-plate CMOS switches, top-plate NMOS switches, reference switches, comparator mux
-.subckt mdac_switches vinp vinn vrefp vrefn vcmi a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n
+.subckt mdac_switches vinp vinn vrefp vrefn vcmi vcm a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n
 + b_tp_p b_tp_n b_cs_p b_cs_n sp sn outp outn cmp_p cmp_n
 + a_in a_in_b a_top a_sum a_fb a_fb_b a_cso a_cso_b a_up a_up_b a_dn a_dn_b a_zero a_zero_b
 + b_top b_sum b_cso b_cso_b b_up b_up_b b_dn b_dn_b b_zero b_zero_b s_rst
@@ -50,9 +50,15 @@ xaup_n a_cs_n a_up vrefn vss sg13_lv_nmos w=4u l=0.26u
 xadn_p a_cs_p a_dn vrefn vss sg13_lv_nmos w=4u l=0.26u
 xadn_n a_cs_n a_dn_b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
 
-* pair A short for D = 0, mid-rail
-xazero_n a_cs_p a_zero a_cs_n vss sg13_lv_nmos w=16u l=0.26u ng=4
-xazero_p a_cs_p a_zero_b a_cs_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
+* pair A for D = 0: each Cs bottom plate to vcm, so the plates take the common mode
+* that the references give for D = +/-1. 16u/32u reads 0.68 kohm at vcm and 0.9 kohm
+* at most at slow_cold (dc sweep of this pair). There is no p-to-n short beside them:
+* it would only halve a differential time constant under 1 ns, for more junction
+* capacitance on the plates and more gate load on the drives.
+xazero_p_n a_cs_p a_zero vcm vss sg13_lv_nmos w=16u l=0.26u ng=4
+xazero_p_p a_cs_p a_zero_b vcm vdd sg13_lv_pmos w=32u l=0.26u ng=8
+xazero_n_n a_cs_n a_zero vcm vss sg13_lv_nmos w=16u l=0.26u ng=4
+xazero_n_p a_cs_n a_zero_b vcm vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
 * pair B top plates, as pair A
 xbtop_p b_tp_p b_top vcmi vss sg13_lv_nmos w=6u l=0.26u ng=2
@@ -66,13 +72,15 @@ xbcso_p_p b_cs_p b_cso_b outp vdd sg13_lv_pmos w=32u l=0.26u ng=8
 xbcso_n_n b_cs_n b_cso outn vss sg13_lv_nmos w=16u l=0.26u ng=4
 xbcso_n_p b_cs_n b_cso_b outn vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
-* pair B references and short, as pair A
+* pair B references and vcm switches, as pair A
 xbup_p b_cs_p b_up_b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xbup_n b_cs_n b_up vrefn vss sg13_lv_nmos w=4u l=0.26u
 xbdn_p b_cs_p b_dn vrefn vss sg13_lv_nmos w=4u l=0.26u
 xbdn_n b_cs_n b_dn_b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
-xbzero_n b_cs_p b_zero b_cs_n vss sg13_lv_nmos w=16u l=0.26u ng=4
-xbzero_p b_cs_p b_zero_b b_cs_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
+xbzero_p_n b_cs_p b_zero vcm vss sg13_lv_nmos w=16u l=0.26u ng=4
+xbzero_p_p b_cs_p b_zero_b vcm vdd sg13_lv_pmos w=32u l=0.26u ng=8
+xbzero_n_n b_cs_n b_zero vcm vss sg13_lv_nmos w=16u l=0.26u ng=4
+xbzero_n_p b_cs_n b_zero_b vcm vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
 * summing-node reset to vcmi in every gap: 0.6 kohm to 0.7 kohm at the corners into about
 * 0.11 pF, eleven time constants in the 0.8 ns pulse
@@ -97,6 +105,6 @@ cw_cmpn cmp_n vss 5f
 cw_vinp vinp vss 20f
 cw_vinn vinn vss 20f
 * gate loads on the drives, from w*l at 6.5 fF/um2 (cgg of the gm/ID probe), overlap aside:
-* a_in 108f a_in_b 216f, a_fb a_cso b_cso 54f, their _b 108f, a_zero b_zero 27f, _b 54f,
+* a_in 108f a_in_b 216f, a_fb a_cso b_cso 54f, their _b 108f, a_zero b_zero 54f, _b 108f,
 * a_top b_top 20f, a_sum b_sum 28f, up/dn nmos 7f, up_b/dn_b pmos 15f, s_rst 14f, mux 14f, mux _b 28f
 .ends mdac_switches

@@ -42,7 +42,7 @@ rout_n outn_s outn 20
 {schedule.clock(vdd)}
 {schedule.levels('track', 'track', raw_track, vdd, cell='sg13g2_buf_2')}
 xbias iref vrefp vrefn vcm vcmi vth_hi vth_lo {bias} vdd 0 bias
-xswitches vinp vinn vrefp vrefn vcmi a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n
+xswitches vinp vinn vrefp vrefn vcmi vcm a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n
 + b_cs_p b_cs_n sp sn outp outn cmp_p cmp_n {drives} vdd 0 mdac_switches
 {capacitors()}
 xphases clk track q_hi qb_hi q_lo qb_lo lclk ph1 ph1b ph2 ph2b {drives} dec_up dec_dn vdd 0 clock_phases
