@@ -1,26 +1,53 @@
-"""Command bench residue: residue gain of each pair with forced D = 0 decisions, and the
+"""Command bench residue: residue gain of each pair with D = +1, 0 and -1, and the
 shift that a clipped hold leaves on the next conversion's first residue (R9).
 
-The clipped-hold case runs at slow_cold and fast_cold, where the review asks for it,
-in a second run whose holds last a whole track of 14 half-periods."""
+The gains come from one run of six conversions' first two steps, two inputs for each
+set of forced decisions. The clipped-hold case runs at slow_cold and fast_cold, where
+the review asks for it, in a second run whose holds last a whole track of 14
+half-periods."""
 
 from pathlib import Path
+
+import numpy as np
 
 from oshcyc import bench, measure, sequence
 
 SWING = 0.11
 CLIP = 0.6
 
+# decisions of pair A (step 1) and pair B (step 2) in each set
+SETS = ((1, -1), (0, 0), (-1, 1))
+LABELS = {1: "p1", 0: "0", -1: "m1"}
+
+# pair B's two inputs lie this share of vref either side of the middle of its range
+SPREAD = 0.3
+TRACK = 4
 
 CLIP_CORNERS = ("slow_cold", "fast_cold")
 
 
-def gain_segments():
-    return [
-        sequence.Segment(15, SWING, [0, 0]),
-        sequence.Segment(4, -SWING, [0, 0]),
-        sequence.Segment(2, -SWING),
-    ]
+def set_inputs(decisions, vref):
+    """The two inputs of a decision set.
+
+    r1 sits in the middle of pair B's range for its decision, plus or minus SPREAD x
+    vref, so r2 is +/-2 SPREAD x vref in every set and every residue stays inside
+    +/-0.8 vref."""
+    first, second = decisions
+    return [(second * vref / 2 + sign * SPREAD * vref + first * vref) / 2 for sign in (-1, 1)]
+
+
+def ideal_residues(vin_d, decisions, vref):
+    r1 = 2 * vin_d - decisions[0] * vref
+    return r1, 2 * r1 - decisions[1] * vref
+
+
+def gain_segments(vref):
+    segments = []
+    for decisions in SETS:
+        for vin_d in set_inputs(decisions, vref):
+            segments.append(sequence.Segment(TRACK if segments else 15, vin_d, list(decisions)))
+    segments.append(sequence.Segment(2, segments[-1].vin_d))
+    return segments
 
 
 def clip_segments(vref):
@@ -48,7 +75,7 @@ def probes():
 
 def deck(env, plan, schedule, name):
     vdd, vref = float(env["vdd"]), float(env["vref"])
-    saves = " ".join(probes())
+    saves = " ".join(probes() + ["v(vcm)"])
     return f"""residue ({name}) at {env['corner']}
 .include {env['header']}
 .include {env['netlist']}
@@ -90,7 +117,7 @@ def read_held(data, pair, instant):
 
 
 def holder(folder, name, schedule, vdd):
-    data = measure.read_wrdata(Path(folder) / f"{name}.txt", COLUMNS)
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", COLUMNS + 1)
     time = data[:, 0]
     a_top, b_top = data[:, 13], data[:, 14]
 
@@ -105,21 +132,54 @@ def holder(folder, name, schedule, vdd):
     return hold, common_mode
 
 
+def gains(held):
+    """Gain errors of each pair and decision from the held (x, r1, r2) of each
+    conversion, two conversions a set in the order of SETS."""
+    if len(held) != 2 * len(SETS):
+        raise measure.MeasureError(f"{len(held)} held conversions for {len(SETS)} sets")
+    figures = {}
+    for index, (first, second) in enumerate(SETS):
+        (x_low, r1_low, r2_low), (x_high, r1_high, r2_high) = held[2 * index:2 * index + 2]
+        if x_high == x_low or r1_high == r1_low:
+            raise measure.MeasureError(f"no step between the inputs of set {first}, {second}")
+        gain_a = (r1_high - r1_low) / (x_high - x_low)
+        gain_b = (r2_high - r2_low) / (r1_high - r1_low)
+        figures[f"gain_err_a_{LABELS[first]}_pct"] = 100 * (gain_a / 2 - 1)
+        figures[f"gain_err_b_{LABELS[second]}_pct"] = 100 * (gain_b / 2 - 1)
+    figures["residue_peak_mv"] = 1e3 * max(abs(value) for row in held for value in row[1:])
+    return figures
+
+
+def vcm_figures(time, vcm, schedule, zero, reference):
+    """vcm against its settled level (the median at the ends of the halves from the
+    first step on): the largest excursion anywhere, and the error at the end of the
+    amplify halves with D = 0 and with D = +/-1, where the next pair samples."""
+    first = min(zero + reference)
+    ends = {index: measure.sample(time, vcm, schedule.start(index + 1) - 2e-9)
+            for index in range(first, len(schedule.lengths))}
+    settled = float(np.median(list(ends.values())))
+    span = time >= schedule.start(first) - 2e-9
+    if not np.any(span):
+        raise measure.MeasureError("no vcm samples after the first step")
+    return {
+        "vcm_kick_mv": 1e3 * float(np.max(np.abs(vcm[span] - settled))),
+        "vcm_err_zero_mv": 1e3 * max(abs(ends[index] - settled) for index in zero),
+        "vcm_err_reference_mv": 1e3 * max(abs(ends[index] - settled) for index in reference),
+    }
+
+
 def gain_figures(folder, plan, schedule, vdd):
     hold, _ = holder(folder, "gain", schedule, vdd)
-    first = plan.first_step
-    x = [hold("a", first[k] - 1) for k in (0, 1)]
-    r1 = [hold("b", first[k]) for k in (0, 1)]
-    r2 = [hold("a", first[k] + 1) for k in (0, 1)]
-    gain_a = (r1[0] - r1[1]) / (x[0] - x[1])
-    gain_b = (r2[0] - r2[1]) / (r1[0] - r1[1])
-    return {
-        "gain_a": gain_a,
-        "gain_b": gain_b,
-        "gain_err_a_pct": 100 * (gain_a / 2 - 1),
-        "gain_err_b_pct": 100 * (gain_b / 2 - 1),
-        "x_held_mv": 1e3 * x[0],
-    }
+    held = [(hold("a", step - 1), hold("b", step), hold("a", step + 1)) for step in plan.first_step[:-1]]
+    figures = gains(held)
+
+    data = measure.read_wrdata(Path(folder) / "gain.txt", COLUMNS + 1)
+    zero, reference = [], []
+    for step, decisions in zip(plan.first_step, [pair for pair in SETS for _ in (0, 1)]):
+        for index, decision in ((step, decisions[0]), (step + 1, decisions[1])):
+            (zero if decision == 0 else reference).append(index)
+    figures.update(vcm_figures(data[:, 0], data[:, COLUMNS + 1], schedule, zero, reference))
+    return figures
 
 
 def clip_figures(folder, plan, schedule, vdd):
@@ -139,7 +199,7 @@ def main():
     env = bench.environment()
     vdd, vref = float(env["vdd"]), float(env["vref"])
     folder = env["dir"]
-    runs = {"gain": sequence.plan(gain_segments())}
+    runs = {"gain": sequence.plan(gain_segments(vref))}
     if env["corner"] in CLIP_CORNERS:
         runs["clip"] = sequence.plan(clip_segments(vref))
     schedules = {name: bench.Schedule.uniform(plan.halves) for name, plan in runs.items()}
@@ -150,11 +210,17 @@ def main():
     result = gain_figures(folder, runs["gain"], schedules["gain"], vdd)
     if "clip" in runs:
         result.update(clip_figures(folder, runs["clip"], schedules["clip"], vdd))
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(f"gain_err_pct = {result['gain_err_a_pct']:.6g}")
-    print(f"gain_err_pct = {result['gain_err_b_pct']:.6g}")
+    for line in lines(result):
+        print(line)
     print(f"cpu_s = {total:.1f}")
+
+
+def lines(result):
+    """Every figure, then each gain error once more as gain_err_pct, which the row reads."""
+    out = [f"{name} = {value:.6g}" for name, value in result.items()]
+    out += [f"gain_err_pct = {value:.6g}" for name, value in result.items()
+            if name.startswith("gain_err_")]
+    return out
 
 
 if __name__ == "__main__":
