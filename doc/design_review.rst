@@ -148,8 +148,15 @@ edge by edge and ran the RTL in Icarus.
        with the phase and a_up a latch delay later, shorting vrefp to vrefn for that
        time. The code stays right.
      - minor
-     - Turn the reference drives on about 0.2 ns after the phase rise. Not done yet.
-     - Open, listed in ``signoff/pending``.
+     - The capture latches close on the next phase's gate output, the decode is one
+       gate deep, and a gate chain turns the reference drives on 0.21 ns (fast_cold)
+       to 0.54 ns (slow corners) after the phase rise. A comparator that resolves
+       within about 40 ps of the latch's setup edge can still leave it metastable
+       past the wait (no margin between the zero and the up switch, 70 ps of overlap
+       at worst in a 10 ps sweep at slow_cold).
+     - ``phases`` bench (ref_delay and every break-before-make margin at every
+       corner). A sweep of the comparator's resolution time across the capture edge
+       at slow_cold and fast_cold, run once outside CI.
    * - T5
      - mux_vin opened and mux_res closed on the same edge, joining vinp to outp
        through the two switches.
@@ -230,8 +237,9 @@ waveforms of those runs.
        and b_sum. At fast_cold a sum drive falls only 93 ps before s_rst rises, both at
        vdd/2.
      - minor
-     - Time s_rst against the sum drives in the phases bench. Not done yet.
-     - ``phases`` bench (open, listed).
+     - s_rst waits for both sum drives to be low, sensed on the drive nets.
+     - ``phases`` bench, bbm_a_sum_s_rst_ns and bbm_b_sum_s_rst_ns at every corner
+       (0.13 ns at fast_cold).
    * - S6
      - The timing description and a switch comment still described the old reset.
      - minor

@@ -26,8 +26,8 @@ Both comparators share one latch clock. It rises at each early phase's fall and
 falls at least 0.3 ns after the next phase's rise. The decisions (up from the high
 comparator's q, down from the low comparator's qb) are captured by latches that
 are transparent while the comparators evaluate and hold from the rise of the next
-phase's gate output, four gates ahead of its drives (0.04 ns to 0.1 ns before ph1 or
-ph2 rises), so a decision is captured while the comparator still holds it. A
+phase's gate output, four gates ahead of its drives (0.03 ns to 0.08 ns before ph1
+or ph2 rises), so a decision is captured while the comparator still holds it. A
 comparator that has not resolved by then reads 00 and gives D = 0.
 
 Captures happen only in the gaps before h15 to h23 and before h0. D1 is decided on
@@ -35,12 +35,15 @@ the input before h15, D2 to D9 on the residues, and D10 on r9 before h0. The gap
 before h1 to h14 capture nothing, so pair B keeps D10 while it holds its residue
 through the track. The captured bits are decoded to D = +1 (up and not down), D =
 -1 (down and not up) or D = 0 (otherwise), and they drive the reference switches of
-the amplifying pair directly. The reference drives turn on only after a chain of
-gates from the phase rise, 0.2 ns at fast_cold and 0.5 ns at slow_cold, which covers
-the capture latch and the decode, so a decision that settles late never closes two
-reference switches of one plate at once. They open with the phase fall. The
-conversion control reads ``dec_up`` and ``dec_dn`` on the clock edge that ends each
-amplify phase.
+the amplifying pair directly. For D = 0 the zero switches put both Cs bottom plates
+on vcm. The reference drives turn on only after a chain of gates from the phase rise
+(0.21 ns at fast_cold, 0.31 ns at typical, up to 0.54 ns at the slow corners), so a
+decision that the capture latch settles in its normal delay has passed the decode
+before any reference switch closes. They open with the phase fall. A comparator that
+resolves within about 40 ps of the latch's setup edge can leave the latch
+metastable past that wait, and then the zero switch closes first and the up or down
+switch replaces it with no margin. The conversion control reads ``dec_up`` and
+``dec_dn`` on the clock edge that ends each amplify phase.
 
 The comparator mux selects the input from phi1's rise in h0 to phi2's rise in h15
 and the residue otherwise. It changes only at the phase rise that ends a capture,

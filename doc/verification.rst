@@ -369,3 +369,200 @@ CI
 The final CI run took 1758 s of wall time on eight cores: 108 s of tests, 1644 s of
 sign-off, and the rest for set-up. Three earlier runs took 1871 s, 1919 s and 1898 s,
 over the 30 minutes that CI aims at (see the design failures).
+
+Phase generator and switches
+----------------------------
+
+The ``phases`` bench ran at each corner on the schematic of clock_phases with the
+switch gates of mdac_switches as its load (``signoff sim``, one corner a run). Every
+run had no decode error and no glitch. The break-before-make margins below are the
+least over the 28 checked half-periods, between 50% crossings of the drives. Pairs of
+switches that never meet in one gap (for example a_in and a_cso) read a whole
+half-period or more and are left out of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - bbm_a_sum_s_rst_ns
+     - 0.216
+     - 0.343
+     - 0.344
+     - 0.144
+   * - bbm_b_sum_s_rst_ns
+     - 0.200
+     - 0.318
+     - 0.288
+     - 0.134
+   * - bbm_a_top_a_sum_ns
+     - 1.339
+     - 1.550
+     - 1.582
+     - 1.179
+   * - bbm_b_top_b_sum_ns
+     - 1.332
+     - 1.528
+     - 1.558
+     - 1.183
+   * - bbm_a_sum_b_sum_ns
+     - 1.494
+     - 1.741
+     - 1.784
+     - 1.300
+   * - bbm_a_in_a_fb_ns
+     - 1.439
+     - 1.654
+     - 1.696
+     - 1.262
+   * - bbm_a_in_a_up_ns, a_dn, a_zero (least)
+     - 1.432
+     - 1.642
+     - 1.684
+     - 1.258
+   * - bbm_a_cso_a_up_ns, a_dn, a_zero (least)
+     - 1.423
+     - 1.627
+     - 1.669
+     - 1.252
+   * - bbm_b_cso_b_up_ns, b_dn, b_zero (least)
+     - 1.496
+     - 1.720
+     - 1.771
+     - 1.306
+   * - bbm_mux_vin_mux_res_ns
+     - 0.210
+     - 0.332
+     - 0.341
+     - 0.139
+   * - bbm_ph1_ph2_ns
+     - 1.429
+     - 1.632
+     - 1.672
+     - 1.258
+   * - ref_delay_min_ns
+     - 0.306
+     - 0.481
+     - 0.482
+     - 0.207
+   * - ref_delay_max_ns
+     - 0.342
+     - 0.537
+     - 0.537
+     - 0.232
+   * - early_lead_min_ns
+     - 0.374
+     - 0.318
+     - 0.347
+     - 0.394
+   * - early_lead_max_ns
+     - 0.436
+     - 0.418
+     - 0.452
+     - 0.439
+   * - gap_min_ns
+     - 1.332
+     - 1.528
+     - 1.558
+     - 1.179
+   * - gap_max_ns
+     - 1.544
+     - 1.807
+     - 1.856
+     - 1.336
+   * - s_rst_margin_ns
+     - 0.346
+     - 0.305
+     - 0.268
+     - 0.333
+
+The block draws 50.0 uA at typical (43.6 uA before the reference-drive chain and the
+larger zero drives), 40.4 uA at slow_hot, 38.7 uA at slow_cold and 64.6 uA at
+fast_cold. A run took 119 s (fast_cold) to 157 s (slow_cold) of ngspice analysis time.
+
+The capture latch was checked once outside CI with the same deck, with the high
+comparator's decision for D2 made to arrive in steps of 10 ps to 20 ps across the
+capture edge at slow_cold and fast_cold. A decision arriving 0.22 ns (slow_cold) or
+0.08 ns (fast_cold) or more before the latch closes turns on only its own reference
+switch, and one arriving less than 0.17 ns (slow_cold) or 0.06 ns (fast_cold) before
+it is not captured and gives D = 0. In between, at slow_cold, the latch settled
+slowly (up to 2.7 ns), the zero switch closed first and the up switch replaced it:
+33 ps and 29 ps after it opened in two steps, and 70 ps before it opened in a third
+(vrefp to vcm through the two switches). At fast_cold no step fell in between.
+
+The zero switches (16u/32u at l = 0.26 um) read 0.68 kohm at vcm and 0.90 kohm at
+most within 0.24 V to 0.84 V at slow_cold, 0.55 kohm at most at slow_hot and 0.16 kohm
+at fast_cold (dc sweep of one switch on the kit's models).
+
+Residue gain for each decision
+------------------------------
+
+The ``residue`` bench forces D = +1, 0 and -1 on each pair in one run: six
+conversions, two inputs for each set of decisions (pair A, pair B) = (+1, -1),
+(0, 0) and (-1, +1), chosen so that r1 lies within 0.4 V and r2 at +/-0.3 V. Figures
+come from the schematic, ``signoff sim`` at typical and fast_cold, one run at a time.
+slow_cold and slow_hot were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - fast_cold
+   * - gain_err_a_p1_pct
+     - -0.0081
+     - -0.0169
+   * - gain_err_a_0_pct
+     - -0.0801
+     - -0.0827
+   * - gain_err_a_m1_pct
+     - -0.0785
+     - -0.0832
+   * - gain_err_b_p1_pct
+     - -0.0407
+     - -0.0415
+   * - gain_err_b_0_pct
+     - -0.0443
+     - -0.0364
+   * - gain_err_b_m1_pct
+     - -0.0405
+     - -0.0402
+   * - residue_peak_mv
+     - 399.6
+     - 399.6
+   * - vcm_kick_mv
+     - 22.7
+     - 32.5
+   * - vcm_err_zero_mv
+     - 1.94
+     - 2.19
+   * - vcm_err_reference_mv
+     - 1.14
+     - 1.56
+   * - clip_shift_mv
+     - not run
+     - 12.9
+   * - cpu_s
+     - 272
+     - 1109
+
+Pair A's gain changes with its output range (r1 from -0.4 V to -0.1 V for D = +1,
+from 0.1 V to 0.4 V for D = -1), while pair B, whose r2 spans +/-0.3 V in every set,
+reads within 0.008 % across the decisions. The same gain run with reltol = 1e-4 moved
+no gain error by more than 0.001 %, so the spread is the op-amp's and not the
+simulator's. With the bottom plates on vcm for D = 0, pair B's gain error at
+fast_cold is -0.036 % against -11.0 % with the p-to-n short alone.
+
+The zero switches put charge on vcm. When a zero drive opens, channel charge and
+overlap coupling of its four devices lift vcm by 13 mV to 20 mV at typical (about
+26 fC to 40 fC on its 2 pF of decoupling), and most of it returns when the drive closes
+again in the next half. When it stays open, the charge decays through the ladder's
+15 kohm (30 ns), and vcm_err_zero_mv is what is left at the next sampling instant.
+The common-mode charge of the plates for D = 0, 2 Cs times the offset of their sampled
+common mode from vcm, is under 10 fC in these runs (output common mode 2 mV to 11 mV
+above vcm at the sampling instants). The decision-path cases of ``test_decision_path``
+were run one at a time at slow_cold and fast_cold and gave D1 and D10 right, with
+0.74 ns and 0.51 ns from capture to comparator reset.

@@ -218,9 +218,10 @@ xrzrp2 rzr_s2 dn_bit_n vdd vdd sg13_lv_pmos w=15.9u l=0.13u ng=6 $ oai22, low wh
 xrzrp3 zero_raw_n dec_up rzr_s2 vdd sg13_lv_pmos w=15.9u l=0.13u ng=6 $ oai22, low when the bits agree; effort 4 into the zero nor
 
 * The reference drives turn on only once ref_wait falls, 0.2 ns (fast_cold) to 0.5 ns
-* (slow_cold) after the phase rises, so that a decision still settling in the capture
-* latch never closes two reference switches of one plate at once. A gate chain tracks
-* the latch and decode over the corners. The drives still open with the phase fall.
+* (slow_cold) after the phase rises, so that a decision settling in the capture latch
+* in its normal delay never closes two reference switches of one plate at once. A gate
+* chain tracks the latch and decode over the corners. The drives still open with the
+* phase fall.
 xrw0n ref_wait0 gap vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, one more load on gap
 xrw0p ref_wait0 gap vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit, one more load on gap
 xrw1n ref_wait1 ref_wait0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit
