@@ -354,10 +354,20 @@ xg_a_topp2 g_a_top_m2 t vdd vdd sg13_lv_pmos w=2.22u l=0.13u ng=1 $ 0.7 of the e
 xg_a_topp3 a_top_x p1e g_a_top_m2 vdd sg13_lv_pmos w=2.22u l=0.13u ng=1 $ 0.7 of the effort rule, delays the early edge to centre the lead
 xi_a_topn a_top a_top_x vss vss sg13_lv_nmos w=6.15u l=0.13u ng=2 $ 34 fF at effort 2
 xi_a_topp a_top a_top_x vdd vdd sg13_lv_pmos w=9.31u l=0.13u ng=4 $ 34 fF at effort 2
+* b_top also closes with s_rst in the gaps inside the track, so pair B's top plates,
+* which only hold the loop there, return to vcmi and take the summing nodes with them.
+* The gap is told by t_ph and t_next, which settle before the gap, not by t, which
+* falls inside the gap before h15 and would leave a runt pulse.
 xg_b_topn0 g_b_top_s0 t_n vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 $ 0.55 of the effort rule, delays the early edge to centre the lead
 xg_b_topn1 b_top_x p2e g_b_top_s0 vss sg13_lv_nmos w=1.15u l=0.13u ng=1 $ 0.55 of the effort rule, delays the early edge to centre the lead
-xg_b_topp0 b_top_x p2e vdd vdd sg13_lv_pmos w=0.87u l=0.13u ng=1 $ 0.55 of the effort rule, delays the early edge to centre the lead
-xg_b_topp1 b_top_x t_n vdd vdd sg13_lv_pmos w=0.87u l=0.13u ng=1 $ 0.55 of the effort rule, delays the early edge to centre the lead
+xg_b_topn2 g_b_top_s1 t_next vss vss sg13_lv_nmos w=1.72u l=0.13u ng=1 $ track branch, three high
+xg_b_topn4 g_b_top_s2 t_ph g_b_top_s1 vss sg13_lv_nmos w=1.72u l=0.13u ng=1 $ track branch, three high
+xg_b_topn3 b_top_x s_rst g_b_top_s2 vss sg13_lv_nmos w=1.72u l=0.13u ng=1 $ track branch, three high
+xg_b_topp0 g_b_top_m p2e vdd vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
+xg_b_topp1 g_b_top_m t_n vdd vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
+xg_b_topp2 b_top_x s_rst g_b_top_m vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
+xg_b_topp3 b_top_x t_next g_b_top_m vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
+xg_b_topp4 b_top_x t_ph g_b_top_m vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
 xi_b_topn b_top b_top_x vss vss sg13_lv_nmos w=6.15u l=0.13u ng=2 $ 34 fF at effort 2
 xi_b_topp b_top b_top_x vdd vdd sg13_lv_pmos w=9.31u l=0.13u ng=4 $ 34 fF at effort 2
 

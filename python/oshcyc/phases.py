@@ -141,6 +141,9 @@ def gap_level(name, before, track_before, track_after):
         return True
     if name == "s_rst":
         return True
+    if name == "b_top":
+        # pair B's top plates return to vcmi with the reset in the gaps inside the track
+        return track_before and track_after
     if name in MUX:
         return before[name]
     return False
