@@ -12,11 +12,12 @@ HALF_PERIOD = 1 / 6e6 / 2
 
 # The trapezoidal rule with its default trtol, and absolute tolerances of 0.1 nA, 10 uV
 # and 0.1 fC, halve a conversion's CPU time against trtol=1 and gear (10 uV is a hundredth
-# of an LSB). A run that stops on its time step is run again with gear. rshunt gives the
-# capacitor-only nodes a dc solution; the result does not depend on it (verification record).
+# of an LSB). A run that stops on its time step is run again with gear and the default
+# tolerances. rshunt gives the capacitor-only nodes a dc solution; the result does not
+# depend on it (verification record).
 TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 GEAR_FIRST = ()
-GEAR_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13 method=gear"
+GEAR_OPTIONS = ".option rshunt=1e12 method=gear"
 FIRST_RISE = 5e-9
 VVP = kit.ROOT / "build" / "rtl" / "adc_control.vvp"
 
