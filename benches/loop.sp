@@ -100,7 +100,7 @@ xswitches vinp vinn vrefp vrefn vcmi vcm a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf
 + b_top b_sum b_cso b_cso_b b_up b_up_b b_dn b_dn_b b_zero b_zero_b s_rst
 + mux_vin mux_vin_b mux_res mux_res_b vdd 0 mdac_switches
 xcore a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n
-+ sp sn oa_outp oa_outn outp outn vctrl vcm s_rst ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd 0 mdac_core
++ sp sn oa_outp oa_outn outp outn vctrl vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd 0 mdac_core
 xcmp_hi cmp_p cmp_n vth_hi vth_lo lclk q_hi qb_hi vdd 0 comparator
 xcmp_lo cmp_p cmp_n vth_lo vth_hi lclk q_lo qb_lo vdd 0 comparator
 

@@ -11,5 +11,5 @@ xswitches vinp vinn vrefp vrefn vcmi vcm a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf
 + mux_vin mux_vin_b mux_res mux_res_b vdd vss mdac_switches
 
 xcore a_tp_p a_tp_n a_cs_p a_cs_n a_cf_p a_cf_n b_tp_p b_tp_n b_cs_p b_cs_n
-+ sp sn outp outn outp outn vctrl vcm s_rst ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss mdac_core
++ sp sn outp outn outp outn vctrl vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss mdac_core
 .ends mdac

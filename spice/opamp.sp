@@ -1,5 +1,5 @@
 * opamp: pmos-input folded cascode, class-a second stage, miller compensation, switched-capacitor cmfb
-.subckt opamp inp inn outp outn senp senn vctrl vcm eq ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss
+.subckt opamp inp inn outp outn senp senn vctrl vcm ph1 ph1b ph2 ph2b nbias ncas pbias pcas vdd vss
 
 * Current sources of one kind share the current density, length and finger width of
 * their reference in bias, so every ratio is a finger count. A 5 uA finger is 1.2 um
@@ -25,16 +25,6 @@ xm5p tp pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ 80 uA, 16 pbias fingers, four
 xm5n tn pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 $ 80 uA, 16 pbias fingers, four times the cmfb diode; gm/ID 10 leaves 50 mV of vsd margin at slow_hot
 xm6p xp pcas tp vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
 xm6n xn pcas tn vdd sg13_lv_pmos w=160u l=0.5u ng=16 $ 80 uA, 16 pcas fingers; gm/ID 18 keeps vdsat near 0.15 V
-
-* first-stage equaliser, closed with the summing-node reset in every gap
-* A hold clipped by an overrange input leaves the first stage railed, and the
-* input pair's overlap then carries its recovery charge onto the summing nodes
-* of the next step. Shorting xp to xn in the gap lets the fold recover before
-* a pair connects.
-xeqn xp eq xn vss sg13_lv_nmos w=2u l=0.13u $ about 1 kohm at mid-rail with its pmos; equalises cc's gate side in the 0.8 ns pulse
-xeqp xp eqb xn vdd sg13_lv_pmos w=4u l=0.13u $ twice the nmos for the same drive at mid-rail
-xeqin eqb eq vss vss sg13_lv_nmos w=0.5u l=0.13u $ local inverter for the pmos gate, 6 fF of load
-xeqip eqb eq vdd vdd sg13_lv_pmos w=1u l=0.13u $ local inverter for the pmos gate, 6 fF of load
 
 * class-a output stage
 xm7p outp xp vdd vdd sg13_lv_pmos w=66.7u l=0.26u ng=20 $ gm/ID 12 at 160 uA: its vsg is the headroom of the pmos source and cascode; 3.335 um fingers, on the grid

@@ -219,20 +219,28 @@ def test_ngspice_failure_names_the_time_step():
     assert kit.failures("Note: Simulation executed from .control section\n") == []
 
 
-def test_gear_retry_only_on_a_time_step_failure(tmp_path, monkeypatch):
+def test_retries_only_on_a_time_step_failure(tmp_path, monkeypatch):
     from oshcyc import bench, kit
     decks = []
 
     def fake(deck, folder, timeout=600):
         decks.append(deck.read_text())
-        if len(decks) == 1:
+        if len(decks) < 3:
             raise RuntimeError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small; time = 1e-06']")
         return "done"
 
     monkeypatch.setattr(kit, "ngspice", fake)
     log, _ = bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "run")
-    assert log == "done" and len(decks) == 2
-    assert bench.GEAR_OPTIONS in decks[1] and bench.GEAR_OPTIONS not in decks[0]
+    assert log == "done" and len(decks) == 3
+    assert bench.TRAN_OPTIONS in decks[0]
+    assert bench.RETRY_OPTIONS[0] + "\n" in decks[1] and bench.RETRY_OPTIONS[1] in decks[2]
+
+    def stuck(deck, folder, timeout=600):
+        raise RuntimeError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small; time = 1e-06']")
+
+    monkeypatch.setattr(kit, "ngspice", stuck)
+    with pytest.raises(RuntimeError):
+        bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "stuck")
 
     def broken(deck, folder, timeout=600):
         raise RuntimeError("ngspice failed: ['Error: unknown subckt']")
@@ -242,17 +250,3 @@ def test_gear_retry_only_on_a_time_step_failure(tmp_path, monkeypatch):
         bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "other")
 
 
-def test_gear_goes_first_at_fast_cold(tmp_path, monkeypatch):
-    from oshcyc import bench, kit
-    decks = []
-
-    def fake(deck, folder, timeout=600):
-        decks.append(deck.read_text())
-        return "done"
-
-    monkeypatch.setattr(kit, "ngspice", fake)
-    monkeypatch.setenv("SIGNOFF_CORNER", "fast_cold")
-    bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "run")
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow_hot")
-    bench.run_ngspice(f"title\n{bench.TRAN_OPTIONS}\n.end\n", tmp_path, "run")
-    assert bench.GEAR_OPTIONS in decks[0] and bench.GEAR_OPTIONS not in decks[1]

@@ -10,14 +10,13 @@ from oshcyc import kit
 
 HALF_PERIOD = 1 / 6e6 / 2
 
-# The trapezoidal rule with its default trtol, and absolute tolerances of 0.1 nA, 10 uV
-# and 0.1 fC, halve a conversion's CPU time against trtol=1 and gear (10 uV is a hundredth
-# of an LSB). A run that stops on its time step is run again with gear and the default
-# tolerances. rshunt gives the capacitor-only nodes a dc solution; the result does not
-# depend on it (verification record).
+# A deck runs first with the trapezoidal rule, its default trtol and absolute
+# tolerances of 0.1 nA, 10 uV and 0.1 fC, which halve a conversion's CPU time (10 uV is
+# a hundredth of an LSB). A run that stops on its time step runs again at the default
+# tolerances, and then with gear and trtol=1. rshunt gives the capacitor-only nodes a
+# dc solution; the result does not depend on it (verification record).
 TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
-GEAR_FIRST = ()
-GEAR_OPTIONS = ".option rshunt=1e12 method=gear"
+RETRY_OPTIONS = (".option rshunt=1e12", ".option rshunt=1e12 trtol=1 method=gear")
 FIRST_RISE = 5e-9
 VVP = kit.ROOT / "build" / "rtl" / "adc_control.vvp"
 
@@ -127,20 +126,19 @@ xbuf_track track track_l vdd_logic 0 sg13g2_buf_2"""
 
 
 def run_ngspice(deck_text, folder, name):
-    """Run a deck and return its log and CPU seconds, with the method retry of TRAN_OPTIONS."""
+    """Run a deck and return its log and CPU seconds, with the retries of RETRY_OPTIONS."""
     folder = Path(folder)
-    methods = [deck_text, deck_text.replace(TRAN_OPTIONS, GEAR_OPTIONS)]
-    if os.environ.get("SIGNOFF_CORNER") in GEAR_FIRST:
-        methods.reverse()
+    attempts = [deck_text] + [deck_text.replace(TRAN_OPTIONS, options) for options in RETRY_OPTIONS]
     before = _children_cpu()
-    try:
-        log = _run(methods[0], folder, name)
-    except RuntimeError as error:
-        if "timestep too small" not in str(error).lower() or TRAN_OPTIONS not in deck_text:
-            raise
-        print(f"{name}: time step too small, run again with the other integration method",
-              file=sys.stderr)
-        log = _run(methods[1], folder, f"{name}_retry")
+    for number, text in enumerate(attempts):
+        try:
+            log = _run(text, folder, name if number == 0 else f"{name}_retry{number}")
+            break
+        except RuntimeError as error:
+            last = number == len(attempts) - 1
+            if last or "timestep too small" not in str(error).lower() or TRAN_OPTIONS not in deck_text:
+                raise
+            print(f"{name}: time step too small, run again with {RETRY_OPTIONS[number]}", file=sys.stderr)
     return log, _children_cpu() - before
 
 

@@ -24,6 +24,7 @@ SPREAD = 0.3
 TRACK = 4
 
 CLIP_CORNERS = ("slow_cold", "fast_cold")
+READ_BEFORE = 1e-9
 
 
 def set_inputs(decisions, vref):
@@ -75,7 +76,7 @@ def probes():
 
 def deck(env, plan, schedule, name):
     vdd, vref = float(env["vdd"]), float(env["vref"])
-    saves = " ".join(probes() + ["v(vcm)"])
+    saves = " ".join(probes() + ["v(vcm)", "v(vinp)", "v(vinn)"])
     return f"""residue ({name}) at {env['corner']}
 .include {env['header']}
 .include {env['netlist']}
@@ -117,23 +118,37 @@ def read_held(data, pair, instant):
 
 
 def holder(folder, name, schedule, vdd):
-    data = measure.read_wrdata(Path(folder) / f"{name}.txt", COLUMNS + 1)
+    """Readers of a run: the input and the residue that a pair samples at its sampling
+    instant, and the output common mode there.
+
+    The input is read at the pair's input nodes and each residue on the op-amp's
+    outputs, READ_BEFORE ahead of the instant the sampling pair's top plate opens,
+    since the comparators' kickback reaches both as that plate opens. The charge on
+    the plates would need their extracted parasitics to be read right.
+    """
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", COLUMNS + 3)
     time = data[:, 0]
     a_top, b_top = data[:, 13], data[:, 14]
+    outp, outn = data[:, 8], data[:, 11]
+    vinp, vinn = data[:, 16], data[:, 17]
 
-    def hold(pair, index):
-        drive = a_top if pair == "a" else b_top
-        return read_held(data, pair, sampling_instants(time, drive, vdd, schedule, index))
+    def sample(what, index):
+        if what == "input":
+            instant = sampling_instants(time, a_top, vdd, schedule, index)
+            return measure.sample(time, vinp - vinn, instant - READ_BEFORE)
+        drive = b_top if what == "b" else a_top
+        instant = sampling_instants(time, drive, vdd, schedule, index)
+        return measure.sample(time, outp - outn, instant - READ_BEFORE)
 
     def common_mode(index):
         instant = sampling_instants(time, b_top, vdd, schedule, index)
-        return (measure.sample(time, data[:, 8], instant) + measure.sample(time, data[:, 11], instant)) / 2
+        return (measure.sample(time, outp, instant) + measure.sample(time, outn, instant)) / 2
 
-    return hold, common_mode
+    return sample, common_mode
 
 
 def gains(held):
-    """Gain errors of each pair and decision from the held (x, r1, r2) of each
+    """Gain errors of each pair and decision from the sampled (x, r1, r2) of each
     conversion, two conversions a set in the order of SETS."""
     if len(held) != 2 * len(SETS):
         raise measure.MeasureError(f"{len(held)} held conversions for {len(SETS)} sets")
@@ -169,11 +184,11 @@ def vcm_figures(time, vcm, schedule, zero, reference):
 
 
 def gain_figures(folder, plan, schedule, vdd):
-    hold, _ = holder(folder, "gain", schedule, vdd)
-    held = [(hold("a", step - 1), hold("b", step), hold("a", step + 1)) for step in plan.first_step[:-1]]
+    sample, _ = holder(folder, "gain", schedule, vdd)
+    held = [(sample("input", step - 1), sample("b", step), sample("a", step + 1)) for step in plan.first_step[:-1]]
     figures = gains(held)
 
-    data = measure.read_wrdata(Path(folder) / "gain.txt", COLUMNS + 1)
+    data = measure.read_wrdata(Path(folder) / "gain.txt", COLUMNS + 3)
     zero, reference = [], []
     for step, decisions in zip(plan.first_step, [pair for pair in SETS for _ in (0, 1)]):
         for index, decision in ((step, decisions[0]), (step + 1, decisions[1])):
@@ -183,9 +198,9 @@ def gain_figures(folder, plan, schedule, vdd):
 
 
 def clip_figures(folder, plan, schedule, vdd):
-    hold, common_mode = holder(folder, "clip", schedule, vdd)
+    sample, common_mode = holder(folder, "clip", schedule, vdd)
     first = plan.first_step
-    after_range, after_clip = hold("b", first[1]), hold("b", first[3])
+    after_range, after_clip = sample("b", first[1]), sample("b", first[3])
     return {
         "r1_after_range_mv": 1e3 * after_range,
         "r1_after_clip_mv": 1e3 * after_clip,
