@@ -276,12 +276,19 @@ xi_b_cson b_cso b_cso_b vss vss sg13_lv_nmos w=13.56u l=0.13u ng=5 $ 75 fF at ef
 xi_b_csop b_cso b_cso_b vdd vdd sg13_lv_pmos w=20.53u l=0.13u ng=8 $ 75 fF at effort 2
 xi_a_sumn a_sum b_cso_b vss vss sg13_lv_nmos w=7.96u l=0.13u ng=3 $ 44 fF at effort 2
 xi_a_sump a_sum b_cso_b vdd vdd sg13_lv_pmos w=12.04u l=0.13u ng=5 $ 44 fF at effort 2
+* b_sum stays closed through the gaps inside the track (t_ph and t_next high, both
+* settled before the gap), so the reset there returns pair B's top plates to vcmi
+* with the summing nodes; it opens in every other gap
 xg_b_sumn1 g_b_sum_m t vss vss sg13_lv_nmos w=2.71u l=0.13u ng=1 $ nmos-drive inverter input
 xg_b_sumn2 b_sum_x p2 g_b_sum_m vss sg13_lv_nmos w=2.71u l=0.13u ng=1 $ nmos-drive inverter input
 xg_b_sumn3 b_sum_x p1 vss vss sg13_lv_nmos w=1.36u l=0.13u ng=1 $ nmos-drive inverter input
-xg_b_sump1 g_b_sum_m2 p2 vdd vdd sg13_lv_pmos w=4.11u l=0.13u ng=2 $ nmos-drive inverter input
-xg_b_sump2 g_b_sum_m2 t vdd vdd sg13_lv_pmos w=4.11u l=0.13u ng=2 $ nmos-drive inverter input
-xg_b_sump3 b_sum_x p1 g_b_sum_m2 vdd sg13_lv_pmos w=4.11u l=0.13u ng=2 $ nmos-drive inverter input
+xg_b_sumn4 g_b_sum_k t_ph vss vss sg13_lv_nmos w=2.71u l=0.13u ng=1 $ track-gap branch, as the p2 branch
+xg_b_sumn5 b_sum_x t_next g_b_sum_k vss sg13_lv_nmos w=2.71u l=0.13u ng=1 $ track-gap branch, as the p2 branch
+xg_b_sump1 g_b_sum_m2 p2 vdd vdd sg13_lv_pmos w=6.17u l=0.13u ng=2 $ three high, 1.5 times the former two-high stack
+xg_b_sump2 g_b_sum_m2 t vdd vdd sg13_lv_pmos w=6.17u l=0.13u ng=2 $ three high, 1.5 times the former two-high stack
+xg_b_sump3 g_b_sum_m3 p1 g_b_sum_m2 vdd sg13_lv_pmos w=6.17u l=0.13u ng=2 $ three high, 1.5 times the former two-high stack
+xg_b_sump4 b_sum_x t_ph g_b_sum_m3 vdd sg13_lv_pmos w=6.17u l=0.13u ng=2 $ three high, 1.5 times the former two-high stack
+xg_b_sump5 b_sum_x t_next g_b_sum_m3 vdd sg13_lv_pmos w=6.17u l=0.13u ng=2 $ three high, 1.5 times the former two-high stack
 xi_b_sumn b_sum b_sum_x vss vss sg13_lv_nmos w=7.96u l=0.13u ng=3 $ 44 fF at effort 2
 xi_b_sump b_sum b_sum_x vdd vdd sg13_lv_pmos w=12.04u l=0.13u ng=5 $ 44 fF at effort 2
 xg_a_upn0 g_a_up_s0 up vss vss sg13_lv_nmos w=9.13u l=0.13u ng=4 $ 37 fF at 9 fF a unit (inv_8 into 100 fF: 81 ps at slow_cold)
@@ -354,20 +361,10 @@ xg_a_topp2 g_a_top_m2 t vdd vdd sg13_lv_pmos w=2.22u l=0.13u ng=1 $ 0.7 of the e
 xg_a_topp3 a_top_x p1e g_a_top_m2 vdd sg13_lv_pmos w=2.22u l=0.13u ng=1 $ 0.7 of the effort rule, delays the early edge to centre the lead
 xi_a_topn a_top a_top_x vss vss sg13_lv_nmos w=6.15u l=0.13u ng=2 $ 34 fF at effort 2
 xi_a_topp a_top a_top_x vdd vdd sg13_lv_pmos w=9.31u l=0.13u ng=4 $ 34 fF at effort 2
-* b_top also closes with s_rst in the gaps inside the track, so pair B's top plates,
-* which only hold the loop there, return to vcmi and take the summing nodes with them.
-* The gap is told by t_ph and t_next, which settle before the gap, not by t, which
-* falls inside the gap before h15 and would leave a runt pulse.
 xg_b_topn0 g_b_top_s0 t_n vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 $ 0.55 of the effort rule, delays the early edge to centre the lead
 xg_b_topn1 b_top_x p2e g_b_top_s0 vss sg13_lv_nmos w=1.15u l=0.13u ng=1 $ 0.55 of the effort rule, delays the early edge to centre the lead
-xg_b_topn2 g_b_top_s1 t_next vss vss sg13_lv_nmos w=1.72u l=0.13u ng=1 $ track branch, three high
-xg_b_topn4 g_b_top_s2 t_ph g_b_top_s1 vss sg13_lv_nmos w=1.72u l=0.13u ng=1 $ track branch, three high
-xg_b_topn3 b_top_x s_rst g_b_top_s2 vss sg13_lv_nmos w=1.72u l=0.13u ng=1 $ track branch, three high
-xg_b_topp0 g_b_top_m p2e vdd vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
-xg_b_topp1 g_b_top_m t_n vdd vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
-xg_b_topp2 b_top_x s_rst g_b_top_m vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
-xg_b_topp3 b_top_x t_next g_b_top_m vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
-xg_b_topp4 b_top_x t_ph g_b_top_m vdd sg13_lv_pmos w=1.74u l=0.13u ng=1 $ twice the nand's pmos, two high
+xg_b_topp0 b_top_x p2e vdd vdd sg13_lv_pmos w=0.87u l=0.13u ng=1 $ 0.55 of the effort rule, delays the early edge to centre the lead
+xg_b_topp1 b_top_x t_n vdd vdd sg13_lv_pmos w=0.87u l=0.13u ng=1 $ 0.55 of the effort rule, delays the early edge to centre the lead
 xi_b_topn b_top b_top_x vss vss sg13_lv_nmos w=6.15u l=0.13u ng=2 $ 34 fF at effort 2
 xi_b_topp b_top b_top_x vdd vdd sg13_lv_pmos w=9.31u l=0.13u ng=4 $ 34 fF at effort 2
 
@@ -387,10 +384,17 @@ xrstp3 s_rst_x rst_late_n rst_s0 vdd sg13_lv_pmos w=3.36u l=0.13u ng=2 $ 1.5x, t
 
 * The pulse waits for both sum drives to be low, sensed on the drive nets, so the
 * reset never meets a sum switch that is still on whatever the corner skews.
+* in the gaps inside the track b_sum stays on, and the reset waits for a_sum alone
+xtgkn0 tgap_k_s0 t_ph vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit nand, track-gap marker
+xtgkn1 tgap_kn t_next tgap_k_s0 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit nand, track-gap marker
+xtgkp0 tgap_kn t_ph vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ unit nand, track-gap marker
+xtgkp1 tgap_kn t_next vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 $ unit nand, track-gap marker
 xsoffn0 sum_off a_sum vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, adds 2 fF to each sum drive
-xsoffn1 sum_off b_sum vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 $ unit, adds 2 fF to each sum drive
+xsoffn1 sum_off b_sum sum_off_s1 vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ two high with the marker
+xsoffn2 sum_off_s1 tgap_kn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ two high with b_sum
 xsoffp0 sum_off_s0 a_sum vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ half the stack rule: low threshold, waits for the drives to be well down
 xsoffp1 sum_off b_sum sum_off_s0 vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ half the stack rule: low threshold, waits for the drives to be well down
+xsoffp2 sum_off tgap_kn sum_off_s0 vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ parallel to b_sum's pmos
 xrstan0 s_rst_n sum_off rst_s1 vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ unit nand, late input next to the output
 xrstan1 rst_s1 s_rst_x vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 $ unit nand, late input next to the output
 xrstap0 s_rst_n s_rst_x vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 $ unit nand

@@ -53,15 +53,16 @@ xaup_n a_cs_n a_up vrefn vss sg13_lv_nmos w=4u l=0.26u
 xadn_p a_cs_p a_dn vrefn vss sg13_lv_nmos w=4u l=0.26u
 xadn_n a_cs_n a_dn_b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
 
-* pair A for D = 0: each Cs bottom plate to vcm, so the plates take the common mode
-* that the references give for D = +/-1. 16u/32u reads 0.68 kohm at vcm and 0.9 kohm
-* at most at slow_cold (dc sweep of this pair). There is no p-to-n short beside them:
-* it would only halve a differential time constant under 1 ns, for more junction
-* capacitance on the plates and more gate load on the drives.
-xazero_p_n a_cs_p a_zero vcm vss sg13_lv_nmos w=16u l=0.26u ng=4
-xazero_p_p a_cs_p a_zero_b vcm vdd sg13_lv_pmos w=32u l=0.26u ng=8
-xazero_n_n a_cs_n a_zero vcm vss sg13_lv_nmos w=16u l=0.26u ng=4
-xazero_n_p a_cs_n a_zero_b vcm vdd sg13_lv_pmos w=32u l=0.26u ng=8
+* pair A for D = 0: the Cs bottom plates joined p to n, and each to vcm through a small
+* switch that gives them the common mode the references give for D = +/-1. The short
+* carries the differential charge (0.9 kohm at most at slow_cold); the vcm switches
+* carry only common-mode charge, so they stay small and kick vcm little.
+xazero_n a_cs_p a_zero a_cs_n vss sg13_lv_nmos w=16u l=0.26u ng=4
+xazero_p a_cs_p a_zero_b a_cs_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
+xazcm_p_n a_cs_p a_zero vcm vss sg13_lv_nmos w=2u l=0.26u $ about 7 kohm into 0.6 pF, settled in a tenth of the phase
+xazcm_p_p a_cs_p a_zero_b vcm vdd sg13_lv_pmos w=4u l=0.26u $ about 7 kohm into 0.6 pF, settled in a tenth of the phase
+xazcm_n_n a_cs_n a_zero vcm vss sg13_lv_nmos w=2u l=0.26u $ about 7 kohm into 0.6 pF, settled in a tenth of the phase
+xazcm_n_p a_cs_n a_zero_b vcm vdd sg13_lv_pmos w=4u l=0.26u $ about 7 kohm into 0.6 pF, settled in a tenth of the phase
 
 * pair B top plates, as pair A
 xbtop_p b_tp_p b_top vcmi vss sg13_lv_nmos w=1u l=0.26u
@@ -75,15 +76,17 @@ xbcso_p_p b_cs_p b_cso_b outp vdd sg13_lv_pmos w=32u l=0.26u ng=8
 xbcso_n_n b_cs_n b_cso outn vss sg13_lv_nmos w=16u l=0.26u ng=4
 xbcso_n_p b_cs_n b_cso_b outn vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
-* pair B references and vcm switches, as pair A
+* pair B references, short and vcm switches, as pair A
 xbup_p b_cs_p b_up_b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xbup_n b_cs_n b_up vrefn vss sg13_lv_nmos w=4u l=0.26u
 xbdn_p b_cs_p b_dn vrefn vss sg13_lv_nmos w=4u l=0.26u
 xbdn_n b_cs_n b_dn_b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=3
-xbzero_p_n b_cs_p b_zero vcm vss sg13_lv_nmos w=16u l=0.26u ng=4
-xbzero_p_p b_cs_p b_zero_b vcm vdd sg13_lv_pmos w=32u l=0.26u ng=8
-xbzero_n_n b_cs_n b_zero vcm vss sg13_lv_nmos w=16u l=0.26u ng=4
-xbzero_n_p b_cs_n b_zero_b vcm vdd sg13_lv_pmos w=32u l=0.26u ng=8
+xbzero_n b_cs_p b_zero b_cs_n vss sg13_lv_nmos w=16u l=0.26u ng=4
+xbzero_p b_cs_p b_zero_b b_cs_n vdd sg13_lv_pmos w=32u l=0.26u ng=8
+xbzcm_p_n b_cs_p b_zero vcm vss sg13_lv_nmos w=2u l=0.26u
+xbzcm_p_p b_cs_p b_zero_b vcm vdd sg13_lv_pmos w=4u l=0.26u
+xbzcm_n_n b_cs_n b_zero vcm vss sg13_lv_nmos w=2u l=0.26u
+xbzcm_n_p b_cs_n b_zero_b vcm vdd sg13_lv_pmos w=4u l=0.26u
 
 * summing-node reset to vcmi in every gap: 0.6 kohm to 0.7 kohm at the corners into about
 * 0.11 pF, eleven time constants in the 0.8 ns pulse

@@ -70,11 +70,11 @@ def build(gap12=1.2e-9, gap21=1.7e-9, lead=None, margin=0.5e-9, mux_gap=0.2e-9,
                 if on(k, name):
                     start = -1.0 if k == 0 else rise[k] + wait
                     level = np.maximum(level, pulse(time, start, fall[k + 1] - early))
-            if name == "b_top":
-                # with the reset, in the gaps inside the track
+            if name == "b_sum":
+                # held through the gaps inside the track
                 for k in range(1, count):
-                    if schedule[k - 1][1] and schedule[k][1]:
-                        level = np.maximum(level, pulse(time, fall[k] + reset_start, rise[k] - reset_margin))
+                    if schedule[k - 1][1] and schedule[k][1] and on(k - 1, name) and on(k, name):
+                        level = np.maximum(level, pulse(time, fall[k] - EDGE, rise[k] + EDGE))
         waves[name] = VDD * level
         if name in phases.PAIRS:
             waves[phases.PAIRS[name]] = VDD * (1 - np.interp(time + SKEW, time, level))

@@ -141,8 +141,9 @@ def gap_level(name, before, track_before, track_after):
         return True
     if name == "s_rst":
         return True
-    if name == "b_top":
-        # pair B's top plates return to vcmi with the reset in the gaps inside the track
+    if name == "b_sum":
+        # pair B stays on the summing nodes in the gaps inside the track, so the reset
+        # there returns its top plates to vcmi too
         return track_before and track_after
     if name in MUX:
         return before[name]
@@ -247,8 +248,11 @@ def separation(first, second, span):
     return min(found) if found else None
 
 
-def break_before_make(waves, found, span, vdd):
-    """Margin of every pair of switches that share a node, keyed by figure name."""
+def break_before_make(waves, found, span, vdd, track_gaps=()):
+    """Margin of every pair of switches that share a node, keyed by figure name.
+
+    The reset pulses in track_gaps, (start, stop) spans of the gaps inside the track,
+    meet b_sum on purpose and are left out of its margin against s_rst."""
     margins = {}
     for switches in NODES.values():
         for index, first in enumerate(switches):
@@ -256,8 +260,11 @@ def break_before_make(waves, found, span, vdd):
                 name = f"bbm_{first}_{second}_ns"
                 if name in margins:
                     continue
-                value = separation(on_intervals(waves, found, first, vdd),
-                                   on_intervals(waves, found, second, vdd), span)
+                intervals = {switch: on_intervals(waves, found, switch, vdd) for switch in (first, second)}
+                if {first, second} == {"b_sum", "s_rst"}:
+                    intervals["s_rst"] = [(begin, end) for begin, end in intervals["s_rst"]
+                                          if not any(low <= (begin + end) / 2 <= high for low, high in track_gaps)]
+                value = separation(intervals[first], intervals[second], span)
                 if value is None:
                     raise ValueError(f"no edge of {first} against {second}")
                 margins[name] = value * 1e9
@@ -443,7 +450,9 @@ def measure(waves, vdd=None):
         "edge_max_ns": max(edge_times.values()) * 1e9,
         "halves_checked": len(checked) + 1,
     })
-    figures.update(break_before_make(waves, found, (first, last), vdd))
+    track_gaps = [(halves.start[k] - halves.half / 2, halves.start[k] + halves.half / 2)
+                  for k in range(1, len(halves.start)) if halves.track[k - 1] and halves.track[k]]
+    figures.update(break_before_make(waves, found, (first, last), vdd, track_gaps))
     figures["edges"] = edge_times
     return figures
 
