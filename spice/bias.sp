@@ -40,6 +40,11 @@ xmpv vcmi vcmi qv qv sg13_lv_pmos w=4.06u l=0.18u $ 5 uA at the input pair's den
 xmnv vcmi iref vss vss sg13_lv_nmos w=1.2u l=2u $ 5 uA, one nbias finger
 xcvc vcmi vss cap_cmim w=51.6u l=51.6u $ 4 pF against the top-plate and reset switches
 
+* reference decoupling: 2 pF at each reference pin takes the charge of a pair's Cs
+* bottom plates locally, so the bond and the 10 ohm source see a smooth current
+xcrp vrefp vss cap_cmim w=36.5u l=36.5u $ 2 pF, three times the Cs of one side
+xcrn vrefn vss cap_cmim w=36.5u l=36.5u $ 2 pF, three times the Cs of one side
+
 * reference ladder
 xrl1 vrefp tap1 vss rppd w=1u l=28.7u $ 7.5 kohm: 9.4 uA from 0.5 V at fast_cold, under 10 uA
 xrl2 tap1 tap2 vss rppd w=1u l=28.7u $ 7.5 kohm, as xrl1
