@@ -116,6 +116,8 @@ cw_qblo qb_lo 0 10f
 * vsense is solved in the control section so that the sense capacitors hold
 * vcm - nbias, as the refresh leaves them; vcoarse carries it at full precision.
 lsp sp vcmi 1g
+isum 0 sp dc 0 ac 0
+isumn 0 sn dc 0 ac 0
 lsn sn vcmi 1g
 vcoarse sense_coarse 0 dc 0
 vsense sense sense_coarse dc 0
@@ -191,6 +193,18 @@ setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2
 print all > contributions.txt
+destroy all
+
+* summing-node capacitance that the reset samples: both sum switches open, opposite
+* currents injected at sp and sn, which counts the coupling between them twice and so
+* errs high, read at 5 to 20 MHz where the inductors are open
+alter vd_a_sum dc = 0
+alter isum acmag = 1
+alter isumn acmag = -1
+op
+ac lin 3 5meg 20meg
+let csum = 1/(2*pi*frequency*mag(v(sp)))
+wrdata csum.txt csum
 .endc
 
 .end

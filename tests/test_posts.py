@@ -176,7 +176,7 @@ def test_loop_missing_file(tmp_path):
         loop.figures(tmp_path)
 
 
-def write_noise_files(folder, parts, total=None):
+def write_noise_files(folder, parts, total=None, sum_cap=0.2e-12):
     """A flat spectrum and a contributions listing whose parts are given in V rms."""
     total = total if total is not None else math.sqrt(sum(v ** 2 for v in parts.values()))
     frequency = np.logspace(3, 10, 1401)
@@ -185,6 +185,7 @@ def write_noise_files(folder, parts, total=None):
     lines = ["inoise_total = 1.0", f"onoise_total = {total:.12e}"]
     lines += [f"onoise_total_{name} = {value:.12e}" for name, value in parts.items()]
     (folder / "contributions.txt").write_text("\n".join(lines) + "\n")
+    (folder / "csum.txt").write_text("".join(f"{f:.6e} {sum_cap:.6e} 0.0\n" for f in (5e6, 1.25e7, 2e7)))
 
 
 NOISE_PARTS = {
@@ -210,8 +211,11 @@ def test_noise_figures(tmp_path):
     assert result["out_cmfb_uv"] == pytest.approx(20, rel=1e-6)
     # pair B's switch leaves the step, the rest stays
     assert result["opamp_out_uv"] == pytest.approx(math.sqrt(100 ** 2 + 20 ** 2), rel=1e-6)
-    expected = measure.input_noise_uv(result["opamp_out_uv"] * 1e-6, 1.2e-12, 85, 0.11e-12, 0.6e-12)
+    expected = measure.input_noise_uv(result["opamp_out_uv"] * 1e-6, 1.2e-12, 85, 0.2e-12, 0.6e-12)
     assert result["vin_uv"] == pytest.approx(expected, rel=1e-9)
+    assert result["sum_cap_ff"] == pytest.approx(200, rel=1e-6)
+    # 0.2 pF over 0.6 pF at 85 C: sqrt(2kT Csum)/Cf is 70.1 uV
+    assert result["reset_uv"] == pytest.approx(70.1, abs=0.1)
     # 1.2 pF at 85 C: 2kT/C is 90.8 uV
     assert result["ktc_uv"] == pytest.approx(90.8, abs=0.1)
     hotter, _ = noise.figures(tmp_path, 125)
@@ -232,6 +236,17 @@ def test_noise_groups_the_extracted_core_apart(tmp_path):
 def test_noise_refuses_parts_that_miss_the_total(tmp_path):
     write_op(tmp_path)
     write_noise_files(tmp_path, NOISE_PARTS, total=200e-6)
+    with pytest.raises(measure.MeasureError):
+        noise.figures(tmp_path, 85)
+
+
+def test_noise_refuses_a_summing_node_out_of_range(tmp_path):
+    write_op(tmp_path)
+    write_noise_files(tmp_path, NOISE_PARTS, sum_cap=2e-12)
+    with pytest.raises(measure.MeasureError):
+        noise.figures(tmp_path, 85)
+    write_noise_files(tmp_path, NOISE_PARTS)
+    (tmp_path / "csum.txt").unlink()
     with pytest.raises(measure.MeasureError):
         noise.figures(tmp_path, 85)
 

@@ -16,8 +16,8 @@ from oshcyc import measure, operating
 
 SAMPLE_CAP = 1.2e-12
 FEEDBACK_CAP = 0.6e-12
-# the plan's bound on the summing-node capacitance, taken until the node is measured
-SUM_CAP = 0.11e-12
+# the summing-node capacitance must come out near the op-amp's input and switch loads
+SUM_CAP_RANGE = (30e-15, 1e-12)
 
 # contributor groups by instance path, first match wins; pair B's sampling switches
 # are counted as kT/C instead
@@ -87,6 +87,17 @@ def read_contributions(path):
     return total, parts
 
 
+def read_sum_cap(path):
+    """Summing-node capacitance from the bench's ac injection, the mean over its points."""
+    data = measure.read_wrdata(path, 1)
+    if data.shape[1] != 3:
+        raise measure.MeasureError(f"{path}: expected frequency and a complex capacitance")
+    value = float(data[:, 1].mean())
+    if not SUM_CAP_RANGE[0] < value < SUM_CAP_RANGE[1]:
+        raise measure.MeasureError(f"{path}: summing-node capacitance {1e15 * value:.1f} fF out of range")
+    return value
+
+
 def group_of(device):
     for group, pattern in GROUPS:
         if re.search(pattern, device):
@@ -116,6 +127,7 @@ def figures(folder, temp_c):
                                    f"against a total of {1e6 * total:.1f} uV")
     if not math.isclose(spectrum_rms, total, rel_tol=0.02):
         raise measure.MeasureError(f"spectrum gives {1e6 * spectrum_rms:.1f} uV against {1e6 * total:.1f} uV")
+    sum_cap = read_sum_cap(folder / "csum.txt")
     groups = grouped(parts)
     step_v2 = total ** 2 - groups.get(EXCLUDED, 0.0)
     result = {f"out_{group}_uv": 1e6 * math.sqrt(power) for group, power in sorted(groups.items())}
@@ -124,8 +136,9 @@ def figures(folder, temp_c):
         "out_total_uv": 1e6 * total,
         "opamp_out_uv": 1e6 * math.sqrt(step_v2),
         "ktc_uv": 1e6 * math.sqrt(2 * measure.ktc_v2(SAMPLE_CAP, temp_c)),
-        "reset_uv": 1e6 * math.sqrt(2 * measure.BOLTZMANN * kelvin * SUM_CAP) / FEEDBACK_CAP,
-        "vin_uv": measure.input_noise_uv(math.sqrt(step_v2), SAMPLE_CAP, temp_c, SUM_CAP, FEEDBACK_CAP),
+        "sum_cap_ff": 1e15 * sum_cap,
+        "reset_uv": 1e6 * math.sqrt(2 * measure.BOLTZMANN * kelvin * sum_cap) / FEEDBACK_CAP,
+        "vin_uv": measure.input_noise_uv(math.sqrt(step_v2), SAMPLE_CAP, temp_c, sum_cap, FEEDBACK_CAP),
     })
     least, device = operating.least_margin(devices)
     result["sat_margin_mv"] = 1e3 * least
