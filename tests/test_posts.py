@@ -214,8 +214,8 @@ def test_noise_figures(tmp_path):
     expected = measure.input_noise_uv(result["opamp_out_uv"] * 1e-6, 1.2e-12, 85, 0.2e-12, 0.6e-12)
     assert result["vin_uv"] == pytest.approx(expected, rel=1e-9)
     assert result["sum_cap_ff"] == pytest.approx(200, rel=1e-6)
-    # 0.2 pF over 0.6 pF at 85 C: sqrt(2kT Csum)/Cf is 70.1 uV
-    assert result["reset_uv"] == pytest.approx(70.1, abs=0.1)
+    # 0.2 pF over 0.6 pF at 85 C: sqrt(2kT Csum)/Cf is 74.1 uV
+    assert result["reset_uv"] == pytest.approx(74.1, abs=0.1)
     # 1.2 pF at 85 C: 2kT/C is 90.8 uV
     assert result["ktc_uv"] == pytest.approx(90.8, abs=0.1)
     hotter, _ = noise.figures(tmp_path, 125)
