@@ -277,3 +277,130 @@ Cases from a second review of the plan
        fast_cold was run once more with the track source moved 39 ns later, and no
        drive edge moved by more than 3.6 ps. The flow constraint comes with the flow
        (later).
+
+Findings on the first whole-circuit cut
+---------------------------------------
+
+A reviewer read the landed schematics, benches and records of the first cut and
+checked them against a fresh CI run. The op-amp was then redesigned (see Findings on
+the op-amp change below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At slow_hot seven of eight conversions kept both op-amp outputs at a rail. The
+       CMFB steered 20 uA of the 90 uA sources through a cascode that limited it, and a
+       high summing-node common mode starved the PMOS tail.
+     - serious
+     - The CMFB steers the whole source current through a 1:4 mirror with no limiting
+       cascode, so a low pg can buy more than the sink current. Pair B stays on the
+       summing nodes through the gaps inside the track, so the reset there returns its
+       top plates to vcmi. The output stage sinks 160 uA.
+     - ``cmstart`` (forced states: both outputs at each rail, vctrl at each rail, and
+       the operating point) at every corner, row cm_recovery; ``startup``;
+       ``convert`` at every corner with and without rshunt (verification record).
+   * - C2
+     - Noise 187.6 uV at slow_hot; the op-amp's noise factor near 2.4 and pair B's
+       sampling switches counted twice.
+     - serious
+     - Cc 4 pF with the tail at 270 uA, 1.2 pF sampled a side, top-plate switches of
+       1 um that limit the sampling bandwidth to about 70 MHz, pair B's own switches
+       taken out of the .noise total, the summing-node capacitance measured.
+     - ``noise`` at slow_hot lists every contributor group and the kT/C terms.
+   * - C3
+     - For D = 0 the Cs bottom plates floated in common mode, and pair B read -11 % at
+       fast_cold.
+     - serious
+     - The plates are joined p to n and held at vcm through small switches.
+     - ``residue`` prints each pair's gain with D = +1, 0 and -1.
+   * - C4
+     - Saturation margins of 10 mV to 70 mV at slow_hot.
+     - moderate
+     - pbias devices at gm/ID 10, the nbias reference cascoded to the sinks' vds, a
+       48 kohm pcas resistor, the output device at gm/ID 12.
+     - ``loop`` and ``noise`` print the least margin of every op-amp and bias device
+       that carries current, and fail under 50 mV; ``make crossings``.
+   * - C5
+     - 1.1 kohm resistors in the op-amp served only the loop bench.
+     - minor
+     - Removed. The core has separate op-amp and network output ports, and the loop
+       bench cuts both loops there with voltage and current injections.
+     - ``loop`` on the core as built; ``test_loop_gain_recovers_the_return_ratio``.
+   * - C6
+     - S5, T4 and the clipped hold (R9) were open.
+     - moderate
+     - See S5, T4 and R9 above; the reset waits for both sum drives, the reference
+       drives wait for the decision.
+     - ``phases`` prints every break-before-make margin at every corner;
+       ``residue`` clipped-hold case.
+   * - C7
+     - ``make convert`` exited 1 because model_agreement had no model.
+     - moderate
+     - ``make convert`` converts one input on the schematic outside the sign-off tool
+       and exits 0 on a right code.
+     - ``make convert`` in a fresh clone with an empty HOME (``.ci/run``).
+   * - C8
+     - A conversion took 93 s to 334 s of CPU and the extracted core adds to it.
+     - moderate
+     - The trapezoidal rule with its default trtol and looser absolute tolerances,
+       retried at the default tolerances and then with gear.
+     - The same deck before and after, side by side (verification record); CI wall
+       time.
+
+Findings on the op-amp change
+-----------------------------
+
+The redesigned op-amp (CMFB steering the whole source current, 4 pF Miller
+capacitors, 1.2 pF sampled, small top-plate switches, the loop cut at the outputs) was
+reviewed before it was built further by a reviewer who had no part in it, with
+schematic runs of the benches and scratch decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Settling at slow_hot read 0.0512 % on the held full-scale step: the output
+       slewed at 20 V/us, overshot by 6 % and the 1 um top-plate switch lagged it.
+     - serious
+     - The output stage runs at 160 uA a side, so the falling output slews at
+       25 V/us and the step ends without a ringing tail.
+     - ``settling`` at slow_hot on the extracted core.
+   * - F2
+     - The output common-mode error grew with the current the CMFB steers, and pair B's
+       top plates kept the summing nodes 0.2 V to 0.5 V above vcmi through the track;
+       the start-up from the operating point did not settle at slow_hot.
+     - serious
+     - Pair B stays on the summing nodes through the gaps inside the track, so the
+       reset returns its top plates to vcmi; C3 as above.
+     - ``startup`` and ``cmstart`` at every corner; ``residue`` at every corner.
+   * - F3
+     - Saturation margins under 50 mV at the crossings (ff at 85 C and 1.08 V, and the
+       passives against the devices), xm6 in triode at ff with wcs passives.
+     - moderate
+     - Not fixed in this cut: the cascode biases follow 5 uA through rppd, not the
+       devices' vdsat. A replica (wide-swing) cascode bias is the fix.
+     - ``make crossings`` (verification record); listed in ``signoff/pending``.
+   * - F4
+     - The reset-noise term used 0.11 pF; the summing node measures about 0.25 pF.
+     - moderate
+     - The noise bench measures the summing-node capacitance with opposite currents
+       into both nodes and uses it.
+     - ``noise`` prints sum_cap_ff and the estimate built from it.
+
+The reviewer found these sound: both loops in every switch state at fast_cold, the
+clipped hold's CM loop, the output swing at slow_hot, power at typical, the noise
+accounting apart from F4, the loop-bench cut (Middlebrook's figures agree with the
+step response) and the start-up at fast_cold.
