@@ -43,7 +43,7 @@ TOP = -6.6
 WIRE = 0.3            # metal2 tracks and metal3 trunks
 EDGE = 63.8           # west and east edge of the op-amp from its axis
 
-# finger widths on the 5 nm grid: xm1 110/36 and xm7 50/15 round to these
+# finger widths on the 5 nm grid: xm1's 110/36 rounds to 3.055, xm7's 66.7/20 is exact
 INPUT_FINGER = 3.055
 OUTPUT_FINGER = 3.335
 
@@ -62,12 +62,12 @@ def devices():
         "source": ("pmos", {"finger": 5.0, "l": 1.0, "ng": 16}),
         "diode": ("pmos", {"finger": 5.0, "l": 1.0, "ng": 4}),
         "cascode_p": ("pmos", {"finger": 10.0, "l": 0.5, "ng": 16}),
-        "output_p": ("pmos", {"finger": OUTPUT_FINGER, "l": 0.26, "ng": 15}),
+        "output_p": ("pmos", {"finger": OUTPUT_FINGER, "l": 0.26, "ng": 20}),
         "cascode_n": ("nmos", {"finger": 4.29, "l": 2.0, "ng": 16}),
         "cmfb_cascode": ("nmos", {"finger": 4.29, "l": 2.0, "ng": 4}),
         "sink_even": ("nmos", {"finger": 1.2, "l": 2.0, "ng": 22}),
         "sink_odd": ("nmos", {"finger": 1.2, "l": 2.0, "ng": 21}),
-        "output_n": ("nmos", {"finger": 1.2, "l": 2.0, "ng": 12}),
+        "output_n": ("nmos", {"finger": 1.2, "l": 2.0, "ng": 16}),
         "control": ("nmos", {"finger": 1.2, "l": 2.0, "ng": 4}),
         "switch_n": ("nmos", {"finger": 2.0, "l": 0.26, "ng": 1}),
         "switch_p": ("pmos", {"finger": 4.0, "l": 0.26, "ng": 1}),
@@ -530,7 +530,7 @@ class Opamp:
         # xm3 in two rows on a shared nbias bar, then xm8 in two rows on another
         rows = {}
         for name, y_row, ng in (("sink_even", -42.8, 22), ("sink_odd", -45.02, 21),
-                                ("output_n", -47.02, 12), ("output_n", -49.24, 12)):
+                                ("output_n", -47.02, 16), ("output_n", -49.24, 16)):
             inner = 0.5 if y_row > -49.0 else length("control") / 2 + 1.0
             for side in (-1, 1):
                 row = Mos(pen, library, name, mirrored(inner, length(name), side), y_row)
