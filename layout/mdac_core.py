@@ -677,19 +677,20 @@ class Opamp:
         """Nulling resistors under the band, Miller capacitors below them, output pins at the bottom."""
         pen, library = self.pen, self.library
         top = -88.6
+        height = float(devices()["cap_miller"][1]["l"][:-1])
         for side in (-1, 1):
             x = side * 12.0
             pen.place(library["res_null"], x - 0.5, -86.32)
             stack(pen, x, -82.44, 1, 3)
             stack(pen, x, -86.6, 1, 6)
             pen.rect(TM1, x - 0.82, -86.6, x + 0.82, top - 1.0)
-            pen.place(library["cap_miller"], -53.8 if side < 0 else 2.2, top - 51.6)
+            pen.place(library["cap_miller"], -53.8 if side < 0 else 2.2, top - height)
 
             # output: trunk onto the bottom plate's lip, a tab under the plate for the pin
             x = side * 25.0
             stack(pen, x, top + 0.3, 3, 5)
-            stack(pen, x, top - 51.6 - 0.3, 4, 5)
-            pen.rect(M4, x - 0.3, top - 51.6 - 0.3, x + 0.3, -143.0)
+            stack(pen, x, top - height - 0.3, 4, 5)
+            pen.rect(M4, x - 0.3, top - height - 0.3, x + 0.3, -143.0)
             net = "amp_outp" if side < 0 else "amp_outn"
             self.ports[net] = (M4, x - 0.3, -143.0, x + 0.3, -142.4)
 
