@@ -8,12 +8,13 @@ GAIN_A = {1: 1.998, 0: 1.9994, -1: 1.9972}
 GAIN_B = {1: 2.0016, 0: 1.9988, -1: 1.9962}
 
 
-def held_conversions(gain_a=GAIN_A, gain_b=GAIN_B, offset=0.003):
+def held_conversions(gain_a=GAIN_A, gain_b=GAIN_B, offset=0.003, offset_b=None):
+    offset_b = -offset if offset_b is None else offset_b
     held = []
     for first, second in residue.SETS:
         for vin_d in residue.set_inputs((first, second), VREF):
             r1 = gain_a[first] * vin_d - first * VREF + offset
-            r2 = gain_b[second] * r1 - second * VREF - offset
+            r2 = gain_b[second] * r1 - second * VREF + offset_b
             held.append((vin_d, r1, r2))
     return held
 
@@ -73,6 +74,34 @@ def test_every_gain_error_is_printed_for_the_row():
     assert len(row) == 6
     expected = [100 * (gain / 2 - 1) for gain in list(GAIN_A.values()) + list(GAIN_B.values())]
     assert sorted(row) == pytest.approx(sorted(expected), abs=1e-5)
+
+
+def test_offset_is_referred_to_the_input():
+    # 3 mV at the output of a gain of 1.9994 is 1.5004 mV at the input, not 3 mV
+    figures = residue.gains(held_conversions(offset=0.003, offset_b=0.0016))
+    assert figures["offset_mv"] == pytest.approx(3 / GAIN_A[0], abs=1e-9)
+    assert figures["offset_mv"] == pytest.approx(1.5004, abs=1e-4)
+    assert figures["offset_b_mv"] == pytest.approx(1.6 / GAIN_B[0], abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [-0.002, 0.002])
+def test_offset_keeps_its_sign(offset):
+    figures = residue.gains(held_conversions(offset=offset, offset_b=0.0))
+    assert figures["offset_mv"] == pytest.approx(1e3 * offset / GAIN_A[0], abs=1e-9)
+    assert figures["offset_b_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_offset_is_printed():
+    lines = residue.lines(residue.gains(held_conversions()))
+    assert any(line.startswith("offset_mv = 1.50") for line in lines)
+
+
+def test_gains_refuse_a_garbled_residue():
+    held = held_conversions()
+    x, _, r2 = held[2]
+    held[2] = (x, float("nan"), r2)
+    with pytest.raises(measure.MeasureError):
+        residue.gains(held)
 
 
 def test_gains_refuse_a_missing_conversion():

@@ -1,5 +1,6 @@
-"""Command bench residue: residue gain of each pair with D = +1, 0 and -1, and the
-shift that a clipped hold leaves on the next conversion's first residue (R9).
+"""Command bench residue: residue gain of each pair with D = +1, 0 and -1, the
+input-referred offset of each pair with D = 0, and the shift that a clipped hold
+leaves on the next conversion's first residue (R9).
 
 The gains come from one run of six conversions' first two steps, two inputs for each
 set of forced decisions. The clipped-hold case runs at slow_cold and fast_cold, where
@@ -152,6 +153,8 @@ def gains(held):
     conversion, two conversions a set in the order of SETS."""
     if len(held) != 2 * len(SETS):
         raise measure.MeasureError(f"{len(held)} held conversions for {len(SETS)} sets")
+    if not np.all(np.isfinite(np.array(held, dtype=float))):
+        raise measure.MeasureError("a held input or residue is not a number")
     figures = {}
     for index, (first, second) in enumerate(SETS):
         (x_low, r1_low, r2_low), (x_high, r1_high, r2_high) = held[2 * index:2 * index + 2]
@@ -161,6 +164,14 @@ def gains(held):
         gain_b = (r2_high - r2_low) / (r1_high - r1_low)
         figures[f"gain_err_a_{LABELS[first]}_pct"] = 100 * (gain_a / 2 - 1)
         figures[f"gain_err_b_{LABELS[second]}_pct"] = 100 * (gain_b / 2 - 1)
+
+        # The summing nodes are reset to vcmi and never auto-zeroed, so with Cs = Cf the
+        # op-amp's input offset reaches a residue with the same gain of 2 as the input.
+        # The offset is the intercept of r = G (x + offset) with D = 0, and it also holds
+        # the mismatch of the switches' charge injection.
+        if (first, second) == (0, 0):
+            figures["offset_mv"] = 1e3 * (r1_low / gain_a - x_low)
+            figures["offset_b_mv"] = 1e3 * (r2_low / gain_b - r1_low)
     figures["residue_peak_mv"] = 1e3 * max(abs(value) for row in held for value in row[1:])
     return figures
 
