@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
@@ -9,7 +10,12 @@ export PYTHONPATH := $(CURDIR)/python
 rtl_vvp := build/rtl/adc_control.vvp
 layout_gds := build/layout/mdac_core.gds
 
-.PHONY: all deps rtl layout picture convert test signoff tables clean
+crossings_config := signoff/crossings/oshcyc_crossings.toml
+CROSSINGS ?= slow_cold_high,fast_hot_low,slow_bcs_passives,fast_wcs_passives
+CROSSING_BENCHES ?= loop noise comparator phases residue convert
+SAMPLES ?= 5
+
+.PHONY: all deps rtl layout picture convert test signoff tables crossings mismatch records clean
 
 all: rtl
 
@@ -53,6 +59,38 @@ signoff: deps rtl
 
 tables:
 	$(PYTHON) -m oshcyc.gmid
+
+# Not part of CI. Each block's shortest bench once at every crossing, judged by the rows
+# of the crossings configuration, which CI never reads. cmstart runs two decks at once
+# itself, so it runs alone to keep two simulations at a time.
+crossings: deps rtl layout
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	status=0; \
+	$(SIGNOFF) sim $(crossings_config) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
+		--out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(SIGNOFF) sim $(crossings_config) cmstart --corner $(CROSSINGS) -j 1 \
+		--out build/crossings/cmstart 2>&1 | tee build/crossings/cmstart.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	exit $$status
+
+# Not part of CI. Fixed-seed mismatch at typical, SAMPLES seeds and the run without
+# mismatch: residue gains and input-referred offset, and the eight conversions.
+mismatch: deps rtl layout
+	mkdir -p build/mismatch
+	git describe --always --dirty > build/mismatch/commit
+	status=0; \
+	for bench in residue convert; do \
+		$(SIGNOFF) sim signoff/oshcyc.toml $$bench --corner typical --samples $(SAMPLES) -j 2 \
+			--out build/mismatch/$$bench 2>&1 | tee build/mismatch/$$bench.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
+
+# tables of the verification record from the crossings and mismatch run folders
+records:
+	$(PYTHON) -m oshcyc.records build/crossings build/mismatch
 
 clean:
 	rm -rf build
