@@ -62,7 +62,8 @@ tables:
 
 # Not part of CI. Each block's shortest bench once at every crossing, judged by the rows
 # of the crossings configuration, which CI never reads. cmstart runs two decks at once
-# itself, so it runs alone to keep two simulations at a time.
+# itself, so it runs alone to keep two simulations at a time. The loop and noise benches
+# run once more on the schematic, whose device names the saturation check can report.
 crossings: deps rtl layout
 	mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
@@ -72,6 +73,9 @@ crossings: deps rtl layout
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	$(SIGNOFF) sim $(crossings_config) cmstart --corner $(CROSSINGS) -j 1 \
 		--out build/crossings/cmstart 2>&1 | tee build/crossings/cmstart.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(SIGNOFF) sim $(crossings_config) loop noise --corner $(CROSSINGS) -j 2 --schematic \
+		--out build/crossings/schematic 2>&1 | tee build/crossings/schematic.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	exit $$status
 
