@@ -60,35 +60,30 @@ signoff: deps rtl
 tables:
 	$(PYTHON) -m oshcyc.gmid
 
+# a judged signoff sim into build/OUT, with its log and the commit that it ran
+judged = run() { out=$$1; shift; git describe --always --dirty > build/$$out.commit; \
+	$(SIGNOFF) sim "$$@" --out build/$$out 2>&1 | tee build/$$out.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; }
+
 # Not part of CI. Each block's shortest bench once at every crossing, judged by the rows
 # of the crossings configuration, which CI never reads. cmstart runs two decks at once
 # itself, so it runs alone to keep two simulations at a time. The loop and noise benches
 # run once more on the schematic, whose device names the saturation check can report.
 crossings: deps rtl layout
 	mkdir -p build/crossings
-	git describe --always --dirty > build/crossings/commit
-	status=0; \
-	$(SIGNOFF) sim $(crossings_config) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
-		--out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log; \
-	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	$(SIGNOFF) sim $(crossings_config) cmstart --corner $(CROSSINGS) -j 1 \
-		--out build/crossings/cmstart 2>&1 | tee build/crossings/cmstart.log; \
-	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	$(SIGNOFF) sim $(crossings_config) loop noise --corner $(CROSSINGS) -j 2 --schematic \
-		--out build/crossings/schematic 2>&1 | tee build/crossings/schematic.log; \
-	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	status=0; $(judged); \
+	run crossings/blocks $(crossings_config) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2; \
+	run crossings/cmstart $(crossings_config) cmstart --corner $(CROSSINGS) -j 1; \
+	run crossings/schematic $(crossings_config) loop noise --corner $(CROSSINGS) -j 2 --schematic; \
 	exit $$status
 
 # Not part of CI. Fixed-seed mismatch at typical, SAMPLES seeds and the run without
 # mismatch: residue gains and input-referred offset, and the eight conversions.
 mismatch: deps rtl layout
 	mkdir -p build/mismatch
-	git describe --always --dirty > build/mismatch/commit
-	status=0; \
+	status=0; $(judged); \
 	for bench in residue convert; do \
-		$(SIGNOFF) sim signoff/oshcyc.toml $$bench --corner typical --samples $(SAMPLES) -j 2 \
-			--out build/mismatch/$$bench 2>&1 | tee build/mismatch/$$bench.log; \
-		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+		run mismatch/$$bench signoff/oshcyc.toml $$bench --corner typical --samples $(SAMPLES) -j 2; \
 	done; \
 	exit $$status
 
