@@ -60,8 +60,9 @@ signoff: deps rtl
 tables:
 	$(PYTHON) -m oshcyc.gmid
 
-# a judged signoff sim into build/OUT, with its log and the commit that it ran
-judged = run() { out=$$1; shift; git describe --always --dirty > build/$$out.commit; \
+# a judged signoff sim into build/OUT, with its log, and its commit and command in OUT.run
+judged = run() { out=$$1; shift; \
+	printf '%s\n%s\n' "$$(git describe --always --dirty)" "signoff sim $$* --out build/$$out" > build/$$out.run; \
 	$(SIGNOFF) sim "$$@" --out build/$$out 2>&1 | tee build/$$out.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; }
 

@@ -170,6 +170,14 @@ def test_loop_refuses_bad_operating_point(tmp_path):
         loop.figures(tmp_path)
 
 
+def test_loop_unjudged_keeps_the_figures_of_a_bad_operating_point(tmp_path):
+    write_op(tmp_path, cm=8e-3)
+    write_loop_files(tmp_path)
+    result, _ = loop.figures(tmp_path, judged=False)
+    assert result["unity_mhz"] == pytest.approx(19.6, rel=0.03)
+    assert result["cm_err_mv"] == pytest.approx(8)
+
+
 def test_loop_missing_file(tmp_path):
     write_op(tmp_path)
     with pytest.raises(measure.MeasureError):

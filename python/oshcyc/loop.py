@@ -60,11 +60,13 @@ def mode_gain(folder, mode):
     return frequency, loop_gain(voltage, current)
 
 
-def figures(folder):
+def figures(folder, judged=True):
+    """Figures of a run and the device with the least saturation margin; an operating
+    point that fails its check raises unless `judged` is false, as in the records."""
     folder = Path(folder)
     values, devices = operating.read(folder / "op.txt")
     faults = operating.check(values, devices, margin=operating.SATURATION_MARGIN)
-    if faults:
+    if faults and judged:
         raise measure.MeasureError("operating point: " + "; ".join(faults))
     frequency, dm = mode_gain(folder, "dm")
     margin, unity = measure.phase_margin(frequency, dm)

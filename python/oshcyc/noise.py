@@ -113,11 +113,11 @@ def grouped(parts):
     return groups
 
 
-def figures(folder, temp_c):
+def figures(folder, temp_c, judged=True):
     folder = Path(folder)
     values, devices = operating.read(folder / "op.txt")
     faults = operating.check(values, devices, margin=operating.SATURATION_MARGIN)
-    if faults:
+    if faults and judged:
         raise measure.MeasureError("operating point: " + "; ".join(faults))
     data = measure.read_wrdata(folder / "noise.txt", 1)
     spectrum_rms = measure.integrate_noise(data[:, 0], data[:, 1])
