@@ -1,0 +1,392 @@
+"""Tables of the verification record from the run folders of make crossings and make mismatch.
+
+Run as ``python3 -m oshcyc.records [CROSSINGS] [MISMATCH]`` (default build/crossings and
+build/mismatch). It prints reStructuredText for doc/verification.rst.
+"""
+
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from oshcyc import kit, loop, noise, operating
+from oshcyc.measure import MeasureError
+
+CONFIG = kit.ROOT / "signoff" / "crossings" / "oshcyc_crossings.toml"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+LOGS = ("command.log", "post.log", "run.log")
+RUN_FOLDER = re.compile(r"^(?P<corner>.+?)(_sample_(?P<sample>\d+))?(_dc_code_(?P<code>\d+))?$")
+
+# figures shown beside the rows, by bench
+SHOWN = {
+    "loop": ["pm_deg", "unity_mhz", "dc_gain_db", "cm_pm_deg", "cm_unity_mhz", "overshoot_pct",
+             "cm_err_mv", "sat_margin_mv"],
+    "noise": ["vin_uv", "opamp_out_uv", "ktc_uv", "out_core_extracted_uv", "out_pair_b_sampling_uv",
+              "sat_margin_mv"],
+    "comparator": ["offset_mv"],
+    "phases": ["decode_errors", "glitch_count", "gap_min_ns", "bbm_a_sum_s_rst_ns", "bbm_b_sum_s_rst_ns",
+               "bbm_mux_vin_mux_res_ns", "ref_delay_min_ns", "s_rst_margin_ns", "capture_to_reset_ns"],
+    "cmstart": ["settle_operating_point_us", "settle_outputs_high_us", "settle_outputs_low_us",
+                "settle_control_high_us", "settle_control_low_us", "settle_us"],
+    "residue": ["gain_err_a_p1_pct", "gain_err_a_0_pct", "gain_err_a_m1_pct", "gain_err_b_p1_pct",
+                "gain_err_b_0_pct", "gain_err_b_m1_pct", "offset_mv", "offset_b_mv", "vcm_kick_mv",
+                "cpu_s"],
+    "convert": ["code", "code_err_lsb", "cm_err_mv", "cpu_s"],
+}
+MISMATCH = {
+    "residue": ["gain_err_a_p1_pct", "gain_err_a_0_pct", "gain_err_a_m1_pct", "gain_err_b_p1_pct",
+                "gain_err_b_0_pct", "gain_err_b_m1_pct", "offset_mv", "offset_b_mv"],
+}
+
+
+def read_figures(folder):
+    """Every 'name = text' line of a run's logs, as {name: [text, ...]} in the order printed."""
+    folder = Path(folder)
+    found = {}
+    for name in LOGS:
+        path = folder / name
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found.setdefault(match.group(1), []).append(match.group(2))
+    return found
+
+
+def numbers(figures, name):
+    """The values printed under a name; a missing or garbled one raises."""
+    if name not in figures:
+        raise MeasureError(f"no {name}")
+    try:
+        values = [float(text) for text in figures[name]]
+    except ValueError as error:
+        raise MeasureError(f"{name} = {figures[name]} is not a number") from error
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{name} = {figures[name]} is not finite")
+    return values
+
+
+def margin(value, low=None, high=None):
+    """Distance inside the nearer bound; negative outside."""
+    inside = [value - low if low is not None else math.inf, high - value if high is not None else math.inf]
+    return min(inside)
+
+
+def worst(values, low=None, high=None):
+    """The value nearest to or furthest beyond a bound, or without bounds the largest magnitude."""
+    if not values:
+        raise MeasureError("no values")
+    if low is None and high is None:
+        return max(values, key=abs)
+    return min(values, key=lambda value: margin(value, low, high))
+
+
+def spread(values):
+    """Mean, sample standard deviation and the value of largest magnitude."""
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} samples give no spread")
+    array = np.array(values, dtype=float)
+    return float(array.mean()), float(array.std(ddof=1)), worst(values)
+
+
+def failure(folder):
+    """The last error line in a run's logs, or a note that it printed nothing."""
+    for name in ("post.log", "command.log", "run.log"):
+        path = Path(folder) / name
+        if not path.is_file():
+            continue
+        lines = [line for line in path.read_text(errors="replace").splitlines()
+                 if re.search(r"error|exited|not run", line, re.IGNORECASE)]
+        if lines:
+            return lines[-1].strip()
+    return "no figure and no error in its logs"
+
+
+def runs(spec, bench):
+    """Run folders of a bench as {(corner, sample, code): folder}."""
+    found = {}
+    folder = Path(spec) / bench
+    if not folder.is_dir():
+        return found
+    for run in sorted(p for p in folder.iterdir() if p.is_dir()):
+        match = RUN_FOLDER.match(run.name)
+        sample = int(match.group("sample")) if match.group("sample") else 0
+        code = int(match.group("code")) if match.group("code") else None
+        found[(match.group("corner"), sample, code)] = run
+    return found
+
+
+def fmt(value):
+    if isinstance(value, str):
+        return value
+    if value == int(value) and abs(value) < 1e6:
+        return f"{int(value)}"
+    return f"{value:.4g}"
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def run_line(out):
+    """Commit and command of an out folder from its .run file."""
+    path = Path(f"{out}.run")
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    commit, command = (path.read_text().splitlines() + ["", ""])[:2]
+    if not commit or not command:
+        raise MeasureError(f"{path}: no commit or command")
+    return commit, command
+
+
+def netlists(out):
+    """signoff's line that names the blocks simulated from their schematics."""
+    path = Path(f"{out}.log")
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("Not a sign-off.")]
+    if not lines:
+        raise MeasureError(f"{path}: no closing line")
+    return lines[-1].split(";")[0].replace("Not a sign-off. ", "")
+
+
+def crossing_rows(config=CONFIG):
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    corners = [entry["name"] for entry in table["corner"]]
+    return corners, table["spec"]
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{fmt(row['min'])} to {fmt(row['max'])}"
+    if "min" in row:
+        return f"at least {fmt(row['min'])}"
+    return f"at most {fmt(row['max'])}"
+
+
+def judged(folder, row):
+    """(cell text, missed) of one row in one run folder."""
+    if folder is None:
+        return "not run", True
+    name = row["figure"].split(".", 1)[1]
+    try:
+        value = worst(numbers(read_figures(folder), name), row.get("min"), row.get("max"))
+    except MeasureError:
+        return "run failed", True
+    if margin(value, row.get("min"), row.get("max")) < 0:
+        return f"{fmt(value)} (miss)", True
+    return fmt(value), False
+
+
+def crossing_folders(root, bench):
+    """Every run of a bench at the crossings, from whichever out folder ran it."""
+    for out in ("blocks", "cmstart"):
+        found = runs(Path(root) / out / "spec", bench)
+        if found:
+            return {corner: folder for (corner, _, _), folder in found.items()}
+    return {}
+
+
+def unjudged(folder, bench, temp):
+    """Figures of a loop or noise run whose operating point failed its check, and the
+    devices under the saturation margin."""
+    values, devices = operating.read(Path(folder) / "op.txt")
+    if bench == "loop":
+        result, device = loop.figures(folder, judged=False)
+    else:
+        result, device = noise.figures(folder, temp, judged=False)
+    under = sorted((abs(vds) - abs(vdsat), name) for name, (vds, vdsat) in devices.items()
+                   if abs(vds) < abs(vdsat) + operating.SATURATION_MARGIN)
+    return result, under
+
+
+def crossings(root):
+    root = Path(root)
+    corners, rows = crossing_rows()
+    temps = {}
+    with open(CONFIG, "rb") as handle:
+        for entry in tomllib.load(handle)["corner"]:
+            temps[entry["name"]] = float(entry["temp"])
+    out = []
+
+    header = ["Run", "Command", "Commit", "Netlists"]
+    table = []
+    for name in ("blocks", "cmstart", "schematic"):
+        base = root / name
+        if not Path(f"{base}.run").is_file():
+            continue
+        commit, command = run_line(base)
+        table.append([name, f"``{command}``", commit, netlists(base)])
+    out.append(list_table(header, table))
+
+    table, misses = [], []
+    for row in rows:
+        bench = row["figure"].split(".", 1)[0]
+        folders = crossing_folders(root, bench)
+        cells = [row["name"], limit_text(row) + (f" {row['unit']}" if "unit" in row else "")]
+        for corner in corners:
+            text, missed = judged(folders.get(corner), row)
+            cells.append(text)
+            if missed:
+                misses.append((row["name"], corner, text))
+        table.append(cells)
+    out.append(list_table(["Row", "Limit"] + corners, table))
+
+    table = []
+    for bench, names in SHOWN.items():
+        folders = crossing_folders(root, bench)
+        for name in names:
+            cells = [f"{bench}.{name}"]
+            for corner in corners:
+                folder = folders.get(corner)
+                try:
+                    cells.append(fmt(worst(numbers(read_figures(folder), name))) if folder else "not run")
+                except MeasureError:
+                    cells.append("none")
+            table.append(cells)
+    out.append(list_table(["Figure"] + corners, table))
+
+    failed = []
+    for bench in SHOWN:
+        for corner, folder in crossing_folders(root, bench).items():
+            figures = read_figures(folder)
+            if not all(name in figures for name in SHOWN[bench][:1]):
+                failed.append([bench, corner, failure(folder).replace("*", "\\*")[:300]])
+    if failed:
+        out.append(list_table(["Bench", "Crossing", "Last error line"], failed))
+
+    table = []
+    for out_name in ("blocks", "schematic"):
+        for bench in ("loop", "noise"):
+            for (corner, _, _), folder in sorted(runs(root / out_name / "spec", bench).items()):
+                try:
+                    result, under = unjudged(folder, bench, temps[corner])
+                except MeasureError as error:
+                    table.append([out_name, bench, corner, "unreadable", str(error), "", ""])
+                    continue
+                if not under:
+                    continue
+                least, device = under[0]
+                main = f"pm {fmt(result['pm_deg'])} deg, cm pm {fmt(result['cm_pm_deg'])} deg" \
+                    if bench == "loop" else f"vin {fmt(result['vin_uv'])} uV"
+                table.append([out_name, bench, corner, str(len(under)), f"``{device}``",
+                              f"{1e3 * least:.1f}", main])
+    if table:
+        out.append(list_table(["Run", "Bench", "Crossing", "Devices under 50 mV", "Least",
+                               "Least margin (mV)", "Unjudged figures"], table))
+    return "\n\n".join(out), misses
+
+
+def devices_under(root, corner, bench="loop", out_name="schematic"):
+    """Devices under the saturation margin in one run, least first, as (margin_mv, name)."""
+    found = runs(Path(root) / out_name / "spec", bench)
+    folder = next((f for (c, _, _), f in found.items() if c == corner), None)
+    if folder is None:
+        raise MeasureError(f"no {bench} run at {corner} in {out_name}")
+    _, devices = operating.read(folder / "op.txt")
+    return sorted((1e3 * (abs(vds) - abs(vdsat)), name) for name, (vds, vdsat) in devices.items()
+                  if abs(vds) < abs(vdsat) + operating.SATURATION_MARGIN)
+
+
+def mismatch(root):
+    root = Path(root)
+    out = []
+    header = ["Run", "Command", "Commit", "Netlists"]
+    table = []
+    for name in ("residue", "convert"):
+        base = root / name
+        if Path(f"{base}.run").is_file():
+            commit, command = run_line(base)
+            table.append([name, f"``{command}``", commit, netlists(base)])
+    out.append(list_table(header, table))
+
+    found = runs(root / "residue" / "spec", "residue")
+    if found:
+        samples = sorted(sample for (_, sample, _) in found if sample)
+        table = []
+        for name in MISMATCH["residue"]:
+            nominal = [f for (_, sample, _), f in found.items() if sample == 0]
+            cells = [name]
+            try:
+                cells.append(fmt(numbers(read_figures(nominal[0]), name)[0]) if nominal else "not run")
+            except MeasureError:
+                cells.append("none")
+            values, missing = [], 0
+            for sample in samples:
+                folder = next(f for (_, s, _), f in found.items() if s == sample)
+                try:
+                    values.append(numbers(read_figures(folder), name)[0])
+                except MeasureError:
+                    missing += 1
+            try:
+                mean, sigma, far = spread(values)
+                cells += [fmt(mean), fmt(sigma), fmt(far)]
+            except MeasureError:
+                cells += ["none"] * 3
+            cells.append(f"{len(values)} of {len(samples)}")
+            table.append(cells)
+        out.append(list_table(["Figure", "Without mismatch", "Mean", "Sigma", "Worst", "Samples"], table))
+
+    found = runs(root / "convert" / "spec", "convert")
+    if found:
+        samples = sorted({sample for (_, sample, _) in found})
+        codes = sorted({code for (_, _, code) in found if code is not None})
+        table, pooled = [], []
+        for code in codes:
+            cells, values = [str(code)], []
+            for sample in samples:
+                folder = found.get(("typical", sample, code))
+                if folder is None:
+                    cells.append("not run")
+                    continue
+                try:
+                    value = numbers(read_figures(folder), "code_err_lsb")[0]
+                except MeasureError:
+                    cells.append("run failed")
+                    continue
+                cells.append(fmt(value) + (" (miss)" if abs(value) > 2 else ""))
+                if sample:
+                    values.append(value)
+            try:
+                mean, sigma, far = spread(values)
+                cells += [fmt(mean), fmt(sigma), fmt(far)]
+            except MeasureError:
+                cells += ["none"] * 3
+            pooled += values
+            table.append(cells)
+        names = ["without mismatch" if sample == 0 else f"seed {sample}" for sample in samples]
+        out.append(list_table(["dc_code"] + names + ["Mean", "Sigma", "Worst"], table))
+        if len(pooled) > 1:
+            mean, sigma, far = spread(pooled)
+            out.append(f"Over all {len(pooled)} conversions with mismatch the code error has a mean of "
+                       f"{mean:.2f} LSB, a sigma of {sigma:.2f} LSB and a worst of {fmt(far)} LSB.")
+    return "\n\n".join(out)
+
+
+def main(argv):
+    crossing_root = Path(argv[1]) if len(argv) > 1 else kit.ROOT / "build" / "crossings"
+    mismatch_root = Path(argv[2]) if len(argv) > 2 else kit.ROOT / "build" / "mismatch"
+    if crossing_root.is_dir():
+        text, misses = crossings(crossing_root)
+        print(text)
+        print()
+        print("Misses: " + ("; ".join(f"{row} at {corner} ({text})" for row, corner, text in misses)
+                            or "none") + ".")
+        print()
+    if mismatch_root.is_dir():
+        print(mismatch(mismatch_root))
+    if not crossing_root.is_dir() and not mismatch_root.is_dir():
+        raise SystemExit(f"neither {crossing_root} nor {mismatch_root} exists")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
