@@ -37,8 +37,9 @@ def test_every_decision_is_set_on_both_pairs():
 def test_plan_shows_each_decision_before_its_step():
     plan = sequence.plan(residue.gain_segments(VREF))
     steps = plan.first_step[:-1]
-    assert len(steps) == 2 * len(residue.SETS)
-    for step, (first, second) in zip(steps, [pair for pair in residue.SETS for _ in (0, 1)]):
+    assert len(steps) == residue.REPEATS * 2 * len(residue.SETS)
+    expected = [pair for pair in residue.SETS for _ in range(2 * residue.REPEATS)]
+    for step, (first, second) in zip(steps, expected):
         assert plan.decisions[step - 1] == first
         assert plan.decisions[step] == second
         assert plan.tracking[step - 1] == 1 and plan.tracking[step] == 0 and plan.tracking[step + 1] == 0
@@ -141,3 +142,30 @@ def test_garbled_waveform_fails(tmp_path):
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         residue.holder(tmp_path, "gain", bench.Schedule.uniform(4), 1.2)
+
+
+def test_each_input_is_converted_twice():
+    rest = residue.gain_conversions(VREF)
+    assert residue.REPEATS == 2
+    assert all(rest[k] == rest[k + 1] for k in range(0, len(rest), 2))
+    assert [rest[k][1] for k in range(0, len(rest), 2)] == \
+        [x for decisions in residue.SETS for x in residue.set_inputs(decisions, VREF)]
+
+
+def test_static_conversions_are_the_second_of_each_pair_and_memory_is_the_change():
+    static = held_conversions()
+    held_all = []
+    for k, (x, r1, r2) in enumerate(static):
+        # the first group follows the operating point and is left out of the memory
+        shift = {0: 0.0009, 3: 0.0004}.get(k, -0.0001)
+        held_all += [(x, r1 + shift, 2 * (r1 + shift)), (x, r1, r2)]
+    kept, memory_uv = residue.static_and_memory(held_all)
+    assert kept == static
+    # 0.4 mV at pair A's output is 200 uV at the input
+    assert memory_uv == pytest.approx(200, abs=1e-6)
+
+
+def test_static_and_memory_refuse_a_missing_conversion():
+    held_all = [row for row in held_conversions() for _ in (0, 1)]
+    with pytest.raises(measure.MeasureError):
+        residue.static_and_memory(held_all[:-1])

@@ -32,7 +32,7 @@ SHOWN = {
     "cmstart": ["settle_operating_point_us", "settle_outputs_high_us", "settle_outputs_low_us",
                 "settle_control_high_us", "settle_control_low_us", "settle_us"],
     "residue": ["gain_err_a_p1_pct", "gain_err_a_0_pct", "gain_err_a_m1_pct", "gain_err_b_p1_pct",
-                "gain_err_b_0_pct", "gain_err_b_m1_pct", "offset_mv", "offset_b_mv", "vcm_kick_mv",
+                "gain_err_b_0_pct", "gain_err_b_m1_pct", "offset_mv", "offset_b_mv", "memory_a_uv", "vcm_kick_mv",
                 "cpu_s"],
     "convert": ["code", "code_err_lsb", "cm_err_mv", "cpu_s"],
 }

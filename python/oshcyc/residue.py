@@ -2,8 +2,12 @@
 input-referred offset of each pair with D = 0, and the shift that a clipped hold
 leaves on the next conversion's first residue (R9).
 
-The gains come from one run of six conversions' first two steps, two inputs for each
-set of forced decisions. The clipped-hold case runs at slow_cold and fast_cold, where
+The gains come from one run of the first two steps of conversions with forced
+decisions, two inputs for each set, and every input is converted twice in a row. The
+gains are read from the second of each pair, whose previous conversion held the same
+input and decisions, so they are static gains. The first of each pair after the first
+differs from the second by what the previous conversion left behind, printed as the
+memory of pair A referred to the input. The clipped-hold case runs at slow_cold and fast_cold, where
 the review asks for it, in a second run whose holds last a whole track of 14
 half-periods."""
 
@@ -43,13 +47,36 @@ def ideal_residues(vin_d, decisions, vref):
     return r1, 2 * r1 - decisions[1] * vref
 
 
-def gain_segments(vref):
-    segments = []
+# each input converted twice, and gains read from the second
+REPEATS = 2
+
+
+def gain_conversions(vref):
+    """(decisions, input) of every conversion in the gain run, in order."""
+    conversions = []
     for decisions in SETS:
         for vin_d in set_inputs(decisions, vref):
-            segments.append(sequence.Segment(TRACK if segments else 15, vin_d, list(decisions)))
+            conversions += [(decisions, vin_d)] * REPEATS
+    return conversions
+
+
+def gain_segments(vref):
+    segments = [sequence.Segment(TRACK if index else 15, vin_d, list(decisions))
+                for index, (decisions, vin_d) in enumerate(gain_conversions(vref))]
     segments.append(sequence.Segment(2, segments[-1].vin_d))
     return segments
+
+
+def static_and_memory(held_all):
+    """The last of each repeat group (the static conversions) and the memory: the
+    largest change of pair A's residue from the first to the last conversion of a
+    group, referred to the input by the gain of 2, in uV. The first group follows the
+    operating point, not a conversion, so it is left out of the memory."""
+    if len(held_all) != REPEATS * 2 * len(SETS):
+        raise measure.MeasureError(f"{len(held_all)} held conversions in the gain run")
+    groups = [held_all[k:k + REPEATS] for k in range(0, len(held_all), REPEATS)]
+    memory = max(abs(group[-1][1] - group[0][1]) for group in groups[1:]) / 2
+    return [group[-1] for group in groups], 1e6 * memory
 
 
 def clip_segments(vref):
@@ -196,13 +223,17 @@ def vcm_figures(time, vcm, schedule, zero, reference):
 
 def gain_figures(folder, plan, schedule, vdd):
     sample, _ = holder(folder, "gain", schedule, vdd)
-    held = [(sample("input", step - 1), sample("b", step), sample("a", step + 1)) for step in plan.first_step[:-1]]
+    held_all = [(sample("input", step - 1), sample("b", step), sample("a", step + 1))
+                for step in plan.first_step[:-1]]
+    held, memory_uv = static_and_memory(held_all)
     figures = gains(held)
+    figures["memory_a_uv"] = memory_uv
 
     data = measure.read_wrdata(Path(folder) / "gain.txt", COLUMNS + 3)
     zero, reference = [], []
-    for step, decisions in zip(plan.first_step, [pair for pair in SETS for _ in (0, 1)]):
-        for index, decision in ((step, decisions[0]), (step + 1, decisions[1])):
+    for step in plan.first_step[:-1]:
+        # the decision of a step is shown in the half before it
+        for index, decision in ((step, plan.decisions[step - 1]), (step + 1, plan.decisions[step])):
             (zero if decision == 0 else reference).append(index)
     figures.update(vcm_figures(data[:, 0], data[:, COLUMNS + 1], schedule, zero, reference))
     return figures
