@@ -169,3 +169,13 @@ def test_static_and_memory_refuse_a_missing_conversion():
     held_all = [row for row in held_conversions() for _ in (0, 1)]
     with pytest.raises(measure.MeasureError):
         residue.static_and_memory(held_all[:-1])
+
+
+def test_static_gain_errors_count_for_the_row_too():
+    result = residue.gains(held_conversions())
+    result.update({f"static_{key}": value for key, value in result.copy().items() if key.startswith("gain_err_")})
+    result["static_gain_err_b_0_pct"] = -0.2
+    row = [float(line.split("=")[1]) for line in residue.lines(result) if line.startswith("gain_err_pct =")]
+    assert len(row) == 12
+    assert min(row) == pytest.approx(-0.2)
+

@@ -29,6 +29,11 @@ SPREAD = 0.3
 TRACK = 4
 
 CLIP_CORNERS = ("slow_cold", "fast_cold")
+
+# the static gain runs once more at a quarter of the clock rate, where settling adds
+# nothing, beside the gain run (design review R6)
+STATIC_CORNERS = ("slow_hot",)
+STATIC_SLOWDOWN = 4
 READ_BEFORE = 1e-9
 
 
@@ -221,15 +226,15 @@ def vcm_figures(time, vcm, schedule, zero, reference):
     }
 
 
-def gain_figures(folder, plan, schedule, vdd):
-    sample, _ = holder(folder, "gain", schedule, vdd)
+def gain_figures(folder, plan, schedule, vdd, name="gain"):
+    sample, _ = holder(folder, name, schedule, vdd)
     held_all = [(sample("input", step - 1), sample("b", step), sample("a", step + 1))
                 for step in plan.first_step[:-1]]
     held, memory_uv = static_and_memory(held_all)
     figures = gains(held)
     figures["memory_a_uv"] = memory_uv
 
-    data = measure.read_wrdata(Path(folder) / "gain.txt", COLUMNS + 3)
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", COLUMNS + 3)
     zero, reference = [], []
     for step in plan.first_step[:-1]:
         # the decision of a step is shown in the half before it
@@ -257,26 +262,34 @@ def main():
     vdd, vref = float(env["vdd"]), float(env["vref"])
     folder = env["dir"]
     runs = {"gain": sequence.plan(gain_segments(vref))}
+    schedules = {"gain": bench.Schedule.uniform(runs["gain"].halves)}
     if env["corner"] in CLIP_CORNERS:
         runs["clip"] = sequence.plan(clip_segments(vref))
-    schedules = {name: bench.Schedule.uniform(plan.halves) for name, plan in runs.items()}
-    total = 0.0
-    for name, plan in runs.items():
-        _, cpu = bench.run_ngspice(deck(env, plan, schedules[name], name), folder, f"residue_{name}")
-        total += cpu
+        schedules["clip"] = bench.Schedule.uniform(runs["clip"].halves)
+    if env["corner"] in STATIC_CORNERS:
+        runs["static"] = runs["gain"]
+        schedules["static"] = bench.Schedule([STATIC_SLOWDOWN * bench.HALF_PERIOD] * runs["gain"].halves)
+    decks = [(deck(env, plan, schedules[name], name), f"residue_{name}") for name, plan in runs.items()]
+    _, total = bench.run_together(decks, folder)
+
     result = gain_figures(folder, runs["gain"], schedules["gain"], vdd)
     if "clip" in runs:
         result.update(clip_figures(folder, runs["clip"], schedules["clip"], vdd))
+    if "static" in runs:
+        static = gain_figures(folder, runs["static"], schedules["static"], vdd, "static")
+        result.update({f"static_{key}": value for key, value in static.items()
+                       if key.startswith(("gain_err_", "offset", "memory"))})
     for line in lines(result):
         print(line)
     print(f"cpu_s = {total:.1f}")
 
 
 def lines(result):
-    """Every figure, then each gain error once more as gain_err_pct, which the row reads."""
+    """Every figure, then each gain error, at the clock rate and static, once more as
+    gain_err_pct, which the row reads."""
     out = [f"{name} = {value:.6g}" for name, value in result.items()]
     out += [f"gain_err_pct = {value:.6g}" for name, value in result.items()
-            if name.startswith("gain_err_")]
+            if name.startswith(("gain_err_", "static_gain_err_"))]
     return out
 
 
