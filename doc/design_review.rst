@@ -64,8 +64,10 @@ Findings on the plan
      - moderate
      - Budget 0.04 % for 1/(A beta), 0.03 % for settling, 0.02 % for summing-node
        coupling and 0.01 % to spare.
-     - ``residue`` bench at every corner on the schematic; the extracted run with a
-       quarter-rate clock comes with the drawn core (later).
+     - ``residue`` bench at every corner on the extracted core, with each input
+       converted twice and the gains read from the second; at slow_hot the same
+       conversions once more at a quarter of the clock rate (static_gain_err_*),
+       judged by the same row.
    * - R7
      - With Cc = 1 pF the noise row read 167 uV, and 50 V/us a side at 2 pF needed
        930 uA.
@@ -86,9 +88,12 @@ Findings on the plan
      - After vin_d = +0.6 V the clipped hold leaves charge on the summing nodes that
        shifts r1 of the next conversion (c = 523) by 4.6 LSB.
      - moderate
-     - An NMOS pair resets both summing nodes to vcmi in the gap before step 1.
+     - An NMOS pair resets both summing nodes to vcmi in the gap before step 1, and
+       pair B stays on the summing nodes through the gaps inside the track. The
+       shift is 1.7 mV at fast_cold (schematic) against 0.5 mV, open after three
+       attempts (see the design failures) and listed in ``signoff/pending``.
      - ``residue`` bench case with a clipped hold, then step 1 at c = 523, against the
-       same step after an in-range hold.
+       same step after an in-range hold, at slow_cold and fast_cold.
    * - R10
      - Inputs a quarter LSB above a bin edge put r8 exactly on a threshold.
      - moderate
@@ -99,9 +104,10 @@ Findings on the plan
      - A swapped Cs and Cf unit leaves LVS clean and no figure moved.
      - moderate
      - The planted layout fault wires one Cs unit of pair A to Cf's node.
-     - lvs of the capacitor pairs with ``tests/faults/layout_cs_to_cf.patch`` applied
-       fails (Cs 165.38 um², Cf 496.14 um² against 330.76 um² each), and the
-       ``[[fault]]`` entry of ``signoff/mdac_core.toml`` repeats it.
+     - lvs of the drawn core with ``tests/faults/layout_cs_to_cf.patch`` applied
+       fails, the ``[[fault]]`` entry of ``signoff/mdac_core.toml``. A Cs unit left
+       out of schematic and layout alike (``capacitor_miscount.patch``) keeps LVS
+       clean and fails residue_gain, a ``[[fault]]`` of ``signoff/oshcyc.toml``.
 
 Findings on the phase-generator timing
 --------------------------------------

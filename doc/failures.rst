@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and
-the fix that the design carries now. Every figure comes from the schematic. Where an
-entry names no bench, the figure comes from a design run of that block's bench at one
-corner, outside CI.
+Each entry is a failure met while the design was built, with its cause and the fix
+that the design carries now. Every figure comes from the schematic unless the entry
+says extracted. Where an entry names no bench, the figure comes from a design run of
+that block's bench at one corner, outside CI.
 
 Conversion control
 ------------------
@@ -90,14 +90,21 @@ Clipped hold shifts the next first residue
    clipped-hold run, schematic), against 0.5 mV. Cause: in the clipped hold the
    first-stage outputs rail on the Miller capacitors, and they have not recovered
    when step 1 starts. The summing-node reset in the gap removes the charge on the
-   summing nodes but not this state. Open: an equaliser across the first-stage
-   outputs in the gap before step 1 is the planned fix.
+   summing nodes but not this state. A switch across the first-stage outputs, closed
+   with the reset in every gap, made whole-circuit runs stop on a time step too
+   small and was taken out. Holding pair B on the summing nodes through the gaps
+   inside the track brought the shift to 1.7 mV at fast_cold (residue bench,
+   schematic). Open after three attempts, listed in ``signoff/pending``.
 
 Residue gain of pair B read from drifting summing nodes
    Pair B's gain read from the output voltages changed with the hold time. Cause:
-   the summing nodes drift while a pair holds, and the output follows them. Fix:
-   each held sample is read as the charge across the sampling capacitor and its top
-   plate, at the instant the top-plate switch opens.
+   the summing nodes drift while a pair holds, and the output follows them. The
+   first fix read each held sample as the charge across the sampling capacitor and
+   its top plate at the instant the top-plate switch opens, but on the extracted core
+   that charge sits partly on parasitics the bench can't see, and the comparators'
+   kickback reaches the plates as they open. Fix: the input and each residue are read
+   on the input pins and the op-amp outputs 1 ns ahead of the instant the sampling
+   pair's top plate opens.
 
 Last hold of the residue run had no sampling edge
    The gain run ended with its last step, so the drive that ends that step never fell
@@ -106,10 +113,50 @@ Last hold of the residue run had no sampling edge
 
 Input noise over budget
    The first op-amp read 208.3 uV at slow_hot and the second 183.6 uV (noise bench,
-   schematic), against 150 uV, and the reset's kT/C on the summing nodes adds about
-   4 uV. Open after two attempts. The second attempt lowered the flicker noise of the
-   steered sources, and the contributions of the other devices are not broken down
-   yet.
+   schematic), against 150 uV, and the first whole-circuit cut 187.6 uV. Cause: an
+   op-amp noise factor near 2.4, 0.6 pF sampled a side, and pair B's sampling
+   switches counted both in the .noise total and as kT/C. Fix: Cc of 4 pF with the
+   tail at 270 uA, 1.2 pF sampled a side, top-plate switches of 1 um that hold the
+   sampling bandwidth near 70 MHz, and pair B's own switches taken out of the .noise
+   total. The reset term now takes the summing-node capacitance that the bench
+   measures (about 0.25 pF against the 0.11 pF first assumed), which moved the
+   estimate from 132.5 uV to 137 uV at slow_hot on the schematic.
+
+Pair A's residue remembered the previous conversion
+   Read from six conversions of different inputs, pair A's gain error spread with
+   the decision, for example +0.130 %, -0.170 % and -0.180 % for D = +1, 0 and -1 at
+   slow_hot (residue bench, schematic), while longer tracks, wider top-plate switches
+   and more reference decoupling moved nothing. Cause: the first residue of a
+   conversion shifts by about 0.45 mV when pair A's decision differs from the
+   previous conversion's, and a two-point gain from conversions with different
+   predecessors takes that shift as a slope. The sampled charge itself was within
+   10 uV of the source. Fix: the residue bench converts every input twice and reads
+   the static gain from the second conversion of each pair (+0.003 %, -0.021 % and
+   +0.003 % for pair A at slow_hot on the schematic), and prints the shift referred
+   to the input as memory_a_uv. The source of the memory is not found yet, so the
+   model must carry it.
+
+Output stage too slow for the held full-scale step
+   With the output stage at 120 uA a side, settling at slow_hot read 0.0512 % on the
+   held full-scale step (settling bench, schematic). Cause: the falling output slewed
+   at 20 V/us, overshot by 6 %, and the 1 um top-plate switch lagged it. Fix: 160 uA
+   a side, so the output slews at 25 V/us and the step ends without a ringing tail.
+
+CMFB mirror of 1:8
+   With the whole source current steered through a 1:8 mirror the common-mode phase
+   margin read 30 to 39 degrees over the corners (loop bench, schematic). Fix: a 1:4
+   mirror and a sense node divided by 200 fF against vss, for 57 to 66 degrees.
+
+Capacitor units off the via grid
+   The first unit size put the MIM PCell's vias off the manufacturing grid, and the
+   drawn pairs failed DRC. Fix: units of 14.12 um (0.3 pF), whose vias land on the
+   grid, in the schematic and the layout script alike.
+
+Drawn core behind the schematic
+   The output devices were resized in the schematic (xm7 to 20 fingers, xm8 to 32)
+   after the core was drawn, and CI failed on LVS of mdac_core. Fix: the layout
+   script draws the present sizes. The core's LVS runs in CI, so a resize that
+   skips the layout cannot land.
 
 Benches and simulation
 ----------------------
@@ -130,20 +177,33 @@ Tighter reltol broke the operating point
    benches keep it.
 
 Operating point with the op-amp at the rails
-   The whole circuit's operating point at slow_hot (with ``rshunt=1e12``) comes up
+   The whole circuit's operating point at slow_hot (with ``rshunt=1e12``) came up
    with both op-amp outputs near a rail in seven of the eight conversion runs, and the
-   conversion keeps that state. The output common mode is 235 mV low at the start of
-   step 1 and the codes are 14 to 42 LSB off (convert bench, schematic). The same
-   decks without rshunt find the normal state and convert all eight codes at slow_hot
-   to 0 LSB with the common mode 1.5 mV low, but without rshunt (and with
-   ``xmu=0.4``) the operating point failed at slow_cold for two codes. A ``.nodeset``
-   of the outputs and summing nodes did not move the solution. The summing nodes
-   float while pair B holds, so the operating point is not unique, and the circuit
-   has a second stable state. The likely mechanism, read from the circuit and not yet
-   simulated on its own, is that a summing-node common mode far from vcmi takes the
-   tail out of saturation, and the CMFB's steered sources carry only 20 uA, too
-   little to pull the first stage back. Open: the benches keep rshunt, and a circuit
-   that rules out the second state is still to come.
+   conversion kept that state. The output common mode was 235 mV low at the start of
+   step 1 and the codes were 14 to 42 LSB off (convert bench, schematic). Cause: the
+   CMFB steered only 20 uA of the 90 uA sources, through a cascode that limited it,
+   and a high summing-node common mode starved the PMOS tail. Fix: the CMFB steers
+   the whole source current through a 1:4 mirror, and pair B stays on the summing
+   nodes through the gaps inside the track, so the reset there returns its top plates
+   to vcmi. The cmstart bench starts bias and mdac from both outputs at each rail and
+   from vctrl at each rail at every corner. Without rshunt the operating point of the
+   cmstart deck still failed at slow_cold, so the decks keep rshunt (see Integration
+   in the verification record).
+
+Summing nodes high through the track
+   After the op-amp change pair B's top plates held the summing nodes 0.2 V to 0.5 V
+   above vcmi through the track, and the start-up from the operating point did not
+   settle at slow_hot (startup bench, schematic). Fix: as above, pair B stays on the
+   summing nodes in the gaps inside the track and the reset returns it to vcmi.
+
+Looser tolerances stopped on the reference nodes
+   With ``abstol=1e-10``, ``vntol=1e-5`` and ``chgtol=1e-13`` some whole-circuit runs
+   stopped on a time step too small at vrefp, three of the eight conversions at
+   fast_cold on the extracted core among them. Fix: a run that stops this way is run
+   again at the default tolerances with rshunt, then with gear (retry chain in the
+   bench code). The default charge tolerance alone at fast_cold ran two of the failed
+   decks through but stopped the decision-path test's deck at vrefp, and gear with
+   the loose tolerances stopped too, so neither was kept.
 
 Time step too small at fast_cold
    At fast_cold, codes 383 and 1015, the residue gain run and the start-up run from

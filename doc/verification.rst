@@ -30,12 +30,64 @@ header and netlist of the same corner.
 Integration
 -----------
 
-Every whole-circuit deck uses ``trtol=1`` and ``rshunt=1e12``, with the trapezoidal
-rule at typical, slow_hot and slow_cold and gear at fast_cold, where the trapezoidal
-rule stopped on a time step too small in a third of the runs. A run that stops this way
-is run once more with the other method, and its CPU time then holds both attempts. At typical the gear run of code 523 took 268 CPU seconds against 205 for
-the trapezoidal one, with the same code and a CM error within 0.02 mV of it (runs outside
-CI, from the sign-off tool's deck and header of that corner).
+Every whole-circuit deck (convert, power, residue, settling and startup) runs first
+with the trapezoidal rule at its default trtol, with absolute tolerances of 0.1 nA,
+10 uV and 0.1 fC (``abstol=1e-10 vntol=1e-5 chgtol=1e-13``) and with
+``rshunt=1e12``. A run that stops on a time step too small runs again at the default
+tolerances with rshunt, and then with gear and ``trtol=1``. Its CPU time then holds
+every attempt. The stops came at the reference pin vrefp, most often at fast_cold
+and in the long residue runs.
+
+rshunt stays in the decks. It gives a dc path to the nodes that only capacitors
+reach (the summing nodes while a pair holds, the plates of the CMFB), and without it
+the operating point of the cmstart deck failed at slow_cold. The converter does not
+depend on it: with the CMFB that steers the whole source current, the eight
+conversions reach the normal state and the right codes at every corner with and
+without rshunt (see Conversion over the corners below).
+
+CPU time of one conversion
+--------------------------
+
+One conversion deck (fast_cold, dc_code 523, every analog block on transistors from
+the schematic, adc_control in Icarus through d_cosim) was timed before and after the
+simulation changes in one session, one ngspice thread each, on the eight-core machine
+that runs CI. The first line is the deck of the first whole-circuit cut with its own
+options, run by ``signoff sim`` at that commit; the others are the deck of the
+redesigned op-amp (before the 160 uA output stage), run by ngspice on the same header
+and netlist with only the ``.option`` line changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Options
+     - CPU seconds
+   * - first cut
+     - ``rshunt=1e12 trtol=1 method=gear``
+     - 150.9
+   * - redesigned
+     - ``rshunt=1e12 method=gear``
+     - 146.0
+   * - redesigned
+     - ``method=gear``
+     - 151.3
+   * - redesigned
+     - ``rshunt=1e12`` (trapezoidal, default trtol)
+     - 108.5 and 114.4
+   * - redesigned
+     - ``rshunt=1e12 klu``
+     - 97.8
+   * - redesigned
+     - ``rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13``
+     - 73.7
+
+The looser tolerances and the trapezoidal rule at its default trtol take 49 % of the
+first cut's time, and the decks keep them. The circuit itself costs no more: the
+redesigned deck with the old options took 146.0 s. KLU was not kept: the kit's
+ngspice set-up notes that it does not yet work for every simulation, and it gained
+less than the tolerances. On the extracted core a
+conversion took 124 s to 217 s in the runs of the next section, made with eight
+simulations sharing the machine.
 
 CPU time of the sign-off benches
 --------------------------------
