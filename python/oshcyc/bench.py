@@ -126,9 +126,13 @@ xbuf_track track track_l vdd_logic 0 sg13g2_buf_2"""
 
 
 def run_ngspice(deck_text, folder, name):
-    """Run a deck and return its log and CPU seconds, with the retries of RETRY_OPTIONS."""
+    """Run a deck and return its log and CPU seconds. A deck whose option line is one
+    of the chain's is run again with each later one while it stops on its time step."""
     folder = Path(folder)
-    attempts = [deck_text] + [deck_text.replace(TRAN_OPTIONS, options) for options in RETRY_OPTIONS]
+    chain = (TRAN_OPTIONS,) + RETRY_OPTIONS
+    lines = deck_text.splitlines()
+    start = next((index for index, options in enumerate(chain) if options in lines), len(chain) - 1)
+    attempts = [deck_text] + [deck_text.replace(chain[start] + "\n", options + "\n") for options in chain[start + 1:]]
     before = _children_cpu()
     for number, text in enumerate(attempts):
         try:
@@ -136,9 +140,9 @@ def run_ngspice(deck_text, folder, name):
             break
         except RuntimeError as error:
             last = number == len(attempts) - 1
-            if last or "timestep too small" not in str(error).lower() or TRAN_OPTIONS not in deck_text:
+            if last or "timestep too small" not in str(error).lower():
                 raise
-            print(f"{name}: time step too small, run again with {RETRY_OPTIONS[number]}", file=sys.stderr)
+            print(f"{name}: time step too small, run again with {chain[start + number + 1]}", file=sys.stderr)
     return log, _children_cpu() - before
 
 
