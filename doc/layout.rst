@@ -82,7 +82,7 @@ to Metal2 tracks over the active, and Metal3 trunks join the rows. From the top:
      - Two rows of 22 and 21 fingers on one shared nbias bar
    * - Output sinks
      - xm8p, xmc, xm8n
-     - Two rows of 12 fingers on one shared nbias bar, the CMFB control device
+     - Two rows of 16 fingers on one shared nbias bar, the CMFB control device
        between them with its vctrl bar below
    * - CMFB
      - 32 switches, sense, divider and refresh capacitors
@@ -104,10 +104,10 @@ same surroundings. The outputs leave the op-amp far from them: ``amp_outp`` and
 and ``outp`` and ``outn`` run from pair B's bars down the west edge and along the
 bottom, ``outn`` up the east edge to the CMFB's negative half.
 
-Two device widths are on the 5 nm grid only after rounding. The input pair's fingers
-are 3.055 um (xm1 is 109.98 um in 36 fingers, not 110 um) and the output devices'
-are 3.335 um (xm7 is 50.025 um in 15 fingers, not 50 um). ``spice/opamp.sp`` gives the
-drawn values.
+The input pair's width is on the 5 nm grid only after rounding: its fingers are
+3.055 um, so xm1 is 109.98 um in 36 fingers, not 110 um. The output devices' fingers
+are 3.335 um, and xm7 is 66.7 um in 20 of them. ``spice/opamp.sp`` gives the drawn
+values.
 
 Ports
 -----
