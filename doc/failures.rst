@@ -205,6 +205,12 @@ Looser tolerances stopped on the reference nodes
    decks through but stopped the decision-path test's deck at vrefp, and gear with
    the loose tolerances stopped too, so neither was kept.
 
+A bench that named cells the library no longer has
+   After the op-amp and the capacitor pairs became the drawn cell mdac_core, the
+   cmstart bench still listed opamp and capacitor_array as its cells, and
+   ``signoff sim`` refused the whole configuration (opamp is not in
+   library.cells). Fix: cmstart lists mdac_core, as the other benches do.
+
 Time step too small at fast_cold
    At fast_cold, codes 383 and 1015, the residue gain run and the start-up run from
    the operating point stopped with a time step too small near a phase edge. Without
