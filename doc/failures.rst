@@ -203,7 +203,11 @@ Looser tolerances stopped on the reference nodes
    again at the default tolerances with rshunt, then with gear (retry chain in the
    bench code). The default charge tolerance alone at fast_cold ran two of the failed
    decks through but stopped the decision-path test's deck at vrefp, and gear with
-   the loose tolerances stopped too, so neither was kept.
+   the loose tolerances stopped too, so neither was kept. One fast_cold conversion
+   (code 1015, rshunt set) stopped in both tolerance attempts and ran out of the
+   bench's 15 minutes in the gear attempt, with eight runs sharing the machine, while
+   the same deck run alone went through at the first attempt. The time-outs now hold a
+   whole chain at that load.
 
 A bench that named cells the library no longer has
    After the op-amp and the capacitor pairs became the drawn cell mdac_core, the
