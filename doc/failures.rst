@@ -207,7 +207,9 @@ Looser tolerances stopped on the reference nodes
    (code 1015, rshunt set) stopped in both tolerance attempts and ran out of the
    bench's 15 minutes in the gear attempt, with eight runs sharing the machine, while
    the same deck run alone went through at the first attempt. The time-outs now hold a
-   whole chain at that load.
+   whole chain at that load. A resistor of about 165 ohm in series with each
+   reference decoupling capacitor, tried to soften the pin, left the stop of the
+   fast_cold residue run at vrefp in place and was not kept.
 
 A bench that named cells the library no longer has
    After the op-amp and the capacitor pairs became the drawn cell mdac_core, the
