@@ -550,6 +550,116 @@ The zero switches (16u/32u at l = 0.26 um) read 0.68 kohm at vcm and 0.90 kohm a
 most within 0.24 V to 0.84 V at slow_cold, 0.55 kohm at most at slow_hot and 0.16 kohm
 at fast_cold (dc sweep of one switch on the kit's models).
 
+Conversion over the corners
+---------------------------
+
+The eight conversions ran at every corner on the extracted core, once with the decks'
+options and once with rshunt taken out of every attempt of the retry chain, the
+circuit and every other option the same (``signoff sim signoff/oshcyc.toml convert``
+at commit d7529fc, and at 47e2dca with only the option lines changed, three runs at
+a time). Each cell gives the code error and the output common-mode error at the
+start of h15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dc_code
+     - typical, rshunt
+     - typical, none
+     - slow_hot, rshunt
+     - slow_hot, none
+     - slow_cold, rshunt
+     - slow_cold, none
+     - fast_cold, rshunt
+     - fast_cold, none
+   * - 8
+     - 0 LSB, -0.9 mV
+     - 0 LSB, -2.5 mV
+     - 0 LSB, -1.6 mV
+     - 0 LSB, -8.0 mV
+     - 0 LSB, 11.0 mV
+     - 0 LSB, 11.0 mV
+     - 0 LSB, -7.7 mV
+     - 0 LSB, -10.5 mV
+   * - 150
+     - 0 LSB, -2.5 mV
+     - 0 LSB, -2.5 mV
+     - 0 LSB, -2.9 mV
+     - 0 LSB, -2.9 mV
+     - 0 LSB, 11.0 mV
+     - no operating point
+     - 0 LSB, -7.1 mV
+     - 0 LSB, -7.5 mV
+   * - 383
+     - 0 LSB, -0.9 mV
+     - 0 LSB, -2.5 mV
+     - 0 LSB, -1.7 mV
+     - 0 LSB, -2.8 mV
+     - 0 LSB, 11.0 mV
+     - no operating point
+     - 0 LSB, -7.9 mV
+     - 0 LSB, -10.2 mV
+   * - 500
+     - 0 LSB, -0.9 mV
+     - 0 LSB, -2.4 mV
+     - 0 LSB, -1.8 mV
+     - 0 LSB, -2.8 mV
+     - 0 LSB, 11.0 mV
+     - no operating point
+     - 0 LSB, -7.0 mV
+     - 0 LSB, -10.3 mV
+   * - 523
+     - 0 LSB, -0.9 mV
+     - 0 LSB, -2.4 mV
+     - 0 LSB, -1.8 mV
+     - 0 LSB, -2.9 mV
+     - 0 LSB, 11.0 mV
+     - 0 LSB, 11.0 mV
+     - 0 LSB, -7.7 mV
+     - 0 LSB, -10.1 mV
+   * - 640
+     - 0 LSB, -0.9 mV
+     - 0 LSB, -2.3 mV
+     - 0 LSB, -1.8 mV
+     - 0 LSB, -2.8 mV
+     - 0 LSB, 11.0 mV
+     - 0 LSB, 11.0 mV
+     - 0 LSB, -7.8 mV
+     - 0 LSB, -10.2 mV
+   * - 873
+     - 0 LSB, -2.5 mV
+     - 0 LSB, -2.5 mV
+     - 0 LSB, -1.7 mV
+     - 0 LSB, -7.9 mV
+     - 0 LSB, 11.0 mV
+     - 0 LSB, 10.9 mV
+     - 0 LSB, -7.4 mV
+     - 0 LSB, -7.2 mV
+   * - 1015
+     - 0 LSB, -0.9 mV
+     - 0 LSB, -2.5 mV
+     - 0 LSB, -1.5 mV
+     - 0 LSB, -2.9 mV
+     - 0 LSB, 11.0 mV
+     - 0 LSB, 11.0 mV
+     - time-out
+     - 0 LSB, -9.5 mV
+
+Every conversion that ran converted to its code, with and without rshunt, and the
+output common mode came up in its normal state in all of them, so the state does not
+depend on rshunt. Without rshunt the operating point failed at slow_cold for codes
+150, 383 and 500 in all three attempts, before any time point, because the nodes
+that only capacitors reach have no dc solution there. The start from a supply ramp
+(startup bench) reaches the same state at every corner. The fast_cold conversion of
+code 1015 with rshunt stopped on its time step in both tolerance attempts and ran out
+of the bench's time-out of 15 minutes in the gear attempt; without rshunt it ran
+through on its second attempt.
+
+The output common-mode error at h15 stays within 10 mV at typical and slow_hot, and at
+fast_cold with rshunt. It reaches -10.5 mV at fast_cold without rshunt and 11.0 mV at
+slow_cold, against the design target of 10 mV. Every code is right there too, and the
+miss of the target is listed in ``signoff/pending``.
+
 Residue gain for each decision
 ------------------------------
 
