@@ -14,6 +14,8 @@ crossings_config := signoff/crossings/oshcyc_crossings.toml
 CROSSINGS ?= slow_cold_high,fast_hot_low,slow_bcs_passives,fast_wcs_passives
 CROSSING_BENCHES ?= loop noise comparator phases residue convert
 SAMPLES ?= 5
+MISMATCH_BENCHES ?= residue convert
+MISMATCH_JOBS ?= 2
 
 .PHONY: all deps rtl layout picture convert test signoff tables crossings mismatch records clean
 
@@ -83,8 +85,8 @@ crossings: deps rtl layout
 mismatch: deps rtl layout
 	mkdir -p build/mismatch
 	status=0; $(judged); \
-	for bench in residue convert; do \
-		run mismatch/$$bench signoff/oshcyc.toml $$bench --corner typical --samples $(SAMPLES) -j 2; \
+	for bench in $(MISMATCH_BENCHES); do \
+		run mismatch/$$bench signoff/oshcyc.toml $$bench --corner typical --samples $(SAMPLES) -j $(MISMATCH_JOBS); \
 	done; \
 	exit $$status
 
