@@ -6,25 +6,9 @@ from oshcyc import records
 from oshcyc.measure import MeasureError
 
 
-@pytest.mark.parametrize("values", [[0.04, -0.09, 0.02], [0.02, -0.09, 0.04]])
-def test_worst_takes_the_value_nearest_a_bound_in_either_order(values):
-    assert records.worst(values, -0.1, 0.1) == -0.09
-
-
-@pytest.mark.parametrize("values", [[61.0, 88.0], [88.0, 61.0]])
-def test_worst_of_a_lower_bound_is_the_least(values):
-    assert records.worst(values, low=60) == 61.0
-
-
 @pytest.mark.parametrize("values", [[3.0, -4.0, 1.0], [1.0, -4.0, 3.0]])
-def test_worst_without_bounds_is_the_largest_magnitude(values):
+def test_worst_is_the_largest_magnitude(values):
     assert records.worst(values) == -4.0
-
-
-def test_margin_is_negative_outside():
-    assert records.margin(0.12, -0.1, 0.1) == pytest.approx(-0.02)
-    assert records.margin(59.0, low=60) == pytest.approx(-1.0)
-    assert records.margin(1.5, high=2) == pytest.approx(0.5)
 
 
 def test_spread_known_answer():
@@ -49,6 +33,13 @@ def test_figures_from_the_logs(tmp_path):
     assert "Total" not in figures
 
 
+@pytest.mark.parametrize("text", ["gain_err_pct = 0.08\ngain_err_pct = -0.148\n",
+                                  "gain_err_pct = -0.148\ngain_err_pct = 0.08\n"])
+def test_figure_printed_twice_keeps_its_largest_magnitude(tmp_path, text):
+    (tmp_path / "command.log").write_text(text)
+    assert records.worst(records.numbers(records.read_figures(tmp_path), "gain_err_pct")) == -0.148
+
+
 @pytest.mark.parametrize("text", ["offset_mv = 1.5x\n", "offset_mv = nan\n", "cpu_s = 3\n"])
 def test_garbled_or_missing_figure_fails(tmp_path, text):
     (tmp_path / "command.log").write_text(text)
@@ -56,15 +47,53 @@ def test_garbled_or_missing_figure_fails(tmp_path, text):
         records.numbers(records.read_figures(tmp_path), "offset_mv")
 
 
-def test_judged_marks_a_miss_and_a_failed_run(tmp_path):
-    row = {"figure": "residue.gain_err_pct", "min": -0.1, "max": 0.1}
-    (tmp_path / "command.log").write_text("gain_err_pct = -0.05\ngain_err_pct = -0.148\n")
-    assert records.judged(tmp_path, row) == ("-0.148 (miss)", True)
-    (tmp_path / "command.log").write_text("gain_err_pct = -0.05\n")
-    assert records.judged(tmp_path, row) == ("-0.05", False)
-    (tmp_path / "command.log").write_text("Traceback\nMeasureError: no sampling edge\n")
-    assert records.judged(tmp_path, row) == ("run failed", True)
-    assert records.judged(None, row) == ("not run", True)
+MET = "row stability, met on the schematic: 70.594 deg (at least 60) at fast_cold; 4 values from 70.594 to 77.369"
+MISSED = ("row cm_stability, missed on the schematic: 33.801 deg (at least 45) at fast_cold; "
+          "4 values from 33.801 to 44.322, 4 outside")
+ROWS = [{"name": "stability", "figure": "loop.pm_deg"}, {"name": "cm_stability", "figure": "loop.cm_pm_deg"},
+        {"name": "noise", "figure": "noise.vin_uv"}, {"name": "cm_recovery", "figure": "cmstart.settle_us"}]
+
+
+def write_out(base, lines, benches="loop noise"):
+    base.with_name(base.name + ".run").write_text(
+        f"abc1234\nsignoff sim signoff/crossings/oshcyc_crossings.toml {benches} --corner x -j 2 --out {base}\n")
+    base.with_name(base.name + ".log").write_text("\n".join(lines) + "\n")
+
+
+def test_row_lines_are_taken_as_printed(tmp_path):
+    base = tmp_path / "schematic"
+    write_out(base, ["loop fast_cold: pm_deg=70.594", MET, MISSED, "Not a sign-off. Schematic of bias"])
+    assert records.row_lines(base) == {"stability": MET, "cm_stability": MISSED}
+    assert not records.missed(MET)
+    assert records.missed(MISSED)
+
+
+def test_verdicts_list_signoffs_misses_and_rows_without_a_line(tmp_path):
+    base = tmp_path / "schematic"
+    write_out(base, [MISSED, MET])
+    table, misses = records.verdicts(base, ROWS)
+    assert [cells[1] for cells in table] == [f"``{MET}``", f"``{MISSED}``", "``no row line for noise in schematic.log``"]
+    assert misses == [MISSED, "no row line for noise in schematic.log"]
+
+
+@pytest.mark.parametrize("lines", [["row , met on the schematic"], ["row stability met"]])
+def test_garbled_row_line_fails(tmp_path, lines):
+    base = tmp_path / "blocks"
+    write_out(base, lines)
+    with pytest.raises(MeasureError):
+        records.row_lines(base)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        records.row_lines(tmp_path / "blocks")
+
+
+def test_benches_of_a_command():
+    command = "signoff sim signoff/oshcyc.toml residue convert --corner typical --samples 5 -j 2 --out build/x"
+    assert records.benches_of(command) == ["residue", "convert"]
+    with pytest.raises(MeasureError):
+        records.benches_of("make mismatch")
 
 
 def test_run_folder_names():

@@ -19,6 +19,7 @@ CONFIG = kit.ROOT / "signoff" / "crossings" / "oshcyc_crossings.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOGS = ("command.log", "post.log", "run.log")
 RUN_FOLDER = re.compile(r"^(?P<corner>.+?)(_sample_(?P<sample>\d+))?(_dc_code_(?P<code>\d+))?$")
+ROW_LINE = re.compile(r"^row (?P<name>[A-Za-z_]\w*), (?P<verdict>[a-z]+)\b.*$")
 
 # figures shown beside the rows, by bench
 SHOWN = {
@@ -70,19 +71,11 @@ def numbers(figures, name):
     return values
 
 
-def margin(value, low=None, high=None):
-    """Distance inside the nearer bound; negative outside."""
-    inside = [value - low if low is not None else math.inf, high - value if high is not None else math.inf]
-    return min(inside)
-
-
-def worst(values, low=None, high=None):
-    """The value nearest to or furthest beyond a bound, or without bounds the largest magnitude."""
+def worst(values):
+    """The value of largest magnitude."""
     if not values:
         raise MeasureError("no values")
-    if low is None and high is None:
-        return max(values, key=abs)
-    return min(values, key=lambda value: margin(value, low, high))
+    return max(values, key=abs)
 
 
 def spread(values):
@@ -165,26 +158,58 @@ def crossing_rows(config=CONFIG):
     return corners, table["spec"]
 
 
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{fmt(row['min'])} to {fmt(row['max'])}"
-    if "min" in row:
-        return f"at least {fmt(row['min'])}"
-    return f"at most {fmt(row['max'])}"
+def row_lines(out):
+    """signoff's row lines in the log of an out folder, as {row: line}, in the order printed."""
+    path = Path(f"{out}.log")
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith("row "):
+            continue
+        match = ROW_LINE.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path}: unread row line {line!r}")
+        found[match.group("name")] = line.strip()
+    return found
 
 
-def judged(folder, row):
-    """(cell text, missed) of one row in one run folder."""
-    if folder is None:
-        return "not run", True
-    name = row["figure"].split(".", 1)[1]
-    try:
-        value = worst(numbers(read_figures(folder), name), row.get("min"), row.get("max"))
-    except MeasureError:
-        return "run failed", True
-    if margin(value, row.get("min"), row.get("max")) < 0:
-        return f"{fmt(value)} (miss)", True
-    return fmt(value), False
+def missed(line):
+    """True unless signoff's own line says the row was met."""
+    return ROW_LINE.match(line).group("verdict") != "met"
+
+
+def benches_of(command):
+    """Bench names of a 'signoff sim CONFIG BENCH ... --option' command."""
+    words = command.split()
+    if words[:2] != ["signoff", "sim"] or len(words) < 4:
+        raise MeasureError(f"not a signoff sim command: {command}")
+    benches = []
+    for word in words[3:]:
+        if word.startswith("-"):
+            break
+        benches.append(word)
+    return benches
+
+
+def verdicts(out, rows):
+    """(table rows, misses) of the rows whose benches an out folder ran, from its log.
+    A row that the log does not name is listed as such."""
+    _, command = run_line(out)
+    ran = set(benches_of(command))
+    lines = row_lines(out)
+    table, misses = [], []
+    for row in rows:
+        if row["figure"].split(".", 1)[0] not in ran:
+            continue
+        line = lines.get(row["name"])
+        if line is None:
+            line = f"no row line for {row['name']} in {Path(out).name}.log"
+            misses.append(line)
+        elif missed(line):
+            misses.append(line)
+        table.append([Path(out).name, f"``{line}``"])
+    return table, misses
 
 
 def crossing_folders(root, bench):
@@ -229,17 +254,14 @@ def crossings(root):
     out.append(list_table(header, table))
 
     table, misses = [], []
-    for row in rows:
-        bench = row["figure"].split(".", 1)[0]
-        folders = crossing_folders(root, bench)
-        cells = [row["name"], limit_text(row) + (f" {row['unit']}" if "unit" in row else "")]
-        for corner in corners:
-            text, missed = judged(folders.get(corner), row)
-            cells.append(text)
-            if missed:
-                misses.append((row["name"], corner, text))
-        table.append(cells)
-    out.append(list_table(["Row", "Limit"] + corners, table))
+    for name in ("blocks", "cmstart", "schematic"):
+        base = root / name
+        if not Path(f"{base}.run").is_file():
+            continue
+        found, missing = verdicts(base, rows)
+        table += found
+        misses += missing
+    out.append(list_table(["Run", "signoff's row line"], table))
 
     table = []
     for bench, names in SHOWN.items():
@@ -309,6 +331,14 @@ def mismatch(root):
             table.append([name, f"``{command}``", commit, netlists(base)])
     out.append(list_table(header, table))
 
+    table = []
+    for name in ("residue", "convert"):
+        base = root / name
+        if Path(f"{base}.run").is_file():
+            table += [[name, f"``{line}``"] for line in row_lines(base).values()]
+    if table:
+        out.append(list_table(["Run", "signoff's row line"], table))
+
     found = runs(root / "residue" / "spec", "residue")
     if found:
         samples = sorted(sample for (_, sample, _) in found if sample)
@@ -353,7 +383,7 @@ def mismatch(root):
                 except MeasureError:
                     cells.append("run failed")
                     continue
-                cells.append(fmt(value) + (" (miss)" if abs(value) > 2 else ""))
+                cells.append(fmt(value))
                 if sample:
                     values.append(value)
             try:
@@ -379,8 +409,9 @@ def main(argv):
         text, misses = crossings(crossing_root)
         print(text)
         print()
-        print("Misses: " + ("; ".join(f"{row} at {corner} ({text})" for row, corner, text in misses)
-                            or "none") + ".")
+        print("Rows that signoff's lines give as not met:")
+        print()
+        print("\n".join(f"* ``{line}``" for line in misses) or "none")
         print()
     if mismatch_root.is_dir():
         print(mismatch(mismatch_root))
