@@ -84,6 +84,18 @@ def test_garbled_row_line_fails(tmp_path, lines):
         records.row_lines(base)
 
 
+def test_failed_runs_are_those_signoff_prints_without_figures(tmp_path):
+    base = tmp_path / "blocks"
+    write_out(base, ["loop slow_cold_high: pm_deg=100.1, unity_mhz=39.563",
+                     "loop fast_hot_low: the post of bench loop exited with 1: MeasureError: operating point",
+                     "convert fast_hot_low dc_code=523: code=523, code_err_lsb=0",
+                     "noise fast_wcs_passives: ngspice: Error: Transient op failed", MET,
+                     "Not a sign-off. Schematic of bias; runs in build/crossings/blocks/spec"])
+    assert records.failed_runs(base) == [
+        ("loop", "fast_hot_low", "the post of bench loop exited with 1: MeasureError: operating point"),
+        ("noise", "fast_wcs_passives", "ngspice: Error: Transient op failed")]
+
+
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         records.row_lines(tmp_path / "blocks")

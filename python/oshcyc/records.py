@@ -19,6 +19,8 @@ CONFIG = kit.ROOT / "signoff" / "crossings" / "oshcyc_crossings.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOGS = ("command.log", "post.log", "run.log")
 RUN_FOLDER = re.compile(r"^(?P<corner>.+?)(_sample_(?P<sample>\d+))?(_dc_code_(?P<code>\d+))?$")
+RUN_LINE = re.compile(r"^(?P<bench>[a-z_]\w*) (?P<corner>[a-z_]\w*)( \w+=\d+)?: (?P<text>.*)$")
+FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=")
 ROW_LINE = re.compile(r"^row (?P<name>[A-Za-z_]\w*), (?P<verdict>[a-z]+)\b.*$")
 
 # figures shown beside the rows, by bench
@@ -84,19 +86,6 @@ def spread(values):
         raise MeasureError(f"{len(values)} samples give no spread")
     array = np.array(values, dtype=float)
     return float(array.mean()), float(array.std(ddof=1)), worst(values)
-
-
-def failure(folder):
-    """The last error line in a run's logs, or a note that it printed nothing."""
-    for name in ("post.log", "command.log", "run.log"):
-        path = Path(folder) / name
-        if not path.is_file():
-            continue
-        lines = [line for line in path.read_text(errors="replace").splitlines()
-                 if re.search(r"error|exited|not run", line, re.IGNORECASE)]
-        if lines:
-            return lines[-1].strip()
-    return "no figure and no error in its logs"
 
 
 def runs(spec, bench):
@@ -192,6 +181,19 @@ def benches_of(command):
     return benches
 
 
+def failed_runs(out):
+    """(bench, corner, text) of every run that signoff's log gives without figures."""
+    path = Path(f"{out}.log")
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = RUN_LINE.match(line.strip())
+        if match and not FIGURE_LIST.match(match.group("text")):
+            found.append((match.group("bench"), match.group("corner"), match.group("text")))
+    return found
+
+
 def verdicts(out, rows):
     """(table rows, misses) of the rows whose benches an out folder ran, from its log.
     A row that the log does not name is listed as such."""
@@ -278,13 +280,13 @@ def crossings(root):
     out.append(list_table(["Figure"] + corners, table))
 
     failed = []
-    for bench in SHOWN:
-        for corner, folder in crossing_folders(root, bench).items():
-            figures = read_figures(folder)
-            if not all(name in figures for name in SHOWN[bench][:1]):
-                failed.append([bench, corner, failure(folder).replace("*", "\\*")[:300]])
+    for name in ("blocks", "cmstart", "schematic"):
+        base = root / name
+        if Path(f"{base}.run").is_file():
+            failed += [[name, bench, corner, text.replace("*", "\\*")[:300]]
+                       for bench, corner, text in failed_runs(base)]
     if failed:
-        out.append(list_table(["Bench", "Crossing", "Last error line"], failed))
+        out.append(list_table(["Run", "Bench", "Crossing", "signoff's line"], failed))
 
     table = []
     for out_name in ("blocks", "schematic"):
@@ -305,6 +307,19 @@ def crossings(root):
     if table:
         out.append(list_table(["Run", "Bench", "Crossing", "Devices under 50 mV", "Least",
                                "Least margin (mV)", "Unjudged figures"], table))
+
+    # the extracted core's devices are renumbered fingers, so only the schematic names them
+    table = []
+    if (root / "schematic" / "spec" / "loop").is_dir():
+        for corner in corners:
+            try:
+                under = devices_under(root, corner)
+            except MeasureError as error:
+                table.append([corner, "unreadable", str(error)])
+                continue
+            table += [[corner, f"``{name}``", f"{margin:.1f}"] for margin, name in under]
+    if table:
+        out.append(list_table(["Crossing", "Device (schematic loop run)", "vds above vdsat (mV)"], table))
     return "\n\n".join(out), misses
 
 
