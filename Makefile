@@ -16,6 +16,7 @@ CROSSING_BENCHES ?= loop noise comparator phases residue convert
 SAMPLES ?= 5
 MISMATCH_BENCHES ?= residue convert
 MISMATCH_JOBS ?= 2
+MISMATCH_CODES ?= 8,150,383,500,523,640,873,1015
 
 .PHONY: all deps rtl layout picture convert test signoff tables crossings mismatch records clean
 
@@ -81,12 +82,14 @@ crossings: deps rtl layout
 	exit $$status
 
 # Not part of CI. Fixed-seed mismatch at typical, SAMPLES seeds and the run without
-# mismatch: residue gains and input-referred offset, and the eight conversions.
+# mismatch: residue gains and input-referred offset, and the eight conversions. signoff
+# sim leaves a row's at values out of its mismatch samples, so convert names its codes.
 mismatch: deps rtl layout
 	mkdir -p build/mismatch
 	status=0; $(judged); \
 	for bench in $(MISMATCH_BENCHES); do \
-		run mismatch/$$bench signoff/oshcyc.toml $$bench --corner typical --samples $(SAMPLES) -j $(MISMATCH_JOBS); \
+		sweep=; [ $$bench = convert ] && sweep="--at dc_code=$(MISMATCH_CODES)"; \
+		run mismatch/$$bench signoff/oshcyc.toml $$bench --corner typical --samples $(SAMPLES) $$sweep -j $(MISMATCH_JOBS); \
 	done; \
 	exit $$status
 

@@ -111,6 +111,8 @@ def test_benches_of_a_command():
 def test_run_folder_names():
     for name, expected in [("slow_cold_high", ("slow_cold_high", None, None)),
                            ("typical_sample_3", ("typical", "3", None)),
-                           ("fast_hot_low_dc_code_523", ("fast_hot_low", None, "523"))]:
+                           ("fast_hot_low_dc_code_523", ("fast_hot_low", None, "523")),
+                           ("typical_dc_code_8.0", ("typical", None, "8")),
+                           ("typical_dc_code_150.0_sample_4", ("typical", "4", "150"))]:
         match = records.RUN_FOLDER.match(name)
         assert (match.group("corner"), match.group("sample"), match.group("code")) == expected

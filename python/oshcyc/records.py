@@ -18,7 +18,7 @@ from oshcyc.measure import MeasureError
 CONFIG = kit.ROOT / "signoff" / "crossings" / "oshcyc_crossings.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOGS = ("command.log", "post.log", "run.log")
-RUN_FOLDER = re.compile(r"^(?P<corner>.+?)(_sample_(?P<sample>\d+))?(_dc_code_(?P<code>\d+))?$")
+RUN_FOLDER = re.compile(r"^(?P<corner>.+?)(_dc_code_(?P<code>\d+)(\.0)?)?(_sample_(?P<sample>\d+))?$")
 RUN_LINE = re.compile(r"^(?P<bench>[a-z_]\w*) (?P<corner>[a-z_]\w*)( \w+=\d+)?: (?P<text>.*)$")
 FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=")
 ROW_LINE = re.compile(r"^row (?P<name>[A-Za-z_]\w*), (?P<verdict>[a-z]+)\b.*$")
