@@ -116,3 +116,20 @@ def test_run_folder_names():
                            ("typical_dc_code_150.0_sample_4", ("typical", "4", "150"))]:
         match = records.RUN_FOLDER.match(name)
         assert (match.group("corner"), match.group("sample"), match.group("code")) == expected
+
+
+def test_mismatch_code_error_is_signed(tmp_path):
+    base = tmp_path / "convert"
+    for name, code in [("typical_dc_code_8.0", 8), ("typical_dc_code_8.0_sample_1", 6),
+                       ("typical_dc_code_8.0_sample_2", 11)]:
+        folder = base / "spec" / "convert" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"code = {code}\ncode_err_lsb = {abs(code - 8)}\n")
+    (tmp_path / "convert.run").write_text(
+        "abc1234\nsignoff sim signoff/oshcyc.toml convert --corner typical --samples 2 --out build/mismatch/convert\n")
+    (tmp_path / "convert.log").write_text(
+        "row conversion, met on the schematic: 0 LSB (at most 2) at typical dc_code=8; 1 values from 0 to 0\n"
+        "Not a sign-off. Schematic of bias; runs in build/mismatch/convert/spec\n")
+    text = records.mismatch(tmp_path)
+    assert "     - -2\n     - 3\n     - 0.5\n" in text
+    assert "a worst of 3 LSB" in text

@@ -306,7 +306,7 @@ def crossings(root):
                               f"{1e3 * least:.1f}", main])
     if table:
         out.append(list_table(["Run", "Bench", "Crossing", "Devices under 50 mV", "Least",
-                               "Least margin (mV)", "Unjudged figures"], table))
+                               "Least margin (mV)", "Figures read past the operating-point check"], table))
 
     # the extracted core's devices are renumbered fingers, so only the schematic names them
     table = []
@@ -393,8 +393,9 @@ def mismatch(root):
                 if folder is None:
                     cells.append("not run")
                     continue
+                # code_err_lsb is a magnitude, so the signed error comes from the code
                 try:
-                    value = numbers(read_figures(folder), "code_err_lsb")[0]
+                    value = numbers(read_figures(folder), "code")[0] - code
                 except MeasureError:
                     cells.append("run failed")
                     continue
@@ -412,8 +413,9 @@ def mismatch(root):
         out.append(list_table(["dc_code"] + names + ["Mean", "Sigma", "Worst"], table))
         if len(pooled) > 1:
             mean, sigma, far = spread(pooled)
-            out.append(f"Over all {len(pooled)} conversions with mismatch the code error has a mean of "
-                       f"{mean:.2f} LSB, a sigma of {sigma:.2f} LSB and a worst of {fmt(far)} LSB.")
+            out.append(f"Over all {len(pooled)} conversions with mismatch the code error (code less "
+                       f"dc_code) has a mean of {mean:.2f} LSB, a sigma of {sigma:.2f} LSB and a worst "
+                       f"of {fmt(far)} LSB.")
     return "\n\n".join(out)
 
 
