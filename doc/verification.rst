@@ -1,9 +1,9 @@
 Verification record
 ===================
 
-All figures on this page come from the schematic, simulated before the capacitor
-pairs were drawn, in ngspice 45 with one thread a run, at the corners of the locked
-limits. The drawn pairs and their extracted figures are in Layout of the MDAC core.
+Unless a section says otherwise, the figures on this page come from the schematic,
+simulated before the capacitor pairs were drawn, in ngspice 45 with one thread a run,
+at the corners of the locked limits. The drawn pairs and their extracted figures are in Layout of the MDAC core.
 
 Whole-circuit conversion time
 -----------------------------
@@ -729,3 +729,855 @@ common mode from vcm, is under 10 fC in these runs (output common mode 2 mV to 1
 above vcm at the sampling instants). The decision-path cases of ``test_decision_path``
 were run one at a time at slow_cold and fast_cold and gave D1 and D10 right, with
 0.74 ns and 0.51 ns from capture to comparator reset.
+
+Crossings
+---------
+
+The specification's ranges allow four corners beyond those of the locked limits, in
+which process, supply, temperature and the passives are crossed. They are set in
+signoff/crossings/oshcyc_crossings.toml, which CI does not read. Its rows hold the
+locked limits where a locked row applies, and add the project's own rows for the
+saturation margin, the common-mode recovery and the phase generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - HBT
+   * - slow_cold_high
+     - ss
+     - 1.32
+     - -20
+     - wcs
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - bcs
+   * - slow_bcs_passives
+     - ss
+     - 1.08
+     - 85
+     - bcs
+     - wcs
+   * - fast_wcs_passives
+     - ff
+     - 1.32
+     - -20
+     - wcs
+     - bcs
+
+``make crossings`` runs each block's shortest bench once at every crossing, in three
+calls of ``signoff sim`` with one thread for each ngspice run. The table gives each
+call with the commit from the ``.run`` file beside its out folder and the blocks that
+signoff's closing line names as schematics. In ``blocks`` and ``cmstart`` the MDAC
+core is the layout extracted by Magic (build/layout/mdac_core.gds), and bias,
+mdac_switches, comparator, clock_phases and the kit's logic cells are schematics. The
+closing line of ``blocks`` shortens the last of them to "and 4 more". The
+``schematic`` call runs loop and noise once more with every block as a schematic, the
+core included, so that the saturation check can name the devices. The three commits
+differ only in the records script, its tests, the Makefile and the cell list of the
+cmstart bench in the crossings configuration. No file under spice/ or layout/ changed
+between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+     - Netlists
+   * - blocks
+     - ``signoff sim signoff/crossings/oshcyc_crossings.toml loop noise comparator phases residue convert --corner slow_cold_high,fast_hot_low,slow_bcs_passives,fast_wcs_passives -j 2 --out build/crossings/blocks``
+     - d7529fc
+     - Schematic of bias, mdac_switches, comparator, sg13g2_inv_1, sg13g2_buf_1 and 4 more
+   * - cmstart
+     - ``signoff sim signoff/crossings/oshcyc_crossings.toml cmstart --corner slow_cold_high,fast_hot_low,slow_bcs_passives,fast_wcs_passives -j 1 --out build/crossings/cmstart``
+     - 08de146
+     - Schematic of bias, mdac_switches, comparator
+   * - schematic
+     - ``signoff sim signoff/crossings/oshcyc_crossings.toml loop noise --corner slow_cold_high,fast_hot_low,slow_bcs_passives,fast_wcs_passives -j 2 --schematic --out build/crossings/schematic``
+     - 9d1e4f8
+     - Schematic of bias, mdac_switches, mdac_core, comparator
+
+The ``blocks`` call took 33 minutes of wall time with two jobs, the ``schematic`` call
+2 minutes, and ``cmstart`` 9 minutes with one job, which runs two decks at once.
+
+The first ``cmstart`` call, at commit 9d1e4f8, stopped before any simulation with
+``SIGNOFF ERROR: opamp is not in library.cells and has no [[cell]] entry``. The bench
+listed opamp and capacitor_array, the children of the drawn mdac_core, as its cells.
+The crossings configuration now lists mdac_core in their place, and the call above is
+the rerun. The cmstart bench of signoff/oshcyc.toml has the same cell list, and
+``signoff sim signoff/oshcyc.toml cmstart --corner typical`` stops with the same error.
+
+Rows
+~~~~
+
+signoff's verdict on each row, as its log prints it, is given below. A row line
+counts every crossing of its call. "Not measured" means that at least one run gave no
+value, and the line names the first such run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - signoff's row line
+   * - blocks
+     - ``row stability, not measured: 2 of 4 runs gave no value: at fast_hot_low, the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.222 V, vdsat 0.191 V; n.xcore.x106.n; see build/crossings/blocks/spec/loop/fast_hot_low/post.log``
+   * - blocks
+     - ``row cm_stability, not measured: 2 of 4 runs gave no value: at fast_hot_low, the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.222 V, vdsat 0.191 V; n.xcore.x106.n; see build/crossings/blocks/spec/loop/fast_hot_low/post.log``
+   * - blocks
+     - ``row noise, not measured: 2 of 4 runs gave no value: at fast_hot_low, the post of bench noise exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.222 V, vdsat 0.191 V; n.xcore.x106.n; see build/crossings/blocks/spec/noise/fast_hot_low/post.log``
+   * - blocks
+     - ``row comparator_offset, met on the schematic: -0.625 mV (at least -30, at most 30) at fast_hot_low; 4 values from -0.625 to -0.125``
+   * - blocks
+     - ``row residue_gain, missed on the schematic: -0.192037 % (at least -0.1, at most 0.1) at slow_bcs_passives; 24 values from -0.19204 to -0.0091517, 3 outside``
+   * - blocks
+     - ``row conversion, met on the schematic: 0 LSB (at most 2) at slow_cold_high dc_code=523; 4 values from 0 to 0``
+   * - blocks
+     - ``row saturation, not measured: 2 of 4 runs gave no value: at fast_hot_low, the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.222 V, vdsat 0.191 V; n.xcore.x106.n; see build/crossings/blocks/spec/loop/fast_hot_low/post.log``
+   * - blocks
+     - ``row phase_decode, met on the schematic: 0 (at most 0) at slow_cold_high; 4 values from 0 to 0``
+   * - blocks
+     - ``row phase_glitches, met on the schematic: 0 (at most 0) at slow_cold_high; 4 values from 0 to 0``
+   * - cmstart
+     - ``row cm_recovery, met on the schematic: 1.667 us (at most 2) at fast_hot_low; 4 values from 1.333 to 1.667``
+   * - schematic
+     - ``row stability, not measured: 2 of 4 runs gave no value: at fast_hot_low, the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.222 V, vdsat 0.191 V; n.xcore.xopamp; see build/crossings/schematic/spec/loop/fast_hot_low/post.log``
+   * - schematic
+     - ``row cm_stability, not measured: 2 of 4 runs gave no value: at fast_hot_low, the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.222 V, vdsat 0.191 V; n.xcore.xopamp; see build/crossings/schematic/spec/loop/fast_hot_low/post.log``
+   * - schematic
+     - ``row noise, not measured: 4 of 4 runs gave no value: at slow_cold_high, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/schematic/spec/noise/slow_cold_high/run.log``
+   * - schematic
+     - ``row saturation, not measured: 2 of 4 runs gave no value: at fast_hot_low, the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.222 V, vdsat 0.191 V; n.xcore.xopamp; see build/crossings/schematic/spec/loop/fast_hot_low/post.log``
+
+The rows that signoff gives as missed or not measured are these:
+
+* residue_gain, missed at slow_bcs_passives. Pair B reads -0.120 % (D = +1),
+  -0.192 % (D = 0) and -0.121 % (D = -1) there, and pair A stays within -0.034 %.
+  At the other three crossings every gain error lies between -0.009 % and -0.077 %.
+* stability, cm_stability and saturation, not measured at fast_hot_low and
+  slow_bcs_passives, on the extracted core and on the schematic. The loop post stops
+  on its operating-point check, because op-amp and bias devices sit less than 50 mV
+  above saturation there.
+* noise, not measured at fast_hot_low and slow_bcs_passives on the extracted core,
+  for the same reason. On the schematic it is not measured at any crossing. At
+  slow_cold_high and fast_wcs_passives ngspice stops on "Transient op failed, timestep
+  too small" in the operating point that follows the .noise analysis, where the deck
+  opens the sum switch to measure the summing-node capacitance. signoff voids a run on
+  any ngspice error. The extracted core's noise at those two crossings is measured.
+
+Every other row is met at every crossing: comparator_offset (one run without
+mismatch), conversion at code 523, phase_decode, phase_glitches and cm_recovery.
+
+Figures
+~~~~~~~
+
+The figures below come from the ``blocks`` and ``cmstart`` calls, with the extracted
+core. A figure printed more than once in a run is given by its largest magnitude.
+"none" marks a run that printed no value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - slow_bcs_passives
+     - fast_wcs_passives
+   * - loop.pm_deg
+     - 100.1
+     - none
+     - none
+     - 100.9
+   * - loop.unity_mhz
+     - 39.56
+     - none
+     - none
+     - 40.03
+   * - loop.dc_gain_db
+     - 82.97
+     - none
+     - none
+     - 83.41
+   * - loop.cm_pm_deg
+     - 65.19
+     - none
+     - none
+     - 64.17
+   * - loop.cm_unity_mhz
+     - 10.04
+     - none
+     - none
+     - 10.54
+   * - loop.overshoot_pct
+     - 0.002285
+     - none
+     - none
+     - 0.002254
+   * - loop.cm_err_mv
+     - 2.42
+     - none
+     - none
+     - 1.012
+   * - loop.sat_margin_mv
+     - 112
+     - none
+     - none
+     - 71.55
+   * - noise.vin_uv
+     - 115
+     - none
+     - none
+     - 127.9
+   * - noise.opamp_out_uv
+     - 110.1
+     - none
+     - none
+     - 144.1
+   * - noise.ktc_uv
+     - 76.32
+     - none
+     - none
+     - 76.32
+   * - noise.out_core_extracted_uv
+     - 97.52
+     - none
+     - none
+     - 109.8
+   * - noise.out_pair_b_sampling_uv
+     - 69.36
+     - none
+     - none
+     - 69.14
+   * - noise.sat_margin_mv
+     - 112
+     - none
+     - none
+     - 71.55
+   * - comparator.offset_mv
+     - -0.375
+     - -0.625
+     - -0.625
+     - -0.125
+   * - phases.decode_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - phases.glitch_count
+     - 0
+     - 0
+     - 0
+     - 0
+   * - phases.gap_min_ns
+     - 1.416
+     - 1.143
+     - 1.164
+     - 1.417
+   * - phases.bbm_a_sum_s_rst_ns
+     - 0.218
+     - 0.2246
+     - 0.2687
+     - 0.1508
+   * - phases.bbm_b_sum_s_rst_ns
+     - 0.2093
+     - 0.2148
+     - 0.2806
+     - 0.1448
+   * - phases.bbm_mux_vin_mux_res_ns
+     - 0.1962
+     - 0.2017
+     - 0.326
+     - 0.136
+   * - phases.ref_delay_min_ns
+     - 0.2938
+     - 0.31
+     - 0.4809
+     - 0.207
+   * - phases.s_rst_margin_ns
+     - 0.3919
+     - 0.2771
+     - 0.2026
+     - 0.4221
+   * - phases.capture_to_reset_ns
+     - 0.6352
+     - 0.4911
+     - 0.5416
+     - 0.6271
+   * - cmstart.settle_operating_point_us
+     - 1.333
+     - 1.333
+     - 1.333
+     - 1.167
+   * - cmstart.settle_outputs_high_us
+     - 1.333
+     - 1
+     - 0.6667
+     - 1.167
+   * - cmstart.settle_outputs_low_us
+     - 0.5
+     - 1.333
+     - 1.333
+     - 0.8333
+   * - cmstart.settle_control_high_us
+     - 1.333
+     - 1.667
+     - 1.5
+     - 1.333
+   * - cmstart.settle_control_low_us
+     - 1.333
+     - 1.333
+     - 1.5
+     - 1.5
+   * - cmstart.settle_us
+     - 1.333
+     - 1.667
+     - 1.5
+     - 1.5
+   * - residue.gain_err_a_p1_pct
+     - -0.01255
+     - -0.02794
+     - -0.02109
+     - -0.009152
+   * - residue.gain_err_a_0_pct
+     - -0.0123
+     - -0.03275
+     - -0.03395
+     - -0.01146
+   * - residue.gain_err_a_m1_pct
+     - -0.01543
+     - -0.02786
+     - -0.03075
+     - -0.01664
+   * - residue.gain_err_b_p1_pct
+     - -0.0372
+     - -0.04409
+     - -0.1204
+     - -0.07711
+   * - residue.gain_err_b_0_pct
+     - -0.05046
+     - -0.04183
+     - -0.192
+     - -0.06179
+   * - residue.gain_err_b_m1_pct
+     - -0.03465
+     - -0.04203
+     - -0.1214
+     - -0.04858
+   * - residue.offset_mv
+     - -0.01151
+     - -0.01539
+     - -0.01353
+     - -0.01255
+   * - residue.offset_b_mv
+     - 0.0006098
+     - 0.004373
+     - 0.00675
+     - -0.04409
+   * - residue.memory_a_uv
+     - 106.3
+     - 174.9
+     - 278.6
+     - 82.47
+   * - residue.vcm_kick_mv
+     - 7.662
+     - 5.001
+     - 6.636
+     - 7.322
+   * - residue.cpu_s
+     - 818.2
+     - 351.5
+     - 379.3
+     - 847.3
+   * - convert.code
+     - 523
+     - 523
+     - 523
+     - 523
+   * - convert.code_err_lsb
+     - 0
+     - 0
+     - 0
+     - 0
+   * - convert.cm_err_mv
+     - 8.637
+     - -16.96
+     - -15.28
+     - -4.23
+   * - convert.cpu_s
+     - 204.3
+     - 134.3
+     - 143.7
+     - 223.2
+
+The runs that signoff gives without figures are listed below with its line for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bench
+     - Crossing
+     - signoff's line
+   * - blocks
+     - loop
+     - fast_hot_low
+     - the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 
+   * - blocks
+     - loop
+     - slow_bcs_passives
+     - the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.266 V, vdsat 0.256 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.214 V, vdsat 0.193 V; n.xcore.x108.nsg13_lv under 50 mV above saturation: vds 
+   * - blocks
+     - noise
+     - fast_hot_low
+     - the post of bench noise exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds
+   * - blocks
+     - noise
+     - slow_bcs_passives
+     - the post of bench noise exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.266 V, vdsat 0.256 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.214 V, vdsat 0.193 V; n.xcore.x108.nsg13_lv under 50 mV above saturation: vds
+   * - schematic
+     - loop
+     - fast_hot_low
+     - the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 
+   * - schematic
+     - loop
+     - slow_bcs_passives
+     - the post of bench loop exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.266 V, vdsat 0.256 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.214 V, vdsat 0.193 V; n.xcore.xopamp.xm3n.n under 50 mV above saturation: vds 
+   * - schematic
+     - noise
+     - slow_cold_high
+     - ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/schematic/spec/noise/slow_cold_high/run.log
+   * - schematic
+     - noise
+     - fast_hot_low
+     - the post of bench noise exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.287 V, vdsat 0.252 V; n.xbias.xmpcr.nsg13_l under 50 mV above saturation: vds 0.199 V, vdsat 0.151 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds
+   * - schematic
+     - noise
+     - slow_bcs_passives
+     - the post of bench noise exited with 1: oshcyc.measure.MeasureError: operating point: n.xbias.xmnm.nsg13_lv under 50 mV above saturation: vds 0.266 V, vdsat 0.256 V; n.xbias.xmpr.nsg13_lv under 50 mV above saturation: vds 0.214 V, vdsat 0.193 V; n.xcore.xopamp.xm3n.n under 50 mV above saturation: vds
+   * - schematic
+     - noise
+     - fast_wcs_passives
+     - ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/schematic/spec/noise/fast_wcs_passives/run.log
+
+Code 523 converts to 523 at every crossing. At fast_hot_low and slow_bcs_passives the
+output common mode at the start of h15 is 17.0 mV and 15.3 mV below vcm, against the
+10 mV that finding R3 of the design review asks of it. Pair A's memory of the previous
+conversion, referred to the input (memory_a_uv), is 82 uV to 279 uV, the most at
+slow_bcs_passives. The least gap of the phase generator is 1.14 ns to 1.42 ns across
+the crossings, and at least 0.49 ns pass from the decision capture to the comparator
+reset.
+
+Saturation margin
+~~~~~~~~~~~~~~~~~
+
+At slow_cold_high and fast_wcs_passives every op-amp and bias device that carries
+current sits at least 50 mV above saturation. The least margins are 112.1 mV
+(xbias.xmpr) and 71.6 mV (xbias.xmpcr) on the schematic, within 0.1 mV of those on
+the extracted core. At the two crossings with 1.08 V and 85 C the check fails. Their loop and noise
+figures are read below from the same run folders past that check, so signoff holds no
+value for them. On the extracted core the op-amp's devices are the drawn fingers,
+numbered anew, so the count there is of fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bench
+     - Crossing
+     - Devices under 50 mV
+     - Least
+     - Least margin (mV)
+     - Figures read past the operating-point check
+   * - blocks
+     - loop
+     - fast_hot_low
+     - 157
+     - ``n.xbias.xmpr.nsg13_lv``
+     - 31.8
+     - pm 81.66 deg, cm pm 57.81 deg
+   * - blocks
+     - loop
+     - slow_bcs_passives
+     - 124
+     - ``n.xcore.x147.nsg13_lv``
+     - 6.2
+     - pm 80.59 deg, cm pm 59.29 deg
+   * - blocks
+     - noise
+     - fast_hot_low
+     - 157
+     - ``n.xbias.xmpr.nsg13_lv``
+     - 31.8
+     - vin 153.7 uV
+   * - blocks
+     - noise
+     - slow_bcs_passives
+     - 124
+     - ``n.xcore.x147.nsg13_lv``
+     - 6.2
+     - vin 140.3 uV
+   * - schematic
+     - loop
+     - fast_hot_low
+     - 10
+     - ``n.xbias.xmpr.nsg13_lv``
+     - 31.7
+     - pm 83.32 deg, cm pm 58.62 deg
+   * - schematic
+     - loop
+     - slow_bcs_passives
+     - 7
+     - ``n.xcore.xopamp.xmc.ns``
+     - 6.2
+     - pm 82.4 deg, cm pm 60.26 deg
+   * - schematic
+     - noise
+     - fast_hot_low
+     - 10
+     - ``n.xbias.xmpr.nsg13_lv``
+     - 31.7
+     - vin 156.3 uV
+   * - schematic
+     - noise
+     - fast_wcs_passives
+     - unreadable
+     - build/crossings/schematic/spec/noise/fast_wcs_passives/csum.txt is missing
+     - 
+     - 
+   * - schematic
+     - noise
+     - slow_bcs_passives
+     - 7
+     - ``n.xcore.xopamp.xmc.ns``
+     - 6.2
+     - vin 139.8 uV
+
+The schematic names the devices under 50 mV in its loop run. The noise run at each
+crossing has the same operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Device (schematic loop run)
+     - vds above vdsat (mV)
+   * - fast_hot_low
+     - ``n.xbias.xmpr.nsg13_lv``
+     - 31.7
+   * - fast_hot_low
+     - ``n.xcore.xopamp.xmc.ns``
+     - 33.0
+   * - fast_hot_low
+     - ``n.xcore.xopamp.xm5n.n``
+     - 33.6
+   * - fast_hot_low
+     - ``n.xcore.xopamp.xm5p.n``
+     - 33.6
+   * - fast_hot_low
+     - ``n.xbias.xmnm.nsg13_lv``
+     - 35.1
+   * - fast_hot_low
+     - ``n.xcore.xopamp.xm6n.n``
+     - 36.0
+   * - fast_hot_low
+     - ``n.xcore.xopamp.xm6p.n``
+     - 36.0
+   * - fast_hot_low
+     - ``n.xcore.xopamp.xm3n.n``
+     - 36.9
+   * - fast_hot_low
+     - ``n.xcore.xopamp.xm3p.n``
+     - 36.9
+   * - fast_hot_low
+     - ``n.xbias.xmpcr.nsg13_l``
+     - 47.9
+   * - slow_bcs_passives
+     - ``n.xcore.xopamp.xmc.ns``
+     - 6.2
+   * - slow_bcs_passives
+     - ``n.xbias.xmnm.nsg13_lv``
+     - 10.4
+   * - slow_bcs_passives
+     - ``n.xcore.xopamp.xm3n.n``
+     - 12.1
+   * - slow_bcs_passives
+     - ``n.xcore.xopamp.xm3p.n``
+     - 12.1
+   * - slow_bcs_passives
+     - ``n.xbias.xmpr.nsg13_lv``
+     - 21.3
+   * - slow_bcs_passives
+     - ``n.xcore.xopamp.xm5n.n``
+     - 23.4
+   * - slow_bcs_passives
+     - ``n.xcore.xopamp.xm5p.n``
+     - 23.4
+
+At fast_hot_low the least margin is that of the bias block's PMOS reference
+xbias.xmpr (31.7 mV), and every op-amp device under 50 mV lies between 33.0 mV and
+36.9 mV. At slow_bcs_passives the CMFB control device xopamp.xmc is least, with
+6.2 mV, followed by the bias mirror xbias.xmnm (10.4 mV) and the first-stage sinks
+xm3p and xm3n (12.1 mV). Read past the check, the input-referred noise at fast_hot_low is 153.7 uV
+on the extracted core and 156.3 uV on the schematic, above the 150 uV of the noise
+row.
+
+Mismatch
+--------
+
+``make mismatch`` runs the residue and convert benches at the typical corner with five
+fixed-seed mismatch samples and the run without mismatch, on the extracted core with
+the other blocks as schematics, as signoff's closing line gives. Sample N loads the
+kit's mismatch libraries (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch,
+hbt_typ_mismatch) with ``.option seed=N``, so the seeds are 1 to 5. signoff's help
+gives ``--samples`` as "this many samples for the rows that have any". Neither the
+residue_gain row nor the conversion row has samples, yet ``signoff sim --samples 5``
+made the samples of both benches. The samples carry none of a row's ``at`` values,
+so the first convert call (commit 08de146) ran its eight codes without mismatch and
+stopped each of its five samples with "convert needs dc_code". The convert call below
+names the eight codes with ``--at``.
+
+The kit's cap_cmim in its mismatch library scales each instance by
+1 + (agauss(1, 0.01, 1) - 1)/sqrt(A), with A the capacitor's area in square
+micrometres. This is a sigma of 1 % divided by the square root of the area, 0.071 %
+for the 14.12 um units of the capacitor pairs. The extracted core holds its MIM
+capacitors as cap_cmim instances, so the samples carry capacitor mismatch as well as
+that of the MOS devices and resistors. A deck of three such units with the mismatch
+library and seed 3, run outside the project, gave 300.98 fF, 301.30 fF and 301.24 fF
+against 301.32 fF without it, so each instance draws its own value.
+
+The convert decks of one seed differ only in their input, so they draw the same device
+values at every code. The residue and convert decks contain different instances, so
+seed N need not give the same device values in both, and the two tables below are not
+paired by seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+     - Netlists
+   * - residue
+     - ``signoff sim signoff/oshcyc.toml residue --corner typical --samples 5 -j 1 --out build/mismatch/residue``
+     - 73acb82
+     - Schematic of bias, mdac_switches, comparator, clock_phases
+   * - convert
+     - ``signoff sim signoff/oshcyc.toml convert --corner typical --samples 5 --at dc_code=8,150,383,500,523,640,873,1015 -j 3 --out build/mismatch/convert``
+     - 77dd3eb
+     - Schematic of bias, mdac_switches, comparator, clock_phases
+
+signoff's row lines follow. Neither row has samples, so each counts the run without
+mismatch alone, and signoff prints the samples of a bench as a separate line of
+ranges and sigmas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - signoff's row line
+   * - residue
+     - ``row residue_gain, met on the schematic: -0.0741966 % (at least -0.1, at most 0.1) at typical; 6 values from -0.074197 to 0.0025199``
+   * - convert
+     - ``row conversion, met on the schematic: 0 LSB (at most 2) at typical dc_code=8.0; 8 values from 0 to 0``
+   * - convert
+     - ``row conversion_typical, met on the schematic: 0 LSB (at most 2) at typical dc_code=8.0; 8 values from 0 to 0``
+   * - convert
+     - ``row model_agreement, not measured: 8 of 8 runs gave no value: at typical dc_code=8.0, no line 'model_err_lsb = number' was printed (only: code, code_err_lsb, cm_err_mv, valid_us, cpu_s); see build/mismatch/convert/spec/convert/typical_dc_code_8.0/command.log``
+
+Residue gain and offset
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain errors of each pair and decision and the op-amp's input offset (offset_mv,
+which also holds the mismatch of the switches' charge injection) are given without
+mismatch and over the five samples. Sigma is the sample standard deviation, and worst
+is the value of largest magnitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without mismatch
+     - Mean
+     - Sigma
+     - Worst
+     - Samples
+   * - gain_err_a_p1_pct
+     - 0.00252
+     - 0.04485
+     - 0.1272
+     - 0.2715
+     - 5 of 5
+   * - gain_err_a_0_pct
+     - -0.01776
+     - -0.01782
+     - 0.03272
+     - -0.06078
+     - 5 of 5
+   * - gain_err_a_m1_pct
+     - -0.009265
+     - -0.02253
+     - 0.0319
+     - -0.07185
+     - 5 of 5
+   * - gain_err_b_p1_pct
+     - -0.05288
+     - -0.0719
+     - 0.03322
+     - -0.111
+     - 5 of 5
+   * - gain_err_b_0_pct
+     - -0.0742
+     - -0.09202
+     - 0.04201
+     - -0.1527
+     - 5 of 5
+   * - gain_err_b_m1_pct
+     - -0.05551
+     - -0.07487
+     - 0.03056
+     - -0.1089
+     - 5 of 5
+   * - offset_mv
+     - -0.01382
+     - -0.07643
+     - 0.9564
+     - -1.779
+     - 5 of 5
+   * - offset_b_mv
+     - 0.002956
+     - -0.1186
+     - 0.9619
+     - -1.821
+     - 5 of 5
+
+Without mismatch every gain error lies within 0.075 %. With mismatch, pair B reads
+beyond 0.1 % in two seeds (seed 1 at D = 0, and seed 3 at every decision, down to
+-0.153 %), and seed 3 gives pair A +0.271 % with D = +1 against -0.061 % and
+-0.072 % with D = 0 and -1. In that seed the residue for x = 0.05 (r1 near -0.4 V)
+moves 0.14 mV from the run without mismatch and that for x = 0.2 moves 0.95 mV. The
+cause was not traced further. The residue_gain row is set without capacitor mismatch,
+so no row judges these samples. The op-amp's input offset has a sigma of 0.96 mV over
+the five seeds and reaches -1.78 mV in seed 1.
+
+Conversion
+~~~~~~~~~~
+
+The code error (code less dc_code, in LSB) of the eight DC inputs without mismatch and
+in each sample follows. The bench's own code_err_lsb is its magnitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dc_code
+     - without mismatch
+     - seed 1
+     - seed 2
+     - seed 3
+     - seed 4
+     - seed 5
+     - Mean
+     - Sigma
+     - Worst
+   * - 8
+     - 0
+     - -1
+     - 1
+     - -2
+     - -3
+     - 3
+     - -0.4
+     - 2.408
+     - -3
+   * - 150
+     - 0
+     - -2
+     - 0
+     - -2
+     - -3
+     - 3
+     - -0.8
+     - 2.387
+     - -3
+   * - 383
+     - 0
+     - -2
+     - 0
+     - -2
+     - -3
+     - 3
+     - -0.8
+     - 2.387
+     - -3
+   * - 500
+     - 0
+     - -1
+     - 0
+     - -3
+     - -3
+     - 3
+     - -0.8
+     - 2.49
+     - -3
+   * - 523
+     - 0
+     - -2
+     - 0
+     - -3
+     - -3
+     - 3
+     - -1
+     - 2.55
+     - -3
+   * - 640
+     - 0
+     - -1
+     - 1
+     - -3
+     - -3
+     - 3
+     - -0.6
+     - 2.608
+     - -3
+   * - 873
+     - 0
+     - -1
+     - 0
+     - -3
+     - -3
+     - 3
+     - -0.8
+     - 2.49
+     - -3
+   * - 1015
+     - 0
+     - -2
+     - 0
+     - -3
+     - -3
+     - 3
+     - -1
+     - 2.55
+     - -3
+
+Over all 40 conversions with mismatch the code error (code less dc_code) has a mean
+of -0.78 LSB, a sigma of 2.26 LSB and a worst of -3 LSB.
+
+
+In each seed the error is the same within 1 LSB at all eight codes, so it acts as an
+offset of the converter rather than a gain error. Seeds 4 and 5 put every code 3 LSB
+off (-3 and +3, where the table's worst gives the first of the tie), beyond the 2 LSB
+of the conversion row, which signoff applies to the
+runs without mismatch alone. The model_agreement row is not measured, because the
+converter's model is not built yet and convert prints no model_err_lsb.
+
+The residue call ran with one job beside the crossings and took 54 minutes of wall
+time (392 s to 897 s of CPU a run). The convert call ran with three jobs and took
+43 minutes (129 s to 205 s of CPU a run).
