@@ -398,7 +398,9 @@ schematic runs of the benches and scratch decks.
      - moderate
      - Not fixed in this cut: the cascode biases follow 5 uA through rppd, not the
        devices' vdsat. A replica (wide-swing) cascode bias is the fix.
-     - ``make crossings`` (verification record); listed in ``signoff/pending``.
+     - ``make crossings`` (verification record, Crossings): under 50 mV at both
+       1.08 V, 85 C crossings, xopamp.xmc at 6.2 mV with bcs passives. Listed in
+       ``signoff/pending``.
    * - F4
      - The reset-noise term used 0.11 pF; the summing node measures about 0.25 pF.
      - moderate

@@ -781,10 +781,11 @@ core is the layout extracted by Magic (build/layout/mdac_core.gds), and bias,
 mdac_switches, comparator, clock_phases and the kit's logic cells are schematics. The
 closing line of ``blocks`` shortens the last of them to "and 4 more". The
 ``schematic`` call runs loop and noise once more with every block as a schematic, the
-core included, so that the saturation check can name the devices. The three commits
-differ only in the records script, its tests, the Makefile and the cell list of the
-cmstart bench in the crossings configuration. No file under spice/ or layout/ changed
-between them.
+core included, so that the saturation check can name the devices. The calls ran on a
+work branch from d7529fc, whose later commits changed only the records script, its
+tests, the Makefile and the cell list of the cmstart bench in the crossings
+configuration, and were then applied to the main line. No file under spice/ or
+layout/ changed between them.
 
 .. list-table::
    :header-rows: 1
@@ -799,22 +800,21 @@ between them.
      - Schematic of bias, mdac_switches, comparator, sg13g2_inv_1, sg13g2_buf_1 and 4 more
    * - cmstart
      - ``signoff sim signoff/crossings/oshcyc_crossings.toml cmstart --corner slow_cold_high,fast_hot_low,slow_bcs_passives,fast_wcs_passives -j 1 --out build/crossings/cmstart``
-     - 08de146
+     - d7529fc and the cmstart cell list
      - Schematic of bias, mdac_switches, comparator
    * - schematic
      - ``signoff sim signoff/crossings/oshcyc_crossings.toml loop noise --corner slow_cold_high,fast_hot_low,slow_bcs_passives,fast_wcs_passives -j 2 --schematic --out build/crossings/schematic``
-     - 9d1e4f8
+     - d7529fc and the records script
      - Schematic of bias, mdac_switches, mdac_core, comparator
 
 The ``blocks`` call took 33 minutes of wall time with two jobs, the ``schematic`` call
 2 minutes, and ``cmstart`` 9 minutes with one job, which runs two decks at once.
 
-The first ``cmstart`` call, at commit 9d1e4f8, stopped before any simulation with
-``SIGNOFF ERROR: opamp is not in library.cells and has no [[cell]] entry``. The bench
-listed opamp and capacitor_array, the children of the drawn mdac_core, as its cells.
-The crossings configuration now lists mdac_core in their place, and the call above is
-the rerun. The cmstart bench of signoff/oshcyc.toml has the same cell list, and
-``signoff sim signoff/oshcyc.toml cmstart --corner typical`` stops with the same error.
+The first ``cmstart`` call stopped before any simulation with ``SIGNOFF ERROR: opamp
+is not in library.cells and has no [[cell]] entry``. The bench listed opamp and
+capacitor_array, the children of the drawn mdac_core, as its cells, in the crossings
+configuration and in signoff/oshcyc.toml alike. Both now list mdac_core in their
+place, and the call above is the rerun.
 
 Rows
 ~~~~
@@ -1340,7 +1340,7 @@ hbt_typ_mismatch) with ``.option seed=N``, so the seeds are 1 to 5. signoff's he
 gives ``--samples`` as "this many samples for the rows that have any". Neither the
 residue_gain row nor the conversion row has samples, yet ``signoff sim --samples 5``
 made the samples of both benches. The samples carry none of a row's ``at`` values,
-so the first convert call (commit 08de146) ran its eight codes without mismatch and
+so the first convert call ran its eight codes without mismatch and
 stopped each of its five samples with "convert needs dc_code". The convert call below
 names the eight codes with ``--at``.
 
@@ -1367,11 +1367,11 @@ paired by seed.
      - Netlists
    * - residue
      - ``signoff sim signoff/oshcyc.toml residue --corner typical --samples 5 -j 1 --out build/mismatch/residue``
-     - 73acb82
+     - d7529fc and the mismatch target's variables
      - Schematic of bias, mdac_switches, comparator, clock_phases
    * - convert
      - ``signoff sim signoff/oshcyc.toml convert --corner typical --samples 5 --at dc_code=8,150,383,500,523,640,873,1015 -j 3 --out build/mismatch/convert``
-     - 77dd3eb
+     - d7529fc and the mismatch target's code sweep
      - Schematic of bias, mdac_switches, comparator, clock_phases
 
 signoff's row lines follow. Neither row has samples, so each counts the run without

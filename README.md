@@ -36,7 +36,10 @@ their reasons.
 
 `make signoff` runs the whole sign-off, `make tables` regenerates the gm/ID and
 inverter tables in `python/oshcyc/tables/`, and `make picture` redraws
-`doc/mdac_core.png`. The layout also needs KLayout and gdstk. `.ci/run` installs what the project uses,
+`doc/mdac_core.png`. Outside CI, `make crossings` runs each block's shortest bench at
+the crossings of the specification's ranges (`signoff/crossings/oshcyc_crossings.toml`),
+`make mismatch` runs the residue and conversion benches with fixed-seed mismatch at
+typical, and `make records` prints their tables for `doc/verification.rst`. The layout also needs KLayout and gdstk. `.ci/run` installs what the project uses,
 runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Layout of the project
