@@ -83,21 +83,23 @@ Switch drives
      - phi2 halves h15 to h23
      - main
    * - b_sum
-     - phi1 halves h16 to h22, and h0 to h14
+     - phi1 halves h16 to h22, and h0 to h14 through the gaps between them
      - main
    * - b_up, b_dn, b_zero
      - phi1 halves h16 to h22, and h0 to h14, by the captured decision
      - delayed rise, main fall
    * - s_rst
-     - a pulse in every gap, from after both a_sum and b_sum have fallen to at least
-       0.3 ns before the next phase rises
+     - a pulse in every gap, from after both a_sum and b_sum have fallen (a_sum alone
+       in the gaps inside the track) to at least 0.3 ns before the next phase rises
      - the later sum drive's fall, and a delay from the gap's start
    * - mux_vin, mux_res
      - the input from phi1's rise in h0 to phi2's rise in h15, the residue otherwise
      - phase rise
 
-a_top, a_in, b_sum and the reference drives of pair B may open in the gaps inside
-the track. Break-before-make holds between any two switches that share a node.
+a_top, a_in and the reference drives of pair B may open in the gaps inside the track.
+b_sum stays closed through them, so the reset there returns pair B's top plates to
+vcmi along with the summing nodes. Break-before-make holds between any two switches
+that share a node.
 
 Pair A samples the input until the early fall at the end of h14, amplifies in the
 phi2 halves of h15 to h23 and samples the residue in the phi1 halves between. Pair
