@@ -161,11 +161,12 @@ cell. ``spice/mdac.sp`` joins them one level up, so their pins are placed side b
 Results
 -------
 
-The figures come from ``signoff run signoff/mdac_core.toml --only drc,lvs,pex`` and
-from ``signoff sim`` runs of the loop, noise, coupling and power benches on the
-extracted netlist of the drawn core, with the other blocks as schematic. The whole
-configurations were not run, and no conversion, residue, settling or start-up run was
-made on the extracted core.
+The figures come from the CI run of ``.ci/run`` in a fresh clone of commit 95f5609
+(2026-12-24): ``signoff run signoff/mdac_core.toml``, which ended ``SIGNOFF PASS``,
+and ``signoff run signoff/oshcyc.toml``, which simulates the extracted core with the
+other blocks as schematics. The summing-node and top-plate capacitances were read
+from an earlier extraction of the same capacitor pairs and op-amp input (the
+layout's later changes were in the output devices and the Miller capacitors).
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +175,13 @@ made on the extracted core.
      - Result
      - Run
    * - DRC (the kit's KLayout decks)
-     - no violation, 6 s
+     - no violation
      - mdac_core.toml, drc
    * - LVS
-     - 77 merged devices and 28 ports match, 2 s
+     - 77 merged devices and 28 ports match
      - mdac_core.toml, lvs
    * - Extraction
-     - 1,371 fF of wiring capacitance, 2 s
+     - 1,395 fF of wiring capacitance
      - mdac_core.toml, pex
    * - Area
      - 49,368 um²
@@ -193,25 +194,25 @@ made on the extracted core.
      - coupling
    * - Summing node sp, sn (op-amp side, all wiring)
      - 27.7 fF, 28.7 fF
-     - mdac_core.toml, pex
+     - pex, earlier extraction
    * - Top plates to vss, positive and negative side (each pair)
      - 30.04 fF, 30.08 fF
-     - mdac_core.toml, pex
+     - pex, earlier extraction
    * - Phase margin, typical, slow_hot, fast_cold
-     - 80.6, 80.5, 79.8 deg
+     - 90.2, 89.9, 89.4 deg
      - loop, mdac_core.toml
    * - Unity-gain frequency and GBW, typical
-     - 31.3 MHz, 69.5 MHz
+     - 33.6 MHz, 74.7 MHz
      - loop, mdac_core.toml
    * - CM phase margin, typical, slow_hot, fast_cold
-     - 58.6, 62.3, 54.4 deg
+     - 60.8, 64.4, 56.6 deg
      - loop, mdac_core.toml
-   * - Input-referred noise (estimate), slow_hot
-     - 133.2 uV
-     - noise, oshcyc.toml
-   * - Power over one conversion, typical
-     - 0.945 mW
-     - power, oshcyc.toml
+   * - DC gain, typical, slow_hot, fast_cold
+     - 81.0, 77.8, 83.3 dB
+     - loop, mdac_core.toml
+
+The rows of the converter that run on the extracted core, with their figures, are in
+the README and in the verification record.
 
 The summing-node figures are the extracted capacitance of each net to every other
 net, the gates' own capacitance aside. sp and sn include 13.7 fF to tail, of which
@@ -222,12 +223,10 @@ therefore takes the excess of ``b_tp_p`` to ``outp`` over ``b_tp_p`` to ``b_cs_p
 (and the same for the negative side), and ``python/oshcyc/coupling.py`` refuses a
 netlist where the two do not have the same units.
 
-On the schematic the loop bench gives 82.5 deg and 71.5 MHz of GBW at typical, and
-the noise bench 132.9 uV at slow_hot. The noise bench lists the extracted core's
-devices as one group (``out_core_extracted_uv``, 115.6 uV at the output), because
-the extraction renumbers them.
+The noise bench lists the extracted core's devices as one group
+(``out_core_extracted_uv``), because the extraction renumbers them.
 
 The planted fault ``tests/faults/layout_cs_to_cf.patch`` lands the bottom plate of one
 Cs unit of pair A on the Cf track. LVS then fails with Cs at 199.37 um² and Cf at
 598.12 um² of MIM against 398.75 um² each in the schematic, and
-``signoff run signoff/mdac_core.toml --only faults`` passes.
+the fault check of ``signoff/mdac_core.toml`` passes.
