@@ -211,6 +211,18 @@ Looser tolerances stopped on the reference nodes
    reference decoupling capacitor, tried to soften the pin, left the stop of the
    fast_cold residue run at vrefp in place and was not kept.
 
+Residue run at fast_cold stopped in every attempt
+   In a CI run in a fresh clone the residue gain deck at fast_cold (eight conversions
+   in one deck, extracted core) stopped on its time step at vrefp at the default
+   tolerances (3.09 us) and with gear (6.42 us), so residue_gain gave no value and the
+   run failed after 38 minutes of simulation. The same deck run alone went through, and
+   two runs alone gave identical waveforms, so the stops depend on how the run is made
+   and not only on the deck. Two causes were found in the bench code: the gain and
+   clipped-hold decks of one run wrote the same ``.spiceinit`` at once, so one of them
+   could read it half written, and a long deck that stops costs a whole long deck to
+   run again. Fix: the start-up file is replaced whole, and each decision set runs in
+   its own deck of five conversions, side by side with the others.
+
 A bench that named cells the library no longer has
    After the op-amp and the capacitor pairs became the drawn cell mdac_core, the
    cmstart bench still listed opamp and capacitor_array as its cells, and

@@ -34,11 +34,12 @@ def test_every_decision_is_set_on_both_pairs():
     assert sorted(second for _, second in residue.SETS) == [-1, 0, 1]
 
 
-def test_plan_shows_each_decision_before_its_step():
-    plan = sequence.plan(residue.gain_segments(VREF))
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_plan_shows_each_decision_before_its_step(index):
+    plan = sequence.plan(residue.gain_segments(VREF, index))
     steps = plan.first_step[:-1]
-    assert len(steps) == residue.REPEATS * 2 * len(residue.SETS)
-    expected = [pair for pair in residue.SETS for _ in range(2 * residue.REPEATS)]
+    assert len(steps) == 1 + residue.REPEATS * 2
+    expected = [residue.SETS[index - 1]] + [residue.SETS[index]] * (2 * residue.REPEATS)
     for step, (first, second) in zip(steps, expected):
         assert plan.decisions[step - 1] == first
         assert plan.decisions[step] == second
@@ -152,23 +153,30 @@ def test_each_input_is_converted_twice():
         [x for decisions in residue.SETS for x in residue.set_inputs(decisions, VREF)]
 
 
+def test_each_deck_leads_in_with_the_previous_set():
+    for index in range(len(residue.SETS)):
+        conversions = residue.deck_conversions(VREF, index)
+        assert conversions[0][0] == residue.SETS[index - 1] != residue.SETS[index]
+        assert conversions[1:] == [c for c in residue.gain_conversions(VREF) if c[0] == residue.SETS[index]]
+
+
 def test_static_conversions_are_the_second_of_each_pair_and_memory_is_the_change():
-    static = held_conversions()
-    held_all = []
+    static = held_conversions()[2:4]
+    # the lead-in conversion is neither static nor part of a pair
+    held_deck = [(0.3, 0.1, -0.3)]
     for k, (x, r1, r2) in enumerate(static):
-        # the first group follows the operating point and is left out of the memory
-        shift = {0: 0.0009, 3: 0.0004}.get(k, -0.0001)
-        held_all += [(x, r1 + shift, 2 * (r1 + shift)), (x, r1, r2)]
-    kept, memory_uv = residue.static_and_memory(held_all)
+        shift = 0.0004 if k == 0 else -0.0001
+        held_deck += [(x, r1 + shift, 2 * (r1 + shift)), (x, r1, r2)]
+    kept, memory_uv = residue.static_and_memory(held_deck)
     assert kept == static
     # 0.4 mV at pair A's output is 200 uV at the input
     assert memory_uv == pytest.approx(200, abs=1e-6)
 
 
 def test_static_and_memory_refuse_a_missing_conversion():
-    held_all = [row for row in held_conversions() for _ in (0, 1)]
+    held_deck = [(0.3, 0.1, -0.3)] + [row for row in held_conversions()[:2] for _ in (0, 1)]
     with pytest.raises(measure.MeasureError):
-        residue.static_and_memory(held_all[:-1])
+        residue.static_and_memory(held_deck[:-1])
 
 
 def test_static_gain_errors_count_for_the_row_too():
@@ -179,3 +187,12 @@ def test_static_gain_errors_count_for_the_row_too():
     assert len(row) == 12
     assert min(row) == pytest.approx(-0.2)
 
+
+
+def test_vcm_figures_of_a_deck_without_zero_halves():
+    schedule = bench.Schedule.uniform(8)
+    time = np.linspace(0, schedule.end(), 8001)
+    vcm = np.full_like(time, 0.6)
+    figures = residue.vcm_figures(time, vcm, schedule, [], [3, 4])
+    assert "vcm_err_zero_mv" not in figures
+    assert figures["vcm_err_reference_mv"] == pytest.approx(0, abs=1e-9)

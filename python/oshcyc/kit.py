@@ -1,6 +1,7 @@
 """Corners and ngspice set-up shared by the generators and the benches."""
 
 import os
+import threading
 import re
 import shutil
 import subprocess
@@ -62,7 +63,12 @@ def spiceinit(folder):
     """Copy the kit's start-up file beside a deck, with one thread."""
     source = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
     text = source.read_text()
-    Path(folder, ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    # decks that run side by side share the folder, so the file is replaced whole and
+    # never read half written
+    target = Path(folder, ".spiceinit")
+    partial = Path(folder, f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text + "\nset num_threads=1\n")
+    os.replace(partial, target)
 
 
 def failures(log):

@@ -2,12 +2,14 @@
 input-referred offset of each pair with D = 0, and the shift that a clipped hold
 leaves on the next conversion's first residue (R9).
 
-The gains come from one run of the first two steps of conversions with forced
-decisions, two inputs for each set, and every input is converted twice in a row. The
-gains are read from the second of each pair, whose previous conversion held the same
-input and decisions, so they are static gains. The first of each pair after the first
-differs from the second by what the previous conversion left behind, printed as the
-memory of pair A referred to the input. The clipped-hold case runs at slow_cold and fast_cold, where
+The gains come from the first two steps of conversions with forced decisions, two
+inputs for each set, and every input is converted twice in a row. The gains are read
+from the second of each pair, whose previous conversion held the same input and
+decisions, so they are static gains. The first of each pair differs from the second
+by what the previous conversion left behind, printed as the memory of pair A
+referred to the input. Each set runs in its own deck, led in by a conversion with the
+previous set's decisions, and the decks run side by side: a short deck that stops on
+its time step costs less to run again. The clipped-hold case runs at slow_cold and fast_cold, where
 the review asks for it, in a second run whose holds last a whole track of 14
 half-periods."""
 
@@ -57,7 +59,7 @@ REPEATS = 2
 
 
 def gain_conversions(vref):
-    """(decisions, input) of every conversion in the gain run, in order."""
+    """(decisions, input) of every static conversion pair, in the order of SETS."""
     conversions = []
     for decisions in SETS:
         for vin_d in set_inputs(decisions, vref):
@@ -65,22 +67,31 @@ def gain_conversions(vref):
     return conversions
 
 
-def gain_segments(vref):
-    segments = [sequence.Segment(TRACK if index else 15, vin_d, list(decisions))
-                for index, (decisions, vin_d) in enumerate(gain_conversions(vref))]
+def deck_conversions(vref, index):
+    """The conversions of set `index`'s own deck: a lead-in conversion with the
+    previous set's decisions and its upper input, so that the first pair also follows
+    a change of decision, then the set's inputs, each REPEATS times."""
+    before = SETS[index - 1]
+    lead_in = (before, set_inputs(before, vref)[1])
+    return [lead_in] + [(SETS[index], vin_d) for vin_d in set_inputs(SETS[index], vref) for _ in range(REPEATS)]
+
+
+def gain_segments(vref, index):
+    segments = [sequence.Segment(TRACK if position else 15, vin_d, list(decisions))
+                for position, (decisions, vin_d) in enumerate(deck_conversions(vref, index))]
     segments.append(sequence.Segment(2, segments[-1].vin_d))
     return segments
 
 
-def static_and_memory(held_all):
-    """The last of each repeat group (the static conversions) and the memory: the
-    largest change of pair A's residue from the first to the last conversion of a
-    group, referred to the input by the gain of 2, in uV. The first group follows the
-    operating point, not a conversion, so it is left out of the memory."""
-    if len(held_all) != REPEATS * 2 * len(SETS):
-        raise measure.MeasureError(f"{len(held_all)} held conversions in the gain run")
-    groups = [held_all[k:k + REPEATS] for k in range(0, len(held_all), REPEATS)]
-    memory = max(abs(group[-1][1] - group[0][1]) for group in groups[1:]) / 2
+def static_and_memory(held_deck):
+    """The last of each repeat group of one set's deck (its static conversions) and
+    the memory: the largest change of pair A's residue from the first to the last
+    conversion of a group, referred to the input by the gain of 2, in uV."""
+    if len(held_deck) != 1 + REPEATS * 2:
+        raise measure.MeasureError(f"{len(held_deck)} held conversions in a set's deck")
+    held = held_deck[1:]
+    groups = [held[k:k + REPEATS] for k in range(0, len(held), REPEATS)]
+    memory = max(abs(group[-1][1] - group[0][1]) for group in groups) / 2
     return [group[-1] for group in groups], 1e6 * memory
 
 
@@ -217,7 +228,8 @@ def gains(held):
 def vcm_figures(time, vcm, schedule, zero, reference):
     """vcm against its settled level (the median at the ends of the halves from the
     first step on): the largest excursion anywhere, and the error at the end of the
-    amplify halves with D = 0 and with D = +/-1, where the next pair samples."""
+    amplify halves with D = 0 and with D = +/-1, where the next pair samples. A deck
+    with no half of one kind gives no figure for it."""
     first = min(zero + reference)
     ends = {index: measure.sample(time, vcm, schedule.start(index + 1) - 2e-9)
             for index in range(first, len(schedule.lengths))}
@@ -225,28 +237,40 @@ def vcm_figures(time, vcm, schedule, zero, reference):
     span = time >= schedule.start(first) - 2e-9
     if not np.any(span):
         raise measure.MeasureError("no vcm samples after the first step")
-    return {
-        "vcm_kick_mv": 1e3 * float(np.max(np.abs(vcm[span] - settled))),
-        "vcm_err_zero_mv": 1e3 * max(abs(ends[index] - settled) for index in zero),
-        "vcm_err_reference_mv": 1e3 * max(abs(ends[index] - settled) for index in reference),
-    }
+    figures = {"vcm_kick_mv": 1e3 * float(np.max(np.abs(vcm[span] - settled)))}
+    for name, halves in (("vcm_err_zero_mv", zero), ("vcm_err_reference_mv", reference)):
+        if halves:
+            figures[name] = 1e3 * max(abs(ends[index] - settled) for index in halves)
+    return figures
 
 
-def gain_figures(folder, plan, schedule, vdd, name="gain"):
-    sample, _ = holder(folder, name, schedule, vdd)
-    held_all = [(sample("input", step - 1), sample("b", step), sample("a", step + 1))
-                for step in plan.first_step[:-1]]
-    held, memory_uv = static_and_memory(held_all)
+def gain_figures(folder, runs, schedules, vdd, name="gain"):
+    """Gains, memory and vcm figures from the decks of every set, SETS in order."""
+    held, memories, vcm = [], [], []
+    for index in range(len(SETS)):
+        deck_name = f"{name}_{index}"
+        plan, schedule = runs[deck_name], schedules[deck_name]
+        sample, _ = holder(folder, deck_name, schedule, vdd)
+        held_deck = [(sample("input", step - 1), sample("b", step), sample("a", step + 1))
+                     for step in plan.first_step[:-1]]
+        static, memory = static_and_memory(held_deck)
+        held += static
+        memories.append(memory)
+
+        data = measure.read_wrdata(Path(folder) / f"{deck_name}.txt", COLUMNS + 3)
+        zero, reference = [], []
+        for step in plan.first_step[1:-1]:
+            # the decision of a step is shown in the half before it
+            for half, decision in ((step, plan.decisions[step - 1]), (step + 1, plan.decisions[step])):
+                (zero if decision == 0 else reference).append(half)
+        vcm.append(vcm_figures(data[:, 0], data[:, COLUMNS + 1], schedule, zero, reference))
     figures = gains(held)
-    figures["memory_a_uv"] = memory_uv
-
-    data = measure.read_wrdata(Path(folder) / f"{name}.txt", COLUMNS + 3)
-    zero, reference = [], []
-    for step in plan.first_step[:-1]:
-        # the decision of a step is shown in the half before it
-        for index, decision in ((step, plan.decisions[step - 1]), (step + 1, plan.decisions[step])):
-            (zero if decision == 0 else reference).append(index)
-    figures.update(vcm_figures(data[:, 0], data[:, COLUMNS + 1], schedule, zero, reference))
+    figures["memory_a_uv"] = max(memories)
+    for key in ("vcm_kick_mv", "vcm_err_zero_mv", "vcm_err_reference_mv"):
+        values = [entry[key] for entry in vcm if key in entry]
+        if not values:
+            raise measure.MeasureError(f"no deck gives {key}")
+        figures[key] = max(values)
     return figures
 
 
@@ -267,22 +291,25 @@ def main():
     env = bench.environment()
     vdd, vref = float(env["vdd"]), float(env["vref"])
     folder = env["dir"]
-    runs = {"gain": sequence.plan(gain_segments(vref))}
-    schedules = {"gain": bench.Schedule.uniform(runs["gain"].halves)}
+    runs, schedules = {}, {}
+    for index in range(len(SETS)):
+        plan = sequence.plan(gain_segments(vref, index))
+        runs[f"gain_{index}"] = plan
+        schedules[f"gain_{index}"] = bench.Schedule.uniform(plan.halves)
+        if env["corner"] in STATIC_CORNERS:
+            runs[f"static_{index}"] = plan
+            schedules[f"static_{index}"] = bench.Schedule([STATIC_SLOWDOWN * bench.HALF_PERIOD] * plan.halves)
     if env["corner"] in CLIP_CORNERS:
         runs["clip"] = sequence.plan(clip_segments(vref))
         schedules["clip"] = bench.Schedule.uniform(runs["clip"].halves)
-    if env["corner"] in STATIC_CORNERS:
-        runs["static"] = runs["gain"]
-        schedules["static"] = bench.Schedule([STATIC_SLOWDOWN * bench.HALF_PERIOD] * runs["gain"].halves)
     decks = [(deck(env, plan, schedules[name], name), f"residue_{name}") for name, plan in runs.items()]
     _, total = bench.run_together(decks, folder)
 
-    result = gain_figures(folder, runs["gain"], schedules["gain"], vdd)
+    result = gain_figures(folder, runs, schedules, vdd)
     if "clip" in runs:
         result.update(clip_figures(folder, runs["clip"], schedules["clip"], vdd))
-    if "static" in runs:
-        static = gain_figures(folder, runs["static"], schedules["static"], vdd, "static")
+    if env["corner"] in STATIC_CORNERS:
+        static = gain_figures(folder, runs, schedules, vdd, "static")
         result.update({f"static_{key}": value for key, value in static.items()
                        if key.startswith(("gain_err_", "offset", "memory"))})
     for line in lines(result):
