@@ -1,9 +1,9 @@
 Verification record
 ===================
 
-Unless a section says otherwise, the figures on this page come from the schematic,
-simulated before the capacitor pairs were drawn, in ngspice 45 with one thread a run,
-at the corners of the locked limits. The drawn pairs and their extracted figures are in Layout of the MDAC core.
+Every section names the run that made its figures and whether the MDAC core in it
+was the schematic or the extracted layout. All runs use ngspice 45 with one thread a
+run, at the corners of the locked limits unless a section gives crossings. The drawn pairs and their extracted figures are in Layout of the MDAC core.
 
 Whole-circuit conversion time
 -----------------------------
@@ -92,11 +92,12 @@ simulations sharing the machine.
 CPU time of the sign-off benches
 --------------------------------
 
-The table was made by ``python3 -m oshcyc.cputable`` from the logs of the final CI run
-(``.ci/run`` in a fresh clone, 2026-12-23). Command benches give ngspice's user and
-system time as cpu_s, plain decks give ngspice's elapsed time. The loop and noise
-decks print no time (each took under a minute of wall time, read from the file times
-of their run folders), and the start-up run at fast_cold stopped before printing one.
+The table was made by ``python3 -m oshcyc.cputable`` from the run folders of the CI
+run of ``.ci/run`` in a fresh clone of commit 91efb86 (2026-12-24), with the
+extracted core. Command benches give ngspice's user and system time as cpu_s, which
+holds every attempt of a retried run and every deck of a bench that runs decks side
+by side. Plain decks give ngspice's elapsed time, and the loop and noise decks print
+none.
 
 .. list-table::
    :header-rows: 1
@@ -105,253 +106,269 @@ of their run folders), and the start-up run at fast_cold stopped before printing
      - Run
      - Seconds
      - From
+   * - cmstart
+     - fast_cold
+     - 230
+     - cpu_s
+   * - cmstart
+     - slow_cold
+     - 235
+     - cpu_s
+   * - cmstart
+     - slow_hot
+     - 246
+     - cpu_s
+   * - cmstart
+     - typical
+     - 252
+     - cpu_s
    * - comparator
      - typical_sample_1
-     - 14
+     - 27
      - elapsed
    * - comparator
      - typical_sample_10
-     - 17
+     - 23
      - elapsed
    * - comparator
      - typical_sample_11
-     - 23
+     - 28
      - elapsed
    * - comparator
      - typical_sample_12
-     - 13
+     - 25
      - elapsed
    * - comparator
      - typical_sample_13
-     - 14
+     - 28
      - elapsed
    * - comparator
      - typical_sample_14
-     - 14
-     - elapsed
-   * - comparator
-     - typical_sample_15
-     - 15
-     - elapsed
-   * - comparator
-     - typical_sample_16
-     - 21
-     - elapsed
-   * - comparator
-     - typical_sample_17
-     - 14
-     - elapsed
-   * - comparator
-     - typical_sample_18
-     - 18
-     - elapsed
-   * - comparator
-     - typical_sample_19
-     - 14
-     - elapsed
-   * - comparator
-     - typical_sample_2
-     - 16
-     - elapsed
-   * - comparator
-     - typical_sample_20
-     - 17
-     - elapsed
-   * - comparator
-     - typical_sample_21
-     - 14
-     - elapsed
-   * - comparator
-     - typical_sample_22
-     - 16
-     - elapsed
-   * - comparator
-     - typical_sample_23
-     - 20
-     - elapsed
-   * - comparator
-     - typical_sample_24
-     - 13
-     - elapsed
-   * - comparator
-     - typical_sample_25
      - 24
      - elapsed
    * - comparator
+     - typical_sample_15
+     - 26
+     - elapsed
+   * - comparator
+     - typical_sample_16
+     - 28
+     - elapsed
+   * - comparator
+     - typical_sample_17
+     - 31
+     - elapsed
+   * - comparator
+     - typical_sample_18
+     - 33
+     - elapsed
+   * - comparator
+     - typical_sample_19
+     - 31
+     - elapsed
+   * - comparator
+     - typical_sample_2
+     - 24
+     - elapsed
+   * - comparator
+     - typical_sample_20
+     - 27
+     - elapsed
+   * - comparator
+     - typical_sample_21
+     - 27
+     - elapsed
+   * - comparator
+     - typical_sample_22
+     - 28
+     - elapsed
+   * - comparator
+     - typical_sample_23
+     - 31
+     - elapsed
+   * - comparator
+     - typical_sample_24
+     - 32
+     - elapsed
+   * - comparator
+     - typical_sample_25
+     - 31
+     - elapsed
+   * - comparator
      - typical_sample_26
-     - 14
+     - 28
      - elapsed
    * - comparator
      - typical_sample_27
-     - 15
+     - 32
      - elapsed
    * - comparator
      - typical_sample_28
-     - 14
+     - 28
      - elapsed
    * - comparator
      - typical_sample_29
-     - 21
+     - 32
      - elapsed
    * - comparator
      - typical_sample_3
-     - 16
+     - 27
      - elapsed
    * - comparator
      - typical_sample_30
-     - 15
+     - 28
      - elapsed
    * - comparator
      - typical_sample_4
-     - 14
+     - 26
      - elapsed
    * - comparator
      - typical_sample_5
-     - 23
+     - 27
      - elapsed
    * - comparator
      - typical_sample_6
-     - 14
+     - 26
      - elapsed
    * - comparator
      - typical_sample_7
-     - 16
+     - 27
      - elapsed
    * - comparator
      - typical_sample_8
-     - 14
+     - 28
      - elapsed
    * - comparator
      - typical_sample_9
-     - 22
+     - 26
      - elapsed
    * - convert
      - fast_cold_dc_code_1015
-     - 334
+     - 1048
      - cpu_s
    * - convert
      - fast_cold_dc_code_150
-     - 326
+     - 371
      - cpu_s
    * - convert
      - fast_cold_dc_code_383
-     - 302
+     - 207
      - cpu_s
    * - convert
      - fast_cold_dc_code_500
-     - 331
+     - 449
      - cpu_s
    * - convert
      - fast_cold_dc_code_523
-     - 318
-     - cpu_s
-   * - convert
-     - fast_cold_dc_code_640
-     - 303
-     - cpu_s
-   * - convert
-     - fast_cold_dc_code_8
-     - 313
-     - cpu_s
-   * - convert
-     - fast_cold_dc_code_873
-     - 325
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_1015
-     - 206
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_150
-     - 215
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_383
-     - 212
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_500
-     - 204
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_523
-     - 209
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_640
-     - 206
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_8
-     - 199
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_873
      - 226
      - cpu_s
    * - convert
+     - fast_cold_dc_code_640
+     - 213
+     - cpu_s
+   * - convert
+     - fast_cold_dc_code_8
+     - 203
+     - cpu_s
+   * - convert
+     - fast_cold_dc_code_873
+     - 209
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_1015
+     - 134
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_150
+     - 141
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_383
+     - 137
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_500
+     - 134
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_523
+     - 132
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_640
+     - 145
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_8
+     - 131
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_873
+     - 137
+     - cpu_s
+   * - convert
      - slow_hot_dc_code_1015
-     - 193
+     - 147
      - cpu_s
    * - convert
      - slow_hot_dc_code_150
-     - 188
+     - 132
      - cpu_s
    * - convert
      - slow_hot_dc_code_383
-     - 191
+     - 139
      - cpu_s
    * - convert
      - slow_hot_dc_code_500
-     - 220
+     - 132
      - cpu_s
    * - convert
      - slow_hot_dc_code_523
-     - 200
+     - 148
      - cpu_s
    * - convert
      - slow_hot_dc_code_640
-     - 195
+     - 142
      - cpu_s
    * - convert
      - slow_hot_dc_code_8
-     - 188
+     - 155
      - cpu_s
    * - convert
      - slow_hot_dc_code_873
-     - 192
+     - 147
      - cpu_s
    * - convert
      - typical_dc_code_1015
-     - 192
+     - 199
      - cpu_s
    * - convert
      - typical_dc_code_150
-     - 246
+     - 180
      - cpu_s
    * - convert
      - typical_dc_code_383
-     - 208
+     - 185
      - cpu_s
    * - convert
      - typical_dc_code_500
-     - 238
+     - 186
      - cpu_s
    * - convert
      - typical_dc_code_523
-     - 206
+     - 184
      - cpu_s
    * - convert
      - typical_dc_code_640
-     - 204
+     - 189
      - cpu_s
    * - convert
      - typical_dc_code_8
-     - 230
+     - 182
      - cpu_s
    * - convert
      - typical_dc_code_873
-     - 198
+     - 203
      - cpu_s
    * - loop
      - fast_cold
@@ -375,53 +392,59 @@ of their run folders), and the start-up run at fast_cold stopped before printing
      - none
    * - power
      - typical
-     - 206
+     - 180
      - cpu_s
    * - residue
      - fast_cold
-     - 940
+     - 1306
      - cpu_s
    * - residue
      - slow_cold
-     - 633
+     - 976
      - cpu_s
    * - residue
      - slow_hot
-     - 172
+     - 1629
      - cpu_s
    * - residue
      - typical
-     - 198
+     - 887
      - cpu_s
    * - settling
      - slow_hot
-     - 449
+     - 279
      - cpu_s
    * - startup
      - fast_cold
-     - no time in the log
-     - none
+     - 481
+     - cpu_s
    * - startup
      - slow_cold
-     - 401
+     - 221
      - cpu_s
    * - startup
      - slow_hot
-     - 374
+     - 238
      - cpu_s
    * - startup
      - typical
-     - 393
+     - 366
      - cpu_s
 
-Sum over the runs with a time: 196 CPU minutes.
+Sum over the runs with a time: 251 CPU minutes.
+
 
 CI
 --
 
-The final CI run took 1758 s of wall time on eight cores: 108 s of tests, 1644 s of
-sign-off, and the rest for set-up. Three earlier runs took 1871 s, 1919 s and 1898 s,
-over the 30 minutes that CI aims at (see the design failures).
+That CI run took CI_WALL of wall time on eight cores. The specification rows of
+``signoff/oshcyc.toml`` took 2351 s, against the 30 minutes that CI aims at. The
+longest chains were the fast_cold conversion of code 1015, which stopped on its time
+step in both tolerance attempts and took 1049 CPU seconds in all, and the residue
+bench, whose decks run side by side and so load the eight cores with more than eight
+simulations at once. The planted faults then run the residue bench again at every
+corner. An earlier CI run of this issue failed because the residue run at fast_cold
+stopped in every attempt (see the design failures).
 
 Phase generator and switches
 ----------------------------
@@ -663,72 +686,144 @@ miss of the target is listed in ``signoff/pending``.
 Residue gain for each decision
 ------------------------------
 
-The ``residue`` bench forces D = +1, 0 and -1 on each pair in one run: six
-conversions, two inputs for each set of decisions (pair A, pair B) = (+1, -1),
-(0, 0) and (-1, +1), chosen so that r1 lies within 0.4 V and r2 at +/-0.3 V. Figures
-come from the schematic, ``signoff sim`` at typical and fast_cold, one run at a time.
-slow_cold and slow_hot were not run.
+The ``residue`` bench forces D = +1, 0 and -1 on each pair: two inputs for each set
+of decisions (pair A, pair B) = (+1, -1), (0, 0) and (-1, +1), chosen so that r1 lies
+within 0.4 V and r2 at +/-0.3 V. Every input is converted twice in a row and the gains
+come from the second conversion of each pair, whose previous conversion held the same
+input and decisions, so they are static gains. Each set runs in its own deck, led in
+by a conversion with the previous set's decisions, and the three decks run side by
+side. At slow_hot the same decks run once more at a quarter of the clock rate (the
+``static_`` figures), and the row judges both. The figures below come from the
+extracted core in the CI run of ``.ci/run`` in a fresh clone of commit 91efb86 (2026-12-24).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - typical
+     - slow_hot
+     - slow_cold
      - fast_cold
    * - gain_err_a_p1_pct
-     - -0.0081
-     - -0.0169
+     - -0.01024
+     - -0.009885
+     - -0.01126
+     - -0.02308
    * - gain_err_a_0_pct
-     - -0.0801
-     - -0.0827
+     - -0.01876
+     - -0.02615
+     - -0.01142
+     - -0.01825
    * - gain_err_a_m1_pct
-     - -0.0785
-     - -0.0832
+     - -0.04011
+     - -0.01122
+     - -0.006802
+     - -0.01646
    * - gain_err_b_p1_pct
-     - -0.0407
-     - -0.0415
+     - -0.05075
+     - -0.07971
+     - -0.04501
+     - -0.06794
    * - gain_err_b_0_pct
-     - -0.0443
-     - -0.0364
+     - -0.06979
+     - -0.05626
+     - -0.06448
+     - -0.06525
    * - gain_err_b_m1_pct
-     - -0.0405
-     - -0.0402
-   * - residue_peak_mv
-     - 399.6
-     - 399.6
+     - -0.05355
+     - -0.09004
+     - -0.04099
+     - -0.03869
+   * - static_gain_err_a_p1_pct
+     - not run
+     - -0.03195
+     - not run
+     - not run
+   * - static_gain_err_a_0_pct
+     - not run
+     - -0.0231
+     - not run
+     - not run
+   * - static_gain_err_a_m1_pct
+     - not run
+     - -0.001116
+     - not run
+     - not run
+   * - static_gain_err_b_p1_pct
+     - not run
+     - -0.07877
+     - not run
+     - not run
+   * - static_gain_err_b_0_pct
+     - not run
+     - -0.0588
+     - not run
+     - not run
+   * - static_gain_err_b_m1_pct
+     - not run
+     - -0.09144
+     - not run
+     - not run
+   * - offset_mv
+     - -0.01308
+     - -0.01011
+     - -0.01464
+     - -0.01675
+   * - offset_b_mv
+     - 0.0009937
+     - -0.002544
+     - 0.0005923
+     - -0.02927
+   * - memory_a_uv
+     - 250.1
+     - 306.3
+     - 172.8
+     - 250.8
+   * - static_memory_a_uv
+     - not run
+     - 337
+     - not run
+     - not run
    * - vcm_kick_mv
-     - 22.7
-     - 32.5
+     - 6.036
+     - 5.398
+     - 5.367
+     - 6.576
    * - vcm_err_zero_mv
-     - 1.94
-     - 2.19
+     - 0.6632
+     - 0.9612
+     - 0.8087
+     - 0.5077
    * - vcm_err_reference_mv
-     - 1.14
-     - 1.56
+     - 0.5723
+     - 0.1953
+     - 0.5898
+     - 0.1648
    * - clip_shift_mv
      - not run
-     - 12.9
+     - not run
+     - 4.245
+     - 4.482
    * - cpu_s
-     - 272
-     - 1109
+     - 887.3
+     - 1629
+     - 975.7
+     - 1306
 
-Pair A's gain changes with its output range (r1 from -0.4 V to -0.1 V for D = +1,
-from 0.1 V to 0.4 V for D = -1), while pair B, whose r2 spans +/-0.3 V in every set,
-reads within 0.008 % across the decisions. The same gain run with reltol = 1e-4 moved
-no gain error by more than 0.001 %, so the spread is the op-amp's and not the
-simulator's. With the bottom plates on vcm for D = 0, pair B's gain error at
-fast_cold is -0.036 % against -11.0 % with the p-to-n short alone.
+Pair A's gain error stays within 0.04 % at every corner, near the 1/(A beta) of the
+op-amp (0.031 % at slow_hot with 77.8 dB and beta of 0.41). Pair B reads up to
+-0.091 % (static, D = -1 at slow_hot), and as much at a quarter of the clock rate as at the full rate, so its excess
+over pair A is static and not settling. Its source is not found yet: a top-plate
+switch four times wider moved nothing at ss, 85 C, 1.08 V with bcs passives, where
+pair B misses the row (see Crossings). It is the least margin of the row.
 
-The zero switches put charge on vcm. When a zero drive opens, channel charge and
-overlap coupling of its four devices lift vcm by 13 mV to 20 mV at typical (about
-26 fC to 40 fC on its 2 pF of decoupling), and most of it returns when the drive closes
-again in the next half. When it stays open, the charge decays through the ladder's
-15 kohm (30 ns), and vcm_err_zero_mv is what is left at the next sampling instant.
-The common-mode charge of the plates for D = 0, 2 Cs times the offset of their sampled
-common mode from vcm, is under 10 fC in these runs (output common mode 2 mV to 11 mV
-above vcm at the sampling instants). The decision-path cases of ``test_decision_path``
-were run one at a time at slow_cold and fast_cold and gave D1 and D10 right, with
-0.74 ns and 0.51 ns from capture to comparator reset.
+The first conversion of each pair differs from the second by the memory of the
+previous conversion. Pair A's first residue moves by 0.35 mV to 0.67 mV over the
+corners when its decision differs from the previous conversion's (memory_a_uv is the
+largest such shift referred to the input, 173 uV to 337 uV), while the sampled charge itself lies within 10 uV of the source (a
+slow_hot run on the schematic, read from its waveforms). Read from conversions with
+different predecessors, as the bench first did, this shift showed up as gain errors
+of up to 0.3 % that changed with the decision.
 
 Crossings
 ---------

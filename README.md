@@ -57,31 +57,37 @@ runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Results
 
-Every figure below comes from the schematic, from the CI run of `.ci/run` in a fresh
-clone on 2026-12-23, which ended `SIGNOFF OPEN`. That run predates the drawn MDAC core,
-which `signoff/oshcyc.toml` now simulates as extracted, and the table has not
-been remade since. The layout and its figures are in `doc/layout.rst`. The worst value
-over the row's corners is given with the corner that set it.
+Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit
+91efb86 on 2026-12-24, in which `signoff/mdac_core.toml` ended `SIGNOFF PASS` and
+`signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of `signoff/oshcyc.toml`
+the MDAC core (op-amp and both capacitor pairs) is the netlist extracted from its
+drawn layout, and bias, mdac_switches, comparator and clock_phases are schematics.
+The worst value over the row's corners is given with the corner that set it.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| conversion_typical (8 codes, whole circuit) | at most 2 LSB | 0 LSB at every code | typical | met |
-| conversion (8 codes, 4 corners) | at most 2 LSB | 42 LSB | slow_hot, code 873 | missed, open |
-| residue_gain | -0.1 % to 0.1 % | -11.0 % (pair B) | fast_cold | missed, open |
-| settling | at most 0.05 % | 0.0032 % | slow_hot, D = 0 step | met |
-| noise (estimate) | at most 150 uV | 187.6 uV | slow_hot | missed, open |
-| comparator_offset (30 samples) | within 30 mV | -18.3 mV and 17.7 mV (3 sigma) | typical | met |
-| power | at most 1.2 mW | 0.925 mW | typical | met |
-| stability | at least 60 deg | 71.5 deg | fast_cold | met |
-| cm_stability | at least 45 deg | 68.2 deg | fast_cold | met |
-| startup | at most 2 us | 1.42 us (no value at fast_cold) | typical, from the operating point | open |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | | open |
+| Row | Limit | Figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| conversion_typical (8 codes, whole circuit) | at most 2 LSB | 0 LSB at every code | typical | extracted core | met |
+| conversion (8 codes, 4 corners) | at most 2 LSB | 0 LSB at every code and corner | all | extracted core | met |
+| residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.091 % (pair B, D = -1, quarter-rate static run) | slow_hot | extracted core | met |
+| settling | at most 0.05 % | 0.0034 % | slow_hot, full-scale step at 80 ns | extracted core | met |
+| noise (estimate) | at most 150 uV | 137.4 uV | slow_hot | extracted core | met |
+| comparator_offset (30 samples) | within 30 mV | -12.6 mV to 15.1 mV over 30 samples (sigma 7.25 mV) | typical | comparator schematic | met |
+| power | at most 1.2 mW | 1.065 mW | typical | extracted core | met |
+| stability | at least 60 deg | 89.4 deg | fast_cold | extracted core | met |
+| cm_stability | at least 45 deg | 56.6 deg | fast_cold | extracted core | met |
+| startup | at most 2 us | 1.167 us | typical, slow_hot, fast_cold | extracted core | met |
+| cm_recovery (own row: forced states) | at most 2 us | 1.667 us | slow_hot | extracted core | met |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | | | open |
+| mdac_core: DRC, LVS, extraction | | clean; 77 devices and 28 ports match; 1,395 fF | | drawn core | met |
+| mdac_core: stability of the core alone | at least 60 deg | 89.4 deg | fast_cold | extracted core | met |
+| mdac_core: summing node to output coupling | at most 0.1 fF | 0.033 fF | | extracted core | met |
 
-At slow_hot seven of the eight conversion runs start from an operating point with
-both op-amp outputs at a rail and never leave it, so the output common mode is 235 mV
-low at step 1. The eighth, and the same decks without the simulator's rshunt, convert
-to 0 LSB with the common mode 1.7 mV low. At fast_cold codes 500 and 523 read 8 and 7
-LSB off, with the output common mode 20 mV high. The op-amp's DC gain is 78.4 dB to
-83.6 dB and its gain-bandwidth 83 MHz to 128 MHz over the corners (loop bench).
-`signoff/pending` holds every open row and every part not built yet, with its reason,
-and `doc/failures.rst` the design failures met so far.
+The op-amp's DC gain is 77.8 dB to 83.3 dB and its gain-bandwidth 59 MHz to 93 MHz
+over the corners (loop bench, extracted core). The output common-mode error at h15
+is 11.0 mV at slow_cold against the design target of 10 mV, with every code right.
+The three planted faults of the core are caught: a Cs unit wired to Cf's node by
+LVS, a miscounted Cs unit by residue_gain and a halved Cc by cm_stability. The
+crossings of the specification's ranges and the fixed-seed mismatch runs (`make
+crossings`, `make mismatch`) are in `doc/verification.rst`, with their misses.
+`signoff/pending` holds every open row, miss and part not built yet, with its
+reason, and `doc/failures.rst` the design failures met so far. CI took CITIME.
