@@ -437,13 +437,14 @@ Sum over the runs with a time: 251 CPU minutes.
 CI
 --
 
-That CI run took CI_WALL of wall time on eight cores. The specification rows of
+That CI run took 3628 s of wall time on eight cores and exited 0. The specification rows of
 ``signoff/oshcyc.toml`` took 2351 s, against the 30 minutes that CI aims at. The
 longest chains were the fast_cold conversion of code 1015, which stopped on its time
 step in both tolerance attempts and took 1049 CPU seconds in all, and the residue
 bench, whose decks run side by side and so load the eight cores with more than eight
-simulations at once. The planted faults then run the residue bench again at every
-corner. An earlier CI run of this issue failed because the residue run at fast_cold
+simulations at once. The planted faults then took 1183 s, most of it the residue bench again at every
+corner, where the fault's clipped-hold deck at fast_cold stopped once and ran again
+with gear. An earlier CI run of this issue failed because the residue run at fast_cold
 stopped in every attempt (see the design failures).
 
 Phase generator and switches

@@ -90,4 +90,4 @@ LVS, a miscounted Cs unit by residue_gain and a halved Cc by cm_stability. The
 crossings of the specification's ranges and the fixed-seed mismatch runs (`make
 crossings`, `make mismatch`) are in `doc/verification.rst`, with their misses.
 `signoff/pending` holds every open row, miss and part not built yet, with its
-reason, and `doc/failures.rst` the design failures met so far. CI took CITIME.
+reason, and `doc/failures.rst` the design failures met so far. CI took 3628 s (60 minutes) on eight cores, over the 30 minutes it aims at.
