@@ -146,7 +146,7 @@ def test_missing_waveform_fails(tmp_path):
 
 
 def test_each_input_is_converted_twice():
-    rest = residue.gain_conversions(VREF)
+    rest = [c for index in range(len(residue.SETS)) for c in residue.deck_conversions(VREF, index)[1:]]
     assert residue.REPEATS == 2
     assert all(rest[k] == rest[k + 1] for k in range(0, len(rest), 2))
     assert [rest[k][1] for k in range(0, len(rest), 2)] == \
@@ -157,7 +157,8 @@ def test_each_deck_leads_in_with_the_previous_set():
     for index in range(len(residue.SETS)):
         conversions = residue.deck_conversions(VREF, index)
         assert conversions[0][0] == residue.SETS[index - 1] != residue.SETS[index]
-        assert conversions[1:] == [c for c in residue.gain_conversions(VREF) if c[0] == residue.SETS[index]]
+        assert [x for _, x in conversions[1::2]] == residue.set_inputs(residue.SETS[index], VREF)
+        assert all(decisions == residue.SETS[index] for decisions, _ in conversions[1:])
 
 
 def test_static_conversions_are_the_second_of_each_pair_and_memory_is_the_change():

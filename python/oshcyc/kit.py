@@ -1,10 +1,10 @@
 """Corners and ngspice set-up shared by the generators and the benches."""
 
 import os
-import threading
 import re
 import shutil
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path

@@ -58,15 +58,6 @@ def ideal_residues(vin_d, decisions, vref):
 REPEATS = 2
 
 
-def gain_conversions(vref):
-    """(decisions, input) of every static conversion pair, in the order of SETS."""
-    conversions = []
-    for decisions in SETS:
-        for vin_d in set_inputs(decisions, vref):
-            conversions += [(decisions, vin_d)] * REPEATS
-    return conversions
-
-
 def deck_conversions(vref, index):
     """The conversions of set `index`'s own deck: a lead-in conversion with the
     previous set's decisions and its upper input, so that the first pair also follows
