@@ -136,6 +136,26 @@ Pair A's residue remembered the previous conversion
    to the input as memory_a_uv. The source of the memory is not found yet, so the
    model must carry it.
 
+Cascode biases that do not track the devices
+   At the 1.08 V, 85 C crossings op-amp and bias devices sit under 50 mV above
+   saturation, the CMFB control device xopamp.xmc at 6.2 mV with slow devices and
+   bcs passives (loop bench, schematic, make crossings). Cause: ncas and pcas follow
+   5 uA through rppd, whose best-case value shrinks the drops while the slow devices'
+   vdsat grows. Open: a replica cascode bias, listed in ``signoff/pending``.
+
+Pair B's gain at the passives' best case
+   With slow devices, 85 C, 1.08 V and bcs passives pair B reads -0.192 % (D = 0)
+   against 0.1 %, while pair A stays within 0.034 % (residue bench, extracted core,
+   make crossings). bcs resistors alone give -0.160 % and bcs capacitors alone
+   -0.133 %, and a top-plate switch four times wider moved nothing. Cause not found;
+   listed in ``signoff/pending``.
+
+Output common mode 11 mV off at slow_cold
+   The output common mode at h15 is 11.0 mV above vcm at slow_cold against the
+   design target of 10 mV, with every code right (convert bench, extracted core). The
+   loop bench reads under 3.1 mV there, so the excess comes with the switching of the
+   whole circuit. Open, listed in ``signoff/pending``.
+
 Output stage too slow for the held full-scale step
    With the output stage at 120 uA a side, settling at slow_hot read 0.0512 % on the
    held full-scale step (settling bench, schematic). Cause: the falling output slewed

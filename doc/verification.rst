@@ -40,7 +40,8 @@ and in the long residue runs.
 
 rshunt stays in the decks. It gives a dc path to the nodes that only capacitors
 reach (the summing nodes while a pair holds, the plates of the CMFB), and without it
-the operating point of the cmstart deck failed at slow_cold. The converter does not
+the operating point failed at slow_cold for three of the eight conversions
+(convert bench, extracted core, next section). The converter does not
 depend on it: with the CMFB that steers the whole source current, the eight
 conversions reach the normal state and the right codes at every corner with and
 without rshunt (see Conversion over the corners below).
