@@ -107,7 +107,8 @@ Findings on the plan
      - lvs of the drawn core with ``tests/faults/layout_cs_to_cf.patch`` applied
        fails, the ``[[fault]]`` entry of ``signoff/mdac_core.toml``. A Cs unit left
        out of schematic and layout alike (``capacitor_miscount.patch``) keeps LVS
-       clean and fails residue_gain, a ``[[fault]]`` of ``signoff/oshcyc.toml``.
+       clean and fails residue_gain at the typical corner (the project's row
+       residue_gain_typical), a ``[[fault]]`` of ``signoff/oshcyc.toml``.
 
 Findings on the phase-generator timing
 --------------------------------------

@@ -225,9 +225,11 @@ Looser tolerances stopped on the reference nodes
    decks through but stopped the decision-path test's deck at vrefp, and gear with
    the loose tolerances stopped too, so neither was kept. One fast_cold conversion
    (code 1015, rshunt set) stopped in both tolerance attempts and ran out of the
-   bench's 15 minutes in the gear attempt, with eight runs sharing the machine, while
-   the same deck run alone went through at the first attempt. The time-outs now hold a
-   whole chain at that load. A resistor of about 165 ohm in series with each
+   bench's 15 minutes in the gear attempt, with eight runs sharing the machine. A run
+   said to be of the same deck alone went through at the first attempt, but the
+   first-attempt deck of a later CI run, run alone, stopped at its CI instant (see
+   Time-step stops that belong to the deck). The time-outs now hold a whole chain at
+   that load. A resistor of about 165 ohm in series with each
    reference decoupling capacitor, tried to soften the pin, left the stop of the
    fast_cold residue run at vrefp in place and was not kept.
 
@@ -242,6 +244,34 @@ Residue run at fast_cold stopped in every attempt
    could read it half written, and a long deck that stops costs a whole long deck to
    run again. Fix: the start-up file is replaced whole, and each decision set runs in
    its own deck of five conversions, side by side with the others.
+
+Time-step stops that belong to the deck
+   The first-attempt deck of the fast_cold conversion of code 1015 from the CI run of
+   91efb86, run again by hand with nothing else on the machine, stopped at the same
+   instant as in CI (1.7548 us, a time step too small, cause unrecorded), and the
+   decks of codes 150 and 500 stopped at their CI instants too (0.2548 us and
+   1.0048 us). The stops are therefore fixed by the deck, not by the load of the
+   machine, and each came 0.3 ns into a falling clock edge. Between time points the
+   logic nodes dec_up and dec_dn swung from +0 to -0 from one point to the next, the
+   undamped ringing of the trapezoidal rule. Fix: the first attempt damps the rule
+   with ``xmu=0.4``; the three decks then ran through with the same codes. It does not
+   remove every stop: with it the typical conversion of code 383 stopped at 88.1 ns
+   (0.3 ns into the first falling edge), which costs only 36 s before the retry, and
+   ``xmu=0.45`` still stopped code 1015 (see Integration in the verification record).
+
+Stops at the reference pin not found
+   The start-up decks at fast_cold and two of the four residue decks at fast_cold
+   stopped at vrefp (trouble with node vrefp, a time step too small) with and without
+   ``xmu=0.4``, and with gear. In scratch copies of the start-up deck at fast_cold, an
+   ideal capacitor in place of the vrefp decoupling MIM, an ideal resistor in place
+   of the ladder's top resistor, or the four reference switches left out each let it
+   run through; in the residue deck at fast_cold the ideal top resistor did not. A
+   damping resistor of 25 ohm in series with each reference decap ran the start-up
+   decks through, but the residue decks still stopped and the fast_cold conversion of
+   code 8 then stopped at a clock edge, so it was not kept. The swaps were diagnostics
+   only; the product keeps its kit devices. The cause is not found. The residue decks
+   start at the default tolerances at fast_cold, and the start-up decks at every
+   corner, where each of them ran through (verification record, Integration).
 
 A bench that named cells the library no longer has
    After the op-amp and the capacitor pairs became the drawn cell mdac_core, the

@@ -31,12 +31,44 @@ Integration
 -----------
 
 Every whole-circuit deck (convert, power, residue, settling and startup) runs first
-with the trapezoidal rule at its default trtol, with absolute tolerances of 0.1 nA,
-10 uV and 0.1 fC (``abstol=1e-10 vntol=1e-5 chgtol=1e-13``) and with
-``rshunt=1e12``. A run that stops on a time step too small runs again at the default
-tolerances with rshunt, and then with gear and ``trtol=1``. Its CPU time then holds
-every attempt. The stops came at the reference pin vrefp, most often at fast_cold
-and in the long residue runs.
+with the trapezoidal rule at its default trtol, damped by ``xmu=0.4``, with absolute
+tolerances of 0.1 nA, 10 uV and 0.1 fC (``abstol=1e-10 vntol=1e-5 chgtol=1e-13``)
+and with ``rshunt=1e12``. The residue decks start at the default tolerances at
+fast_cold, and the start-up decks at every corner. A run that stops on a time step too small runs again at the
+default tolerances with rshunt, and then with gear and ``trtol=1``. Its CPU time then
+holds every attempt. The stops came at the reference pin vrefp and 0.3 ns into clock
+edges, most often at fast_cold and in the long residue runs.
+
+The damping was measured on the first-attempt decks of the CI run of 91efb86
+(extracted core), run by ngspice by hand in scratch copies with only the option line
+changed, eight runs sharing the machine:
+
+- Undamped, the fast_cold conversions of codes 150, 500 and 1015 stopped at the
+  instants where they stopped in CI. With ``xmu=0.4`` all eight fast_cold decks ran
+  through (201 s to 225 s of CPU each); ``xmu=0.45`` still stopped code 1015.
+- At typical, slow_hot and slow_cold, with ``xmu=0.4``, 23 of the 24 conversions ran
+  through (136 s to 211 s of CPU each); the typical conversion of code 383 stopped at
+  88.1 ns, 0.3 ns into the first falling clock edge, and runs again in the chain.
+  Undamped, all 24 had run through in CI.
+- Typical, dc_code 500: the differential residue held 3 ns before the end of each of
+  the 24 half-periods differs from the undamped run's by at most 0.31 mV with
+  ``xmu=0.4`` and 0.29 mV with gear, against an LSB of 0.98 mV, and the code is the
+  same. CPU time: 190.4 s undamped, 194.7 s with ``xmu=0.4``, 218.4 s with gear.
+- With ``xmu=0.4`` both start-up decks at fast_cold, both at typical and the one from
+  the operating point at slow_cold stopped (at vrefp, or at iref at slow_cold);
+  undamped, three of them had stopped in CI. At the default tolerances all eight
+  ran through: the five of slow_hot, slow_cold and typical's ramp by hand (119 s to
+  142 s of CPU each), the other three in CI's retries.
+- The residue decks at fast_cold (gain set 2 and the clipped hold) stopped at vrefp
+  with ``xmu=0.4``, as the loose tolerances had stopped them before; the residue
+  decks at slow_cold (set 0) and typical (set 1), which had stopped undamped in CI,
+  ran through.
+
+With the schematic core in place of the extracted one, the same typical deck took
+114.9 CPU seconds against 190.4 s. Magic extracts every finger as a transistor of
+its own, 458 in the drawn core against 77 instances in its schematic, and the
+devices' evaluation takes most of a run: in a 0.7 us run of that deck, ngspice's
+matrix load took 89.7 s of 102.1 s of analysis.
 
 rshunt stays in the decks. It gives a dc path to the nodes that only capacitors
 reach (the summing nodes while a pair holds, the plates of the CMFB), and without it

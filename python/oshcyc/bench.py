@@ -10,14 +10,25 @@ from oshcyc import kit
 
 HALF_PERIOD = 1 / 6e6 / 2
 
-# A deck runs first with the trapezoidal rule, its default trtol and absolute
+# A deck runs first with the trapezoidal rule, its default trtol, xmu = 0.4 and absolute
 # tolerances of 0.1 nA, 10 uV and 0.1 fC, which halve a conversion's CPU time (10 uV is
-# a hundredth of an LSB). A run that stops on its time step runs again at the default
-# tolerances, and then with gear and trtol=1. rshunt gives the capacitor-only nodes a
-# dc solution; the result does not depend on it (verification record).
-TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
+# a hundredth of an LSB). xmu = 0.4 damps the rule: undamped, logic nodes rang from one
+# time point to the next, and three fast_cold conversions stopped on their time step
+# 0.3 ns into a clock edge, at the same instant whenever the deck ran; damped, they ran
+# through with the same codes (verification record). A run that stops on its time step
+# runs again at the default tolerances, and then with gear and trtol=1. rshunt gives the
+# capacitor-only nodes a dc solution; the result does not depend on it (verification
+# record).
+TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13 xmu=0.4"
 RETRY_OPTIONS = (".option rshunt=1e12", ".option rshunt=1e12 trtol=1 method=gear")
 FIRST_RISE = 5e-9
+
+
+def first_options(corner, robust_corners):
+    """The options a bench's decks start with: the chain's second link at the corners
+    where its decks stopped on their time step with TRAN_OPTIONS in every run made."""
+    return RETRY_OPTIONS[0] if corner in robust_corners else TRAN_OPTIONS
+
 VVP = kit.ROOT / "build" / "rtl" / "adc_control.vvp"
 
 

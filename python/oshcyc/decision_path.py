@@ -104,6 +104,6 @@ def run(corner_name, vin_d, held_d, folder=None):
     with tempfile.TemporaryDirectory() as scratch:
         where = Path(folder or scratch)
         text, schedule = deck(corner, vin_d, held_d)
-        (where / "path.sp").write_text(text)
-        kit.ngspice(where / "path.sp", where)
+        # the bench's retry chain, as in the whole-circuit benches
+        bench.run_ngspice(text, where, "path")
         return figures(where / "path.txt", schedule, corner.vdd)

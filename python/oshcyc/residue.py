@@ -109,10 +109,9 @@ def probes():
     return [f"v({n})" for n in NODES["a"] + NODES["b"]] + ["v(a_top)", "v(b_top)"]
 
 
-def first_options(corner):
-    """The long residue decks at fast_cold stopped on their time step with the loose
-    tolerances in every run made, so there they start at the default tolerances."""
-    return bench.RETRY_OPTIONS[0] if corner == "fast_cold" else bench.TRAN_OPTIONS
+# the long residue decks at fast_cold stopped on their time step with the loose
+# tolerances in every run made, so there they start at the default tolerances
+DEFAULT_TOLERANCE_CORNERS = ("fast_cold",)
 
 
 def deck(env, plan, schedule, name):
@@ -128,7 +127,7 @@ def deck(env, plan, schedule, name):
 vdd_logic vdd_logic 0 {vdd}
 {sequence.sources(plan, schedule, vdd)}
 
-{first_options(env['corner'])}
+{bench.first_options(env['corner'], DEFAULT_TOLERANCE_CORNERS)}
 .save {saves}
 .tran 1n {schedule.end() + 5e-9}
 .control
