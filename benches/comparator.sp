@@ -44,6 +44,8 @@ cwire_inn inn 0 5f
 .csparam reference = {vref}
 
 * bounded binary search, nine decisions over a 128 mV window resolve 0.25 mV
+* tran's 1 ns step leaves the steps around each decision to the truncation error; a
+* 100 ps step gave the same threshold in all 30 samples at twice the CPU time
 .control
 save v(q) v(qb)
 let ideal = reference/4
@@ -58,7 +60,7 @@ repeat 9
   set trial = $&trial
   alter vsigp dc = $&vp
   alter vsign dc = $&vn
-  tran 100p 89n 84n
+  tran 1n 89n 84n
   let last = length(v(q)) - 1
   let qv = v(q)[last]
   let qbv = v(qb)[last]

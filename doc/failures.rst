@@ -228,24 +228,7 @@ Looser tolerances stopped on the reference nodes
    bench's 15 minutes in the gear attempt, with eight runs sharing the machine. A run
    said to be of the same deck alone went through at the first attempt, but the
    first-attempt deck of a later CI run, run alone, stopped at its CI instant (see
-   Time-step stops that belong to the deck). The time-outs now hold a whole chain at
-   that load. A resistor of about 165 ohm in series with each
-   reference decoupling capacitor, tried to soften the pin, left the stop of the
-   fast_cold residue run at vrefp in place and was not kept.
-
-Residue run at fast_cold stopped in every attempt
-   In a CI run in a fresh clone the residue gain deck at fast_cold (eight conversions
-   in one deck, extracted core) stopped on its time step at vrefp at the default
-   tolerances (3.09 us) and with gear (6.42 us), so residue_gain gave no value and the
-   run failed after 38 minutes of simulation. The same deck run alone went through, and
-   two runs alone gave identical waveforms, so the stops depend on how the run is made
-   and not only on the deck. Two causes were found in the bench code: the gain and
-   clipped-hold decks of one run wrote the same ``.spiceinit`` at once, so one of them
-   could read it half written, and a long deck that stops costs a whole long deck to
-   run again. Fix: the start-up file is replaced whole, and each decision set runs in
-   its own deck of five conversions, side by side with the others.
-
-Time-step stops that belong to the deck
+   Time-step stops that belong to the deck
    The first-attempt deck of the fast_cold conversion of code 1015 from the CI run of
    91efb86, run again by hand with nothing else on the machine, stopped at the same
    instant as in CI (1.7548 us, a time step too small, cause unrecorded), and the
@@ -253,11 +236,29 @@ Time-step stops that belong to the deck
    1.0048 us). The stops are therefore fixed by the deck, not by the load of the
    machine, and each came 0.3 ns into a falling clock edge. Between time points the
    logic nodes dec_up and dec_dn swung from +0 to -0 from one point to the next, the
-   undamped ringing of the trapezoidal rule. Fix: the first attempt damps the rule
-   with ``xmu=0.4``; the three decks then ran through with the same codes. It does not
-   remove every stop: with it the typical conversion of code 383 stopped at 88.1 ns
-   (0.3 ns into the first falling edge), which costs only 36 s before the retry, and
-   ``xmu=0.45`` still stopped code 1015 (see Integration in the verification record).
+   undamped ringing of the trapezoidal rule. Damping the rule with ``xmu=0.4`` ran the
+   three decks through with the same codes, and ran through two residue decks that
+   had stopped in CI, but it stopped the typical conversion of code 383 and three
+   start-up decks, and it moved pair B's gain error with D = 0 at slow_hot from
+   -0.056 % to -0.130 % (static: -0.059 % to -0.128 %), past the row's 0.1 %
+   (residue bench, extracted core, ``signoff sim`` in the working tree). The damped
+   rule is first order, and the residue gain depends on the integration of the
+   switch transients at that level, so it was not kept. Gear with ``trtol=1`` ran
+   seven of the eight fast_cold conversions through, at twice the CPU time, and
+   stopped code 383 at vrefp, so it was not put first either. Fix: none that holds
+   for every deck. The conversions keep the undamped rule first, and the retry chain
+   now goes round from any link, so a deck that starts further down still gets every
+   option once (see Integration in the verification record).
+
+Residue gains that followed the tolerances
+   At slow_hot the loose tolerances (``abstol=1e-10 vntol=1e-5 chgtol=1e-13``) gave
+   pair B's gain error with D = -1 as -0.090 % and with D = 0 as -0.056 %; the same
+   decks at the default tolerances gave -0.069 % and -0.088 %, and at
+   ``reltol=1e-4`` -0.065 % and -0.089 % (residue gain decks of the CI run of
+   91efb86, extracted core, run by hand with only the option line changed). The loose
+   tolerances, chosen on the conversion decks, where a code does not move, left the
+   gains 0.03 % from the converged figure, a third of the row's margin. Fix: the
+   residue decks run at the default tolerances at every corner.
 
 Stops at the reference pin not found
    The start-up decks at fast_cold and two of the four residue decks at fast_cold
@@ -267,8 +268,9 @@ Stops at the reference pin not found
    of the ladder's top resistor, or the four reference switches left out each let it
    run through; in the residue deck at fast_cold the ideal top resistor did not. A
    damping resistor of 25 ohm in series with each reference decap ran the start-up
-   decks through, but the residue decks still stopped and the fast_cold conversion of
-   code 8 then stopped at a clock edge, so it was not kept. The swaps were diagnostics
+   decks through, but the residue decks still stopped and, with ``xmu=0.4`` also set,
+   the fast_cold conversion of code 8 then stopped at a clock edge, so it was not
+   kept. The swaps were diagnostics
    only; the product keeps its kit devices. The cause is not found. The residue decks
    start at the default tolerances at fast_cold, and the start-up decks at every
    corner, where each of them ran through (verification record, Integration).

@@ -30,45 +30,95 @@ header and netlist of the same corner.
 Integration
 -----------
 
-Every whole-circuit deck (convert, power, residue, settling and startup) runs first
-with the trapezoidal rule at its default trtol, damped by ``xmu=0.4``, with absolute
-tolerances of 0.1 nA, 10 uV and 0.1 fC (``abstol=1e-10 vntol=1e-5 chgtol=1e-13``)
-and with ``rshunt=1e12``. The residue decks start at the default tolerances at
-fast_cold, and the start-up decks at every corner. A run that stops on a time step too small runs again at the
-default tolerances with rshunt, and then with gear and ``trtol=1``. Its CPU time then
-holds every attempt. The stops came at the reference pin vrefp and 0.3 ns into clock
-edges, most often at fast_cold and in the long residue runs.
+Every whole-circuit deck of the convert and power benches runs first with
+the trapezoidal rule at its default trtol, with absolute tolerances of 0.1 nA, 10 uV
+and 0.1 fC (``abstol=1e-10 vntol=1e-5 chgtol=1e-13``) and with ``rshunt=1e12``. The
+residue, settling and start-up decks start at the default tolerances with rshunt. A run that
+stops on a time step too small runs again with the next options of the chain (the
+default tolerances, then gear and ``trtol=1``, then the loose tolerances), so every
+deck gets each of the three once. Its CPU time then holds every attempt. The stops
+came at the reference pin vrefp, at iref, and 0.3 ns into clock edges with no node
+named, most often at fast_cold.
 
-The damping was measured on the first-attempt decks of the CI run of 91efb86
+The options were measured on the first-attempt decks of the CI run of 91efb86
 (extracted core), run by ngspice by hand in scratch copies with only the option line
-changed, eight runs sharing the machine:
+changed, eight to fifteen runs sharing the machine:
 
-- Undamped, the fast_cold conversions of codes 150, 500 and 1015 stopped at the
-  instants where they stopped in CI. With ``xmu=0.4`` all eight fast_cold decks ran
-  through (201 s to 225 s of CPU each); ``xmu=0.45`` still stopped code 1015.
-- At typical, slow_hot and slow_cold, with ``xmu=0.4``, 23 of the 24 conversions ran
-  through (136 s to 211 s of CPU each); the typical conversion of code 383 stopped at
-  88.1 ns, 0.3 ns into the first falling clock edge, and runs again in the chain.
-  Undamped, all 24 had run through in CI.
-- Typical, dc_code 500: the differential residue held 3 ns before the end of each of
-  the 24 half-periods differs from the undamped run's by at most 0.31 mV with
-  ``xmu=0.4`` and 0.29 mV with gear, against an LSB of 0.98 mV, and the code is the
-  same. CPU time: 190.4 s undamped, 194.7 s with ``xmu=0.4``, 218.4 s with gear.
-- With ``xmu=0.4`` both start-up decks at fast_cold, both at typical and the one from
-  the operating point at slow_cold stopped (at vrefp, or at iref at slow_cold);
-  undamped, three of them had stopped in CI. At the default tolerances all eight
-  ran through: the five of slow_hot, slow_cold and typical's ramp by hand (119 s to
-  142 s of CPU each), the other three in CI's retries.
-- The residue decks at fast_cold (gain set 2 and the clipped hold) stopped at vrefp
-  with ``xmu=0.4``, as the loose tolerances had stopped them before; the residue
-  decks at slow_cold (set 0) and typical (set 1), which had stopped undamped in CI,
-  ran through.
+- Each deck stops, or runs through, the same way every time it runs: the fast_cold
+  conversions of codes 150, 500 and 1015 stopped by hand at their CI instants.
+- Damping the trapezoidal rule with ``xmu=0.4`` ran those three through, and 23 of
+  the 24 conversions at the other corners (the typical one of code 383 stopped at
+  88.1 ns), but it stopped both start-up decks at fast_cold, both at typical and the
+  one from the operating point at slow_cold, and at slow_hot it moved pair B's gain
+  error with D = 0 from -0.056 % to -0.130 % (``signoff sim`` residue, working tree).
+  It was not kept (design failures).
+- Gear with ``trtol=1`` ran seven of the eight fast_cold conversions through at 415 s
+  to 507 s of CPU each and stopped code 383 at vrefp.
+- At the default tolerances all eight start-up decks ran through: the five of
+  slow_hot, slow_cold and typical's ramp by hand (119 s to 142 s of CPU each), the
+  other three in CI's retries. They start there at every corner.
 
-With the schematic core in place of the extracted one, the same typical deck took
-114.9 CPU seconds against 190.4 s. Magic extracts every finger as a transistor of
-its own, 458 in the drawn core against 77 instances in its schematic, and the
-devices' evaluation takes most of a run: in a 0.7 us run of that deck, ngspice's
-matrix load took 89.7 s of 102.1 s of analysis.
+The residue gains need converged tolerances. The three gain decks of slow_hot gave,
+in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - A, D=+1
+     - B, D=-1
+     - A, D=0
+     - B, D=0
+     - A, D=-1
+     - B, D=+1
+   * - loose tolerances (CI)
+     - -0.0099
+     - -0.0900
+     - -0.0262
+     - -0.0563
+     - -0.0112
+     - -0.0797
+   * - default tolerances
+     - -0.0189
+     - -0.0686
+     - -0.0214
+     - -0.0878
+     - -0.0231
+     - -0.0671
+   * - ``reltol=1e-4``
+     - -0.0190
+     - -0.0649
+     - -0.0205
+     - -0.0893
+     - -0.0212
+     - -0.0636
+   * - gear, ``trtol=1``
+     - -0.0191
+     - -0.0649
+     - -0.0204
+     - -0.0897
+     - -0.0212
+     - -0.0641
+
+The default tolerances lie within 0.004 % of ``reltol=1e-4`` and gear within
+0.001 %, the loose ones up to 0.03 % away, so the residue decks run at the default
+tolerances at every corner, and gear is their first retry. The static decks of
+slow_hot at the default tolerances gave -0.0186, -0.0676, -0.0170, -0.0885, -0.0196
+and -0.0679 % in the same order. At typical the gain deck of set 0 stopped at vrefp
+at the default tolerances (3.42 us) and ran through with gear (735 s of CPU) and at
+``reltol=1e-4``. A deck that stops in both runs on with the loose tolerances, and its
+command log names the options each attempt ran with.
+The settling deck of slow_hot at the default tolerances gave 0.00333 % against
+0.00337 % with the loose ones (``signoff sim`` settling, working tree, extracted
+core), at 328 s of CPU against 279 s; it runs at the default tolerances as well.
+
+With the schematic core in place of the extracted one, the typical conversion of
+dc_code 500 took 114.9 CPU seconds against 190.4 s. Magic extracts every finger as a
+transistor of its own, 458 in the drawn core against 77 instances in its schematic,
+and the devices' evaluation takes most of a run: in a 0.7 us run of that deck,
+ngspice's matrix load took 89.7 s of 102.1 s of analysis. KLU in place of the
+default solver (with ``xmu=0.4``) ran the typical conversions 10 % faster but stopped two fast_cold
+conversions, the typical one of code 523 and the power deck, so it was not kept.
 
 rshunt stays in the decks. It gives a dc path to the nodes that only capacitors
 reach (the summing nodes while a pair holds, the plates of the CMFB), and without it

@@ -252,7 +252,7 @@ def test_retries_only_on_a_time_step_failure(tmp_path, monkeypatch):
 
 
 
-def test_a_deck_further_down_the_chain_retries_from_there(monkeypatch, tmp_path):
+def test_a_deck_further_down_the_chain_retries_round_it(monkeypatch, tmp_path):
     from oshcyc import bench, kit
     decks = []
 
@@ -263,5 +263,20 @@ def test_a_deck_further_down_the_chain_retries_from_there(monkeypatch, tmp_path)
     monkeypatch.setattr(kit, "ngspice", fake)
     with pytest.raises(RuntimeError):
         bench.run_ngspice(f"title\n{bench.RETRY_OPTIONS[0]}\n.end\n", tmp_path, "run")
-    assert len(decks) == 2
+    assert len(decks) == 3
     assert bench.RETRY_OPTIONS[0] + "\n" in decks[0] and bench.RETRY_OPTIONS[1] + "\n" in decks[1]
+    assert bench.TRAN_OPTIONS + "\n" in decks[2]
+
+
+def test_a_deck_with_its_own_options_runs_once(monkeypatch, tmp_path):
+    from oshcyc import bench, kit
+    decks = []
+
+    def fake(deck, folder, timeout=600):
+        decks.append(deck.read_text())
+        raise RuntimeError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small; time = 1e-06']")
+
+    monkeypatch.setattr(kit, "ngspice", fake)
+    with pytest.raises(RuntimeError):
+        bench.run_ngspice("title\n.option method=gear rshunt=1e12\n.end\n", tmp_path, "run")
+    assert len(decks) == 1

@@ -10,16 +10,16 @@ from oshcyc import kit
 
 HALF_PERIOD = 1 / 6e6 / 2
 
-# A deck runs first with the trapezoidal rule, its default trtol, xmu = 0.4 and absolute
+# A deck runs first with the trapezoidal rule, its default trtol and absolute
 # tolerances of 0.1 nA, 10 uV and 0.1 fC, which halve a conversion's CPU time (10 uV is
-# a hundredth of an LSB). xmu = 0.4 damps the rule: undamped, logic nodes rang from one
-# time point to the next, and three fast_cold conversions stopped on their time step
-# 0.3 ns into a clock edge, at the same instant whenever the deck ran; damped, they ran
-# through with the same codes (verification record). A run that stops on its time step
-# runs again at the default tolerances, and then with gear and trtol=1. rshunt gives the
+# a hundredth of an LSB). A run that stops on its time step runs again with the
+# chain's next options: the default tolerances, then gear and trtol=1, then from the
+# top, so a deck that starts further down still gets every link once. rshunt gives the
 # capacitor-only nodes a dc solution; the result does not depend on it (verification
-# record).
-TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13 xmu=0.4"
+# record). The damped rule (xmu = 0.4) ran through stops of the trapezoidal rule but
+# moved pair B's static gain error at slow_hot by 0.07 %, so no deck uses it (design
+# failures).
+TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 RETRY_OPTIONS = (".option rshunt=1e12", ".option rshunt=1e12 trtol=1 method=gear")
 FIRST_RISE = 5e-9
 
@@ -138,12 +138,16 @@ xbuf_track track track_l vdd_logic 0 sg13g2_buf_2"""
 
 def run_ngspice(deck_text, folder, name):
     """Run a deck and return its log and CPU seconds. A deck whose option line is one
-    of the chain's is run again with each later one while it stops on its time step."""
+    of the chain's is run again with each other one in turn, from the next, while it
+    stops on its time step."""
     folder = Path(folder)
     chain = (TRAN_OPTIONS,) + RETRY_OPTIONS
     lines = deck_text.splitlines()
-    start = next((index for index, options in enumerate(chain) if options in lines), len(chain) - 1)
-    attempts = [deck_text] + [deck_text.replace(chain[start] + "\n", options + "\n") for options in chain[start + 1:]]
+    found = [index for index, options in enumerate(chain) if options in lines]
+    start = found[0] if found else 0
+    # every other link once, from the next one round to the one before the start
+    order = [chain[(start + step) % len(chain)] for step in range(1, len(chain))] if found else []
+    attempts = [deck_text] + [deck_text.replace(chain[start] + "\n", options + "\n") for options in order]
     before = _children_cpu()
     for number, text in enumerate(attempts):
         try:
@@ -153,7 +157,7 @@ def run_ngspice(deck_text, folder, name):
             last = number == len(attempts) - 1
             if last or "timestep too small" not in str(error).lower():
                 raise
-            print(f"{name}: time step too small, run again with {chain[start + number + 1]}", file=sys.stderr)
+            print(f"{name}: time step too small, run again with {order[number]}", file=sys.stderr)
     return log, _children_cpu() - before
 
 

@@ -109,9 +109,11 @@ def probes():
     return [f"v({n})" for n in NODES["a"] + NODES["b"]] + ["v(a_top)", "v(b_top)"]
 
 
-# the long residue decks at fast_cold stopped on their time step with the loose
-# tolerances in every run made, so there they start at the default tolerances
-DEFAULT_TOLERANCE_CORNERS = ("fast_cold",)
+# The gains need the default tolerances: at slow_hot the loose ones moved a pair's gain
+# error by up to 0.03 %, against 0.004 % between the default reltol and reltol = 1e-4
+# (verification record, Integration). The decks at fast_cold also stopped on their
+# time step with the loose tolerances in every run made.
+DEFAULT_TOLERANCE_CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
 
 
 def deck(env, plan, schedule, name):
