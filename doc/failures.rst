@@ -296,3 +296,15 @@ CI over 30 minutes
    minutes held the fast_cold runs that had stopped late and started again with gear
    (10 minutes each). Fix: gear first at fast_cold, the start-up bench's two runs side
    by side, because start-up runs last, and start-up runs of 2.35 us instead of 2.5 us.
+   With the drawn core extracted in every run, CI took 3628 s (fresh clone of
+   91efb86): the extracted core's per-finger transistors, 458 against 77 instances
+   in its schematic, take about 40 % of every whole-circuit run's CPU time, and the
+   fault check ran the residue bench at every corner. With the capacitor-miscount
+   fault at the typical corner alone and the comparator deck's step at 1 ns, and
+   with the residue, settling and start-up decks moved to the default tolerances
+   that their figures need, CI took 2925 s (fresh clone of c7573f8). Every run but
+   one had ended 1908 s into the specification rows; the fast_cold conversion of
+   code 1015 stopped with the loose and the default tolerances and took 1212 s before
+   gear ran it through. Not fixed yet: gear ran that deck through at its first try
+   by hand, so gear as the first retry would skip the attempt at the default
+   tolerances, which stopped at 2.0 us of 2.1 us, but CI was not run with it.

@@ -176,7 +176,7 @@ CPU time of the sign-off benches
 --------------------------------
 
 The table was made by ``python3 -m oshcyc.cputable`` from the run folders of the CI
-run of ``.ci/run`` in a fresh clone of commit 91efb86 (2026-12-24), with the
+run of ``.ci/run`` in a fresh clone of commit c7573f8 (2026-12-24), with the
 extracted core. Command benches give ngspice's user and system time as cpu_s, which
 holds every attempt of a retried run and every deck of a bench that runs decks side
 by side. Plain decks give ngspice's elapsed time, and the loop and noise decks print
@@ -191,87 +191,87 @@ none.
      - From
    * - cmstart
      - fast_cold
-     - 230
+     - 224
      - cpu_s
    * - cmstart
      - slow_cold
-     - 235
+     - 212
      - cpu_s
    * - cmstart
      - slow_hot
-     - 246
+     - 262
      - cpu_s
    * - cmstart
      - typical
-     - 252
+     - 280
      - cpu_s
    * - comparator
      - typical_sample_1
-     - 27
+     - 22
      - elapsed
    * - comparator
      - typical_sample_10
-     - 23
+     - 30
      - elapsed
    * - comparator
      - typical_sample_11
-     - 28
+     - 27
      - elapsed
    * - comparator
      - typical_sample_12
-     - 25
+     - 27
      - elapsed
    * - comparator
      - typical_sample_13
-     - 28
+     - 30
      - elapsed
    * - comparator
      - typical_sample_14
-     - 24
+     - 25
      - elapsed
    * - comparator
      - typical_sample_15
-     - 26
+     - 27
      - elapsed
    * - comparator
      - typical_sample_16
-     - 28
+     - 27
      - elapsed
    * - comparator
      - typical_sample_17
-     - 31
+     - 25
      - elapsed
    * - comparator
      - typical_sample_18
-     - 33
+     - 25
      - elapsed
    * - comparator
      - typical_sample_19
-     - 31
-     - elapsed
-   * - comparator
-     - typical_sample_2
-     - 24
-     - elapsed
-   * - comparator
-     - typical_sample_20
-     - 27
-     - elapsed
-   * - comparator
-     - typical_sample_21
-     - 27
-     - elapsed
-   * - comparator
-     - typical_sample_22
      - 28
      - elapsed
    * - comparator
+     - typical_sample_2
+     - 25
+     - elapsed
+   * - comparator
+     - typical_sample_20
+     - 23
+     - elapsed
+   * - comparator
+     - typical_sample_21
+     - 29
+     - elapsed
+   * - comparator
+     - typical_sample_22
+     - 34
+     - elapsed
+   * - comparator
      - typical_sample_23
-     - 31
+     - 33
      - elapsed
    * - comparator
      - typical_sample_24
-     - 32
+     - 29
      - elapsed
    * - comparator
      - typical_sample_25
@@ -279,27 +279,27 @@ none.
      - elapsed
    * - comparator
      - typical_sample_26
-     - 28
+     - 30
      - elapsed
    * - comparator
      - typical_sample_27
-     - 32
+     - 25
      - elapsed
    * - comparator
      - typical_sample_28
-     - 28
-     - elapsed
-   * - comparator
-     - typical_sample_29
-     - 32
-     - elapsed
-   * - comparator
-     - typical_sample_3
      - 27
      - elapsed
    * - comparator
+     - typical_sample_29
+     - 27
+     - elapsed
+   * - comparator
+     - typical_sample_3
+     - 25
+     - elapsed
+   * - comparator
      - typical_sample_30
-     - 28
+     - 27
      - elapsed
    * - comparator
      - typical_sample_4
@@ -307,67 +307,67 @@ none.
      - elapsed
    * - comparator
      - typical_sample_5
-     - 27
+     - 30
      - elapsed
    * - comparator
      - typical_sample_6
-     - 26
+     - 31
      - elapsed
    * - comparator
      - typical_sample_7
-     - 27
-     - elapsed
-   * - comparator
-     - typical_sample_8
      - 28
      - elapsed
    * - comparator
+     - typical_sample_8
+     - 29
+     - elapsed
+   * - comparator
      - typical_sample_9
-     - 26
+     - 30
      - elapsed
    * - convert
      - fast_cold_dc_code_1015
-     - 1048
+     - 1105
      - cpu_s
    * - convert
      - fast_cold_dc_code_150
-     - 371
+     - 338
      - cpu_s
    * - convert
      - fast_cold_dc_code_383
-     - 207
+     - 177
      - cpu_s
    * - convert
      - fast_cold_dc_code_500
-     - 449
+     - 423
      - cpu_s
    * - convert
      - fast_cold_dc_code_523
-     - 226
+     - 197
      - cpu_s
    * - convert
      - fast_cold_dc_code_640
-     - 213
+     - 170
      - cpu_s
    * - convert
      - fast_cold_dc_code_8
-     - 203
+     - 187
      - cpu_s
    * - convert
      - fast_cold_dc_code_873
-     - 209
+     - 188
      - cpu_s
    * - convert
      - slow_cold_dc_code_1015
-     - 134
+     - 140
      - cpu_s
    * - convert
      - slow_cold_dc_code_150
-     - 141
+     - 155
      - cpu_s
    * - convert
      - slow_cold_dc_code_383
-     - 137
+     - 146
      - cpu_s
    * - convert
      - slow_cold_dc_code_500
@@ -375,83 +375,83 @@ none.
      - cpu_s
    * - convert
      - slow_cold_dc_code_523
-     - 132
+     - 135
      - cpu_s
    * - convert
      - slow_cold_dc_code_640
-     - 145
+     - 152
      - cpu_s
    * - convert
      - slow_cold_dc_code_8
-     - 131
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_873
-     - 137
-     - cpu_s
-   * - convert
-     - slow_hot_dc_code_1015
-     - 147
-     - cpu_s
-   * - convert
-     - slow_hot_dc_code_150
-     - 132
-     - cpu_s
-   * - convert
-     - slow_hot_dc_code_383
-     - 139
-     - cpu_s
-   * - convert
-     - slow_hot_dc_code_500
-     - 132
-     - cpu_s
-   * - convert
-     - slow_hot_dc_code_523
      - 148
      - cpu_s
    * - convert
+     - slow_cold_dc_code_873
+     - 149
+     - cpu_s
+   * - convert
+     - slow_hot_dc_code_1015
+     - 152
+     - cpu_s
+   * - convert
+     - slow_hot_dc_code_150
+     - 127
+     - cpu_s
+   * - convert
+     - slow_hot_dc_code_383
+     - 134
+     - cpu_s
+   * - convert
+     - slow_hot_dc_code_500
+     - 135
+     - cpu_s
+   * - convert
+     - slow_hot_dc_code_523
+     - 143
+     - cpu_s
+   * - convert
      - slow_hot_dc_code_640
-     - 142
+     - 143
      - cpu_s
    * - convert
      - slow_hot_dc_code_8
-     - 155
+     - 126
      - cpu_s
    * - convert
      - slow_hot_dc_code_873
-     - 147
+     - 144
      - cpu_s
    * - convert
      - typical_dc_code_1015
-     - 199
+     - 177
      - cpu_s
    * - convert
      - typical_dc_code_150
-     - 180
+     - 175
      - cpu_s
    * - convert
      - typical_dc_code_383
-     - 185
+     - 179
      - cpu_s
    * - convert
      - typical_dc_code_500
-     - 186
+     - 160
      - cpu_s
    * - convert
      - typical_dc_code_523
-     - 184
+     - 158
      - cpu_s
    * - convert
      - typical_dc_code_640
-     - 189
+     - 169
      - cpu_s
    * - convert
      - typical_dc_code_8
-     - 182
+     - 183
      - cpu_s
    * - convert
      - typical_dc_code_873
-     - 203
+     - 175
      - cpu_s
    * - loop
      - fast_cold
@@ -475,60 +475,62 @@ none.
      - none
    * - power
      - typical
-     - 180
+     - 173
      - cpu_s
    * - residue
      - fast_cold
-     - 1306
+     - 1278
      - cpu_s
    * - residue
      - slow_cold
-     - 976
+     - 1064
      - cpu_s
    * - residue
      - slow_hot
-     - 1629
+     - 1902
      - cpu_s
    * - residue
      - typical
-     - 887
+     - 1439
      - cpu_s
    * - settling
      - slow_hot
-     - 279
+     - 340
      - cpu_s
    * - startup
      - fast_cold
-     - 481
+     - 377
      - cpu_s
    * - startup
      - slow_cold
-     - 221
+     - 316
      - cpu_s
    * - startup
      - slow_hot
-     - 238
+     - 301
      - cpu_s
    * - startup
      - typical
-     - 366
+     - 350
      - cpu_s
 
-Sum over the runs with a time: 251 CPU minutes.
-
+Sum over the runs with a time: 263 CPU minutes.
 
 CI
 --
 
-That CI run took 3628 s of wall time on eight cores and exited 0. The specification rows of
-``signoff/oshcyc.toml`` took 2351 s, against the 30 minutes that CI aims at. The
-longest chains were the fast_cold conversion of code 1015, which stopped on its time
-step in both tolerance attempts and took 1049 CPU seconds in all, and the residue
-bench, whose decks run side by side and so load the eight cores with more than eight
-simulations at once. The planted faults then took 1183 s, most of it the residue bench again at every
-corner, where the fault's clipped-hold deck at fast_cold stopped once and ran again
-with gear. An earlier CI run of this issue failed because the residue run at fast_cold
-stopped in every attempt (see the design failures).
+That CI run took 2925 s of wall time on eight cores and exited 0, against the 30
+minutes that CI aims at. The specification rows of ``signoff/oshcyc.toml`` took
+2538 s and the planted faults 279 s, with the capacitor miscount at the typical
+corner alone (both faults took 1183 s in the CI run of 91efb86, the miscount at
+every corner). Every run but one had ended
+1908 s into the specification rows; the fast_cold conversion of code 1015 started at
+1326 s and took 1212 s, because it stopped on its time step with the loose and with
+the default tolerances before gear ran it through, as it had in the run of 91efb86.
+Against that run, the residue decks, now at the default tolerances that their gains
+need, took more (the residue runs 5683 CPU seconds against 4798 s), and the
+comparator deck half as much. An earlier CI run, before the residue decks were split, failed because the
+residue run at fast_cold stopped in every attempt (see the design failures).
 
 Phase generator and switches
 ----------------------------
@@ -777,8 +779,11 @@ come from the second conversion of each pair, whose previous conversion held the
 input and decisions, so they are static gains. Each set runs in its own deck, led in
 by a conversion with the previous set's decisions, and the three decks run side by
 side. At slow_hot the same decks run once more at a quarter of the clock rate (the
-``static_`` figures), and the row judges both. The figures below come from the
-extracted core in the CI run of ``.ci/run`` in a fresh clone of commit 91efb86 (2026-12-24).
+``static_`` figures), and the row judges both. Every residue deck runs at the
+default tolerances (see Integration). The figures below come from the extracted core
+in the CI run of ``.ci/run`` in a fresh clone of commit c7573f8 (2026-12-24), in
+which the typical deck of set 0 stopped at the default tolerances and ran through
+with gear.
 
 .. list-table::
    :header-rows: 1
@@ -789,122 +794,122 @@ extracted core in the CI run of ``.ci/run`` in a fresh clone of commit 91efb86 (
      - slow_cold
      - fast_cold
    * - gain_err_a_p1_pct
-     - -0.01024
-     - -0.009885
+     - -0.01796
+     - -0.01888
      - -0.01126
      - -0.02308
    * - gain_err_a_0_pct
      - -0.01876
-     - -0.02615
-     - -0.01142
+     - -0.02144
+     - -0.009171
      - -0.01825
    * - gain_err_a_m1_pct
-     - -0.04011
-     - -0.01122
-     - -0.006802
+     - -0.01917
+     - -0.02308
+     - -0.008426
      - -0.01646
    * - gain_err_b_p1_pct
-     - -0.05075
-     - -0.07971
-     - -0.04501
+     - -0.05272
+     - -0.06708
+     - -0.04228
      - -0.06794
    * - gain_err_b_0_pct
      - -0.06979
-     - -0.05626
-     - -0.06448
+     - -0.08783
+     - -0.0574
      - -0.06525
    * - gain_err_b_m1_pct
-     - -0.05355
-     - -0.09004
+     - -0.0508
+     - -0.06855
      - -0.04099
      - -0.03869
    * - static_gain_err_a_p1_pct
      - not run
-     - -0.03195
+     - -0.01863
      - not run
      - not run
    * - static_gain_err_a_0_pct
      - not run
-     - -0.0231
+     - -0.01705
      - not run
      - not run
    * - static_gain_err_a_m1_pct
      - not run
-     - -0.001116
+     - -0.01961
      - not run
      - not run
    * - static_gain_err_b_p1_pct
      - not run
-     - -0.07877
+     - -0.06786
      - not run
      - not run
    * - static_gain_err_b_0_pct
      - not run
-     - -0.0588
+     - -0.08847
      - not run
      - not run
    * - static_gain_err_b_m1_pct
      - not run
-     - -0.09144
+     - -0.06764
      - not run
      - not run
    * - offset_mv
      - -0.01308
-     - -0.01011
-     - -0.01464
+     - -0.01228
+     - -0.01507
      - -0.01675
    * - offset_b_mv
      - 0.0009937
-     - -0.002544
-     - 0.0005923
+     - 0.003496
+     - 0.001001
      - -0.02927
    * - memory_a_uv
-     - 250.1
-     - 306.3
+     - 270.8
+     - 263
      - 172.8
      - 250.8
    * - static_memory_a_uv
      - not run
-     - 337
+     - 261.7
      - not run
      - not run
    * - vcm_kick_mv
      - 6.036
-     - 5.398
-     - 5.367
+     - 5.528
+     - 5.697
      - 6.576
    * - vcm_err_zero_mv
      - 0.6632
-     - 0.9612
-     - 0.8087
+     - 0.9088
+     - 0.8384
      - 0.5077
    * - vcm_err_reference_mv
-     - 0.5723
-     - 0.1953
-     - 0.5898
+     - 0.1359
+     - 0.2476
+     - 0.4679
      - 0.1648
    * - clip_shift_mv
      - not run
      - not run
-     - 4.245
+     - 3.833
      - 4.482
    * - cpu_s
-     - 887.3
-     - 1629
-     - 975.7
-     - 1306
+     - 1439
+     - 1902
+     - 1064
+     - 1278
 
-Pair A's gain error stays within 0.04 % at every corner, near the 1/(A beta) of the
+Pair A's gain error stays within 0.024 % at every corner, near the 1/(A beta) of the
 op-amp (0.031 % at slow_hot with 77.8 dB and beta of 0.41). Pair B reads up to
--0.091 % (static, D = -1 at slow_hot), and as much at a quarter of the clock rate as at the full rate, so its excess
+-0.088 % (static, D = 0 at slow_hot), and as much at a quarter of the clock rate as at the full rate, so its excess
 over pair A is static and not settling. Its source is not found yet: a top-plate
 switch four times wider moved nothing at ss, 85 C, 1.08 V with bcs passives, where
 pair B misses the row (see Crossings). It is the least margin of the row.
 
 The first conversion of each pair differs from the second by the memory of the
-previous conversion. Pair A's first residue moves by 0.35 mV to 0.67 mV over the
+previous conversion. Pair A's first residue moves by 0.35 mV to 0.54 mV over the
 corners when its decision differs from the previous conversion's (memory_a_uv is the
-largest such shift referred to the input, 173 uV to 337 uV), while the sampled charge itself lies within 10 uV of the source (a
+largest such shift referred to the input, 173 uV to 271 uV), while the sampled charge itself lies within 10 uV of the source (a
 slow_hot run on the schematic, read from its waveforms). Read from conversions with
 different predecessors, as the bench first did, this shift showed up as gain errors
 of up to 0.3 % that changed with the decision.

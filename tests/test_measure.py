@@ -252,7 +252,9 @@ def test_retries_only_on_a_time_step_failure(tmp_path, monkeypatch):
 
 
 
-def test_a_deck_further_down_the_chain_retries_round_it(monkeypatch, tmp_path):
+def _decks_of_a_run_that_always_stops(monkeypatch, tmp_path, options):
+    """The deck texts that run_ngspice runs for a deck with these options, when every
+    attempt stops on its time step."""
     from oshcyc import bench, kit
     decks = []
 
@@ -262,21 +264,18 @@ def test_a_deck_further_down_the_chain_retries_round_it(monkeypatch, tmp_path):
 
     monkeypatch.setattr(kit, "ngspice", fake)
     with pytest.raises(RuntimeError):
-        bench.run_ngspice(f"title\n{bench.RETRY_OPTIONS[0]}\n.end\n", tmp_path, "run")
+        bench.run_ngspice(f"title\n{options}\n.end\n", tmp_path, "run")
+    return decks
+
+
+def test_a_deck_further_down_the_chain_retries_round_it(monkeypatch, tmp_path):
+    from oshcyc import bench
+    decks = _decks_of_a_run_that_always_stops(monkeypatch, tmp_path, bench.RETRY_OPTIONS[0])
     assert len(decks) == 3
     assert bench.RETRY_OPTIONS[0] + "\n" in decks[0] and bench.RETRY_OPTIONS[1] + "\n" in decks[1]
     assert bench.TRAN_OPTIONS + "\n" in decks[2]
 
 
 def test_a_deck_with_its_own_options_runs_once(monkeypatch, tmp_path):
-    from oshcyc import bench, kit
-    decks = []
-
-    def fake(deck, folder, timeout=600):
-        decks.append(deck.read_text())
-        raise RuntimeError("ngspice failed: ['doAnalyses: TRAN:  Timestep too small; time = 1e-06']")
-
-    monkeypatch.setattr(kit, "ngspice", fake)
-    with pytest.raises(RuntimeError):
-        bench.run_ngspice("title\n.option method=gear rshunt=1e12\n.end\n", tmp_path, "run")
+    decks = _decks_of_a_run_that_always_stops(monkeypatch, tmp_path, ".option method=gear rshunt=1e12")
     assert len(decks) == 1

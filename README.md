@@ -58,7 +58,7 @@ runs `make test` and then `signoff run` on every configuration in `signoff/`.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit
-91efb86 on 2026-12-24, in which `signoff/mdac_core.toml` ended `SIGNOFF PASS` and
+c7573f8 on 2026-12-24, in which `signoff/mdac_core.toml` ended `SIGNOFF PASS` and
 `signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of `signoff/oshcyc.toml`
 the MDAC core (op-amp and both capacitor pairs) is the netlist extracted from its
 drawn layout, and bias, mdac_switches, comparator and clock_phases are schematics.
@@ -68,8 +68,8 @@ The worst value over the row's corners is given with the corner that set it.
 |---|---|---|---|---|---|
 | conversion_typical (8 codes, whole circuit) | at most 2 LSB | 0 LSB at every code | typical | extracted core | met |
 | conversion (8 codes, 4 corners) | at most 2 LSB | 0 LSB at every code and corner | all | extracted core | met |
-| residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.091 % (pair B, D = -1, quarter-rate static run) | slow_hot | extracted core | met |
-| settling | at most 0.05 % | 0.0034 % | slow_hot, full-scale step at 80 ns | extracted core | met |
+| residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.088 % (pair B, D = 0, quarter-rate static run) | slow_hot | extracted core | met |
+| settling | at most 0.05 % | 0.0033 % | slow_hot, full-scale step at 80 ns | extracted core | met |
 | noise (estimate) | at most 150 uV | 137.4 uV | slow_hot | extracted core | met |
 | comparator_offset (30 samples) | within 30 mV | -12.6 mV to 15.1 mV over 30 samples (sigma 7.25 mV) | typical | comparator schematic | met |
 | power | at most 1.2 mW | 1.065 mW | typical | extracted core | met |
@@ -86,8 +86,11 @@ The op-amp's DC gain is 77.8 dB to 83.3 dB and its gain-bandwidth 59 MHz to 93 M
 over the corners (loop bench, extracted core). The output common-mode error at h15
 is 11.0 mV at slow_cold against the design target of 10 mV, with every code right.
 The three planted faults of the core are caught: a Cs unit wired to Cf's node by
-LVS, a miscounted Cs unit by residue_gain and a halved Cc by cm_stability. The
+LVS, a miscounted Cs unit by residue_gain at the typical corner (-14.5 %) and a
+halved Cc by cm_stability. The
 crossings of the specification's ranges and the fixed-seed mismatch runs (`make
 crossings`, `make mismatch`) are in `doc/verification.rst`, with their misses.
 `signoff/pending` holds every open row, miss and part not built yet, with its
-reason, and `doc/failures.rst` the design failures met so far. CI took 3628 s (60 minutes) on eight cores, over the 30 minutes it aims at.
+reason, and `doc/failures.rst` the design failures met so far. CI took 2925 s (49 minutes) on eight cores, over the 30 minutes it aims at; the
+residue, settling and start-up decks run at the default tolerances, which their
+figures need (`doc/verification.rst`, Integration).
