@@ -356,8 +356,10 @@ the op-amp change below).
    * - C8
      - A conversion took 93 s to 334 s of CPU and the extracted core adds to it.
      - moderate
-     - The trapezoidal rule with its default trtol and looser absolute tolerances,
-       retried at the default tolerances and then with gear.
+     - The trapezoidal rule with its default trtol and looser absolute tolerances
+       for the conversion and power decks, the default tolerances for the residue,
+       settling and start-up decks, whose figures need them; a run that stops runs
+       again with each other option set once, gear among them.
      - The same deck before and after, side by side (verification record); CI wall
        time.
 

@@ -165,7 +165,8 @@ and netlist with only the ``.option`` line changed.
      - 73.7
 
 The looser tolerances and the trapezoidal rule at its default trtol take 49 % of the
-first cut's time, and the decks keep them. The circuit itself costs no more: the
+first cut's time, and the conversion and power decks keep them; the residue, settling
+and start-up decks run at the default tolerances (see Integration). The circuit itself costs no more: the
 redesigned deck with the old options took 146.0 s. KLU was not kept: the kit's
 ngspice set-up notes that it does not yet work for every simulation, and it gained
 less than the tolerances. On the extracted core a
