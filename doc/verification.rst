@@ -19,7 +19,9 @@ took 215.9 CPU seconds (3.6 minutes) with the same code and the same CM error to
 0.01 mV. A ``.tran 5n`` run gained only 4 % more (207 s), so 2 ns was kept. The
 default trtol of 7 would save another 15 % at typical (184 s against 216 s), but the
 phase generator's bench showed false glitches from trapezoidal ringing with it, so
-every whole-circuit bench keeps ``trtol=1``. The saved nodes are the three that the
+every whole-circuit bench then kept ``trtol=1``; the whole-circuit decks now start at
+the default trtol and only gear keeps ``trtol=1`` (see Integration), while the phase
+bench keeps it. The saved nodes are the three that the
 measurement reads, the d_cosim bridges are one per logic port, and the phase
 generator has 330 transistors of its own (a first cut from kit cells had about 630
 and took 489 s for the phase bench alone).
