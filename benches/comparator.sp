@@ -44,8 +44,7 @@ cwire_inn inn 0 5f
 .csparam reference = {vref}
 
 * bounded binary search, nine decisions over a 128 mV window resolve 0.25 mV
-* tran's 1 ns step leaves the steps around each decision to the truncation error; a
-* 100 ps step gave the same threshold in all 30 samples at twice the CPU time
+* a 1 ns step leaves the steps to the truncation error: the same thresholds as 100 ps
 .control
 save v(q) v(qb)
 let ideal = reference/4

@@ -10,25 +10,15 @@ from oshcyc import kit
 
 HALF_PERIOD = 1 / 6e6 / 2
 
-# A deck runs first with the trapezoidal rule, its default trtol and absolute
-# tolerances of 0.1 nA, 10 uV and 0.1 fC, which halve a conversion's CPU time (10 uV is
-# a hundredth of an LSB). A run that stops on its time step runs again with the
-# chain's next options: the default tolerances, then gear and trtol=1, then from the
-# top, so a deck that starts further down still gets every link once. rshunt gives the
-# capacitor-only nodes a dc solution; the result does not depend on it (verification
-# record). The damped rule (xmu = 0.4) ran through stops of the trapezoidal rule but
-# moved pair B's static gain error at slow_hot by 0.07 %, so no deck uses it (design
-# failures).
+# conversions run with loose absolute tolerances (0.1 na, 10 uv, 0.1 fc), which halve
+# their cpu time; the residue, settling and start-up figures need the default ones.
+# a run that stops on its time step runs again once with each other option set.
+# rshunt gives capacitor-only nodes a dc solution (verification record, integration)
 TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
-RETRY_OPTIONS = (".option rshunt=1e12", ".option rshunt=1e12 trtol=1 method=gear")
+DEFAULT_OPTIONS = ".option rshunt=1e12"
+GEAR_OPTIONS = ".option rshunt=1e12 trtol=1 method=gear"
+RETRY_OPTIONS = (DEFAULT_OPTIONS, GEAR_OPTIONS)
 FIRST_RISE = 5e-9
-
-
-def first_options(corner, robust_corners):
-    """The options a bench's decks start with: the chain's second link at the corners
-    where its decks stopped on their time step with TRAN_OPTIONS in every run made."""
-    return RETRY_OPTIONS[0] if corner in robust_corners else TRAN_OPTIONS
-
 VVP = kit.ROOT / "build" / "rtl" / "adc_control.vvp"
 
 

@@ -109,13 +109,6 @@ def probes():
     return [f"v({n})" for n in NODES["a"] + NODES["b"]] + ["v(a_top)", "v(b_top)"]
 
 
-# The gains need the default tolerances: at slow_hot the loose ones moved a pair's gain
-# error by up to 0.03 %, against 0.004 % between the default reltol and reltol = 1e-4
-# (verification record, Integration). The decks at fast_cold also stopped on their
-# time step with the loose tolerances in every run made.
-DEFAULT_TOLERANCE_CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
-
-
 def deck(env, plan, schedule, name):
     vdd, vref = float(env["vdd"]), float(env["vref"])
     saves = " ".join(probes() + ["v(vcm)", "v(vinp)", "v(vinn)"])
@@ -129,7 +122,7 @@ def deck(env, plan, schedule, name):
 vdd_logic vdd_logic 0 {vdd}
 {sequence.sources(plan, schedule, vdd)}
 
-{bench.first_options(env['corner'], DEFAULT_TOLERANCE_CORNERS)}
+{bench.DEFAULT_OPTIONS}
 .save {saves}
 .tran 1n {schedule.end() + 5e-9}
 .control

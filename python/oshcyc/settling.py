@@ -35,8 +35,6 @@ def schedule_for(plan, stretched):
     return bench.Schedule(lengths)
 
 
-# The settling errors, like the residue gains, are read at the 0.001 % level, so the
-# deck runs at the default tolerances (verification record, Integration).
 def deck(env, plan, schedule, name):
     vdd, vref = float(env["vdd"]), float(env["vref"])
     saves = " ".join(residue.probes() + ["v(a_sum)", "v(outp)", "v(outn)"])
@@ -50,7 +48,7 @@ def deck(env, plan, schedule, name):
 vdd_logic vdd_logic 0 {vdd}
 {sequence.sources(plan, schedule, vdd)}
 
-{bench.RETRY_OPTIONS[0]}
+{bench.DEFAULT_OPTIONS}
 .save {saves}
 .tran 1n {schedule.end() + 5e-9}
 .control

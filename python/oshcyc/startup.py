@@ -11,10 +11,6 @@ from oshcyc import bench, measure
 STOP = 2.35e-6
 RAMP = 200e-9
 BAND = 0.02
-# With the loose tolerances, damped or not, start-up decks stopped on their time step at
-# vrefp or iref at three of the four corners; at the default tolerances all eight ran
-# through (verification record), so they start there at every corner.
-DEFAULT_TOLERANCE_CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
 
 
 def deck(env, ramp):
@@ -46,7 +42,7 @@ xadc vinp vinn vrefp vrefn iref vcm clk track dec_up dec_dn vdd 0 adc
 cdec_up dec_up 0 10f
 cdec_dn dec_dn 0 10f
 
-{bench.first_options(env['corner'], DEFAULT_TOLERANCE_CORNERS)}
+{bench.DEFAULT_OPTIONS}
 .save v(xadc.outp) v(xadc.outn) v(vcm)
 .tran 2n {STOP} {options}
 .control
