@@ -250,6 +250,12 @@ Looser tolerances stopped on the reference nodes
    now goes round from any link, so a deck that starts further down still gets every
    option once (see Integration in the verification record).
 
+Decision-path test stopped with the damped rule
+   With ``xmu=0.4`` in the first options, the decision-path test's deck (schematic)
+   stopped at vrefp at slow_cold, and the test failed, because it ran ngspice once
+   with no retry. Fix: the test runs its deck through the bench's retry chain, as the
+   whole-circuit benches do; the damped rule itself was then dropped.
+
 Residue gains that followed the tolerances
    At slow_hot the loose tolerances (``abstol=1e-10 vntol=1e-5 chgtol=1e-13``) gave
    pair B's gain error with D = -1 as -0.090 % and with D = 0 as -0.056 %; the same
@@ -263,7 +269,8 @@ Residue gains that followed the tolerances
 Stops at the reference pin not found
    The start-up decks at fast_cold and two of the four residue decks at fast_cold
    stopped at vrefp (trouble with node vrefp, a time step too small) with and without
-   ``xmu=0.4``, and with gear. In scratch copies of the start-up deck at fast_cold, an
+   ``xmu=0.4``, and with gear. In scratch copies of the start-up deck at fast_cold
+   (the first-attempt deck of the CI run of 91efb86, extracted core), an
    ideal capacitor in place of the vrefp decoupling MIM, an ideal resistor in place
    of the ladder's top resistor, or the four reference switches left out each let it
    run through; in the residue deck at fast_cold the ideal top resistor did not. A

@@ -118,7 +118,20 @@ With the schematic core in place of the extracted one, the typical conversion of
 dc_code 500 took 114.9 CPU seconds against 190.4 s. Magic extracts every finger as a
 transistor of its own, 458 in the drawn core against 77 instances in its schematic,
 and the devices' evaluation takes most of a run: in a 0.7 us run of that deck,
-ngspice's matrix load took 89.7 s of 102.1 s of analysis. KLU in place of the
+ngspice's matrix load took 89.7 s of 102.1 s of analysis.
+
+Two more ways to save time were tried on the same decks and not kept. ``gminsteps=0``
+(straight to source stepping) halved the operating points' time over 64 decks
+(745 s against 1465 s of CPU, ``.op`` alone) but failed the operating point of the
+slow_cold conversion of code 873. The cmstart decks at the loose tolerances in place
+of gear (``signoff sim`` cmstart at the four corners, working tree, extracted core)
+took 200 s to 217 s of CPU against 230 s to 252 s in CI, and their settling times
+moved by up to 0.3 us, so they keep gear.
+
+The comparator deck's ``tran`` step went from 100 ps to 1 ns: ``signoff sim``
+comparator at typical (30 samples, comparator and bias schematics, working tree)
+gave the same threshold in every sample as the CI run of 91efb86, in 418 s of
+ngspice time against 840 s. KLU in place of the
 default solver (with ``xmu=0.4``) ran the typical conversions 10 % faster but stopped two fast_cold
 conversions, the typical one of code 523 and the power deck, so it was not kept.
 
