@@ -125,8 +125,9 @@ Two more ways to save time were tried on the same decks and not kept. ``gminstep
 (745 s against 1465 s of CPU, ``.op`` alone) but failed the operating point of the
 slow_cold conversion of code 873. The cmstart decks at the loose tolerances in place
 of gear (``signoff sim`` cmstart at the four corners, working tree, extracted core)
-took 200 s to 217 s of CPU against 230 s to 252 s in CI, and their settling times
-moved by up to 0.3 us, so they keep gear.
+took 200 s to 217 s of CPU against 230 s to 252 s in the CI run of 91efb86, and one
+settling time moved by a half-period (slow_hot, control node high: 1.5 us against
+1.667 us); for a gain of about 12 % they keep gear.
 
 The comparator deck's ``tran`` step went from 100 ps to 1 ns: ``signoff sim``
 comparator at typical (30 samples, comparator and bias schematics, working tree)
