@@ -10,10 +10,10 @@ from oshcyc import kit
 
 HALF_PERIOD = 1 / 6e6 / 2
 
-# conversions run with loose absolute tolerances (0.1 na, 10 uv, 0.1 fc), which halve
-# their cpu time; the residue, settling and start-up figures need the default ones.
+# conversions run with loose absolute tolerances (0.1 nA, 10 uV, 0.1 fC), which halve
+# their CPU time; the residue, settling and start-up figures need the default ones.
 # a run that stops on its time step runs again once with each other option set.
-# rshunt gives capacitor-only nodes a dc solution (verification record, integration)
+# rshunt gives capacitor-only nodes a dc solution (verification record, Integration)
 TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 DEFAULT_OPTIONS = ".option rshunt=1e12"
 GEAR_OPTIONS = ".option rshunt=1e12 trtol=1 method=gear"
@@ -133,10 +133,9 @@ def run_ngspice(deck_text, folder, name):
     folder = Path(folder)
     chain = (TRAN_OPTIONS,) + RETRY_OPTIONS
     lines = deck_text.splitlines()
-    found = [index for index, options in enumerate(chain) if options in lines]
-    start = found[0] if found else 0
-    # every other link once, from the next one round to the one before the start
-    order = [chain[(start + step) % len(chain)] for step in range(1, len(chain))] if found else []
+    start = next((index for index, options in enumerate(chain) if options in lines), None)
+    # every other option set once, from the next one round the chain
+    order = [] if start is None else [chain[(start + step) % len(chain)] for step in range(1, len(chain))]
     attempts = [deck_text] + [deck_text.replace(chain[start] + "\n", options + "\n") for options in order]
     before = _children_cpu()
     for number, text in enumerate(attempts):
