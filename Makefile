@@ -9,6 +9,8 @@ export PYTHONPATH := $(CURDIR)/python
 
 rtl_vvp := build/rtl/adc_control.vvp
 layout_gds := build/layout/mdac_core.gds
+magic_netlist := build/magic/mdac_core.spice
+core_netlist := build/folded/mdac_core.spice
 
 crossings_config := signoff/crossings/oshcyc_crossings.toml
 CROSSINGS ?= slow_cold_high,fast_hot_low,slow_bcs_passives,fast_wcs_passives
@@ -18,7 +20,7 @@ MISMATCH_BENCHES ?= residue convert
 MISMATCH_JOBS ?= 2
 MISMATCH_CODES ?= 8,150,383,500,523,640,873,1015
 
-.PHONY: all deps rtl layout picture convert test signoff tables crossings mismatch records clean
+.PHONY: all deps rtl layout extracted picture convert test signoff tables crossings mismatch records clean
 
 all: rtl
 
@@ -46,6 +48,16 @@ build/layout/devices.done: build/layout/devices.txt layout/devices.py
 $(layout_gds): build/layout/devices.done layout/mdac_core.py
 	$(PYTHON) layout/mdac_core.py
 
+# the netlist that the sign-off simulates: Magic's extraction of the drawn core, which
+# signoff matches against the schematic, with its parallel fingers folded
+extracted: layout $(core_netlist)
+
+$(magic_netlist): $(layout_gds) spice/mdac_core.sp spice/opamp.sp spice/capacitor_array.sp
+	$(SIGNOFF) extract signoff/mdac_core.toml mdac_core -D core_netlist= --to $(dir $@) --out build/signoff/magic
+
+$(core_netlist): $(magic_netlist) python/oshcyc/fold.py
+	$(PYTHON) -m oshcyc.fold $< $@
+
 # the committed picture of the drawn cell
 picture: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd gds=$(layout_gds) \
@@ -57,7 +69,7 @@ convert: deps rtl
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl extracted
 	$(SIGNOFF) run signoff/oshcyc.toml
 
 tables:
@@ -73,7 +85,7 @@ judged = run() { out=$$1; shift; \
 # of the crossings configuration, which CI never reads. cmstart runs two decks at once
 # itself, so it runs alone to keep two simulations at a time. The loop and noise benches
 # run once more on the schematic, whose device names the saturation check can report.
-crossings: deps rtl layout
+crossings: deps rtl extracted
 	mkdir -p build/crossings
 	status=0; $(judged); \
 	run crossings/blocks $(crossings_config) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2; \
@@ -84,7 +96,7 @@ crossings: deps rtl layout
 # Not part of CI. Fixed-seed mismatch at typical, SAMPLES seeds and the run without
 # mismatch: residue gains and input-referred offset, and the eight conversions. signoff
 # sim leaves a row's at values out of its mismatch samples, so convert names its codes.
-mismatch: deps rtl layout
+mismatch: deps rtl extracted
 	mkdir -p build/mismatch
 	status=0; $(judged); \
 	for bench in $(MISMATCH_BENCHES); do \
