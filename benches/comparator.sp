@@ -44,7 +44,7 @@ cwire_inn inn 0 5f
 .csparam reference = {vref}
 
 * bounded binary search, nine decisions over a 128 mV window resolve 0.25 mV
-* a 1 ns step leaves the steps to the truncation error: the same thresholds as 100 ps
+* the 5 ns kept would cap the time step at 0.1 ns, so 0.5 ns is set as the largest
 .control
 save v(q) v(qb)
 let ideal = reference/4
@@ -59,7 +59,7 @@ repeat 9
   set trial = $&trial
   alter vsigp dc = $&vp
   alter vsign dc = $&vn
-  tran 1n 89n 84n
+  tran 1n 89n 84n 0.5n
   let last = length(v(q)) - 1
   let qv = v(q)[last]
   let qbv = v(qb)[last]

@@ -132,7 +132,9 @@ lsense sense vctrl 1g
 esample sample 0 vol='(v(outp) + v(b_cs_p))/2 - v(b_tp_p) - (v(outn) + v(b_cs_n))/2 + v(b_tp_n)'
 
 * klu gives wrong .noise results on this machine
-.option method=gear reltol=1e-4 sparse
+* without rshunt the operating point of the capacitance run, sum switches open,
+* failed at slow_hot on the extracted core; the noise moved by 0.00003 % with it
+.option method=gear reltol=1e-4 sparse rshunt=1e12
 
 .control
 set numdgt=15

@@ -296,6 +296,13 @@ Time step too small at fast_cold
    other integration method, and at fast_cold gear goes first. Gear costs about 30 %
    more CPU time.
 
+Noise bench stopped at slow_hot
+   With the core's fingers folded, the noise deck's last operating point, taken with
+   both sum switches open for the summing-node capacitance, failed at slow_hot in the
+   CI run of 277bdb2, so the noise row had no value there. The deck had no rshunt, and
+   the earlier noise and operating points had converged. Fix: ``rshunt=1e12`` in the
+   deck's options, which left the noise the same to 0.00003 %.
+
 CI over 30 minutes
    With the trapezoidal rule first at every corner, CI took 1871 s, then 1919 s with
    the tests, the start-up runs and the residue runs side by side, which oversubscribed

@@ -7,7 +7,10 @@ script that places device cells written from the kit's SG13_dev PCells by
 layout`` builds both into ``build/layout/``, and no GDS is committed. The cell
 ``mdac_core`` holds both capacitor pairs and, below them, the op-amp. It is judged in
 ``signoff/mdac_core.toml`` against its schematic with the children ``opamp`` and
-``capacitor_array``, and ``signoff/oshcyc.toml`` simulates it as extracted.
+``capacitor_array``, and ``signoff/oshcyc.toml`` simulates it as extracted. The
+netlist simulated is Magic's, written by ``make extracted`` with each set of identical
+parallel fingers folded into one instance with ``m`` (see Integration in the
+verification record).
 
 .. image:: mdac_core.png
    :width: 180

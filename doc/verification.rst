@@ -120,6 +120,70 @@ transistor of its own, 458 in the drawn core against 77 instances in its schemat
 and the devices' evaluation takes most of a run: in a 0.7 us run of that deck,
 ngspice's matrix load took 89.7 s of 102.1 s of analysis.
 
+The benches therefore simulate the extracted core with its parallel fingers folded.
+``make extracted`` writes Magic's netlist with ``signoff extract`` (matched against
+the schematic), and ``python/oshcyc/fold.py`` turns every set of fingers with the
+same four nets, model, sizes and diffusion areas into one instance with ``m``, which
+the kit's subcircuit passes to the PSP model's ``mult``. Devices with every terminal
+on one net (30 dummy MIM units, two dummy fingers of the input pair) are left out, and
+the wiring capacitors and resistors pass unchanged. The core then holds 84
+transistors. Every configuration signs off on this netlist, and signoff's lvs check
+matches it against the schematic (77 devices and 28 ports) besides the layout itself.
+
+The first-attempt decks of the CI run of c7573f8 were run by ngspice by hand with
+Magic's netlist and with the folded one, only the include line changed. The typical
+conversion of dc_code 500 took 172.3 s against 107.6 s of CPU (run side by side), with
+the same decisions and code (the d_cosim trace equal apart from its date). The
+residue gains, in %, moved by no more than the tolerances move them (see above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decks, netlist
+     - A, D=+1
+     - B, D=-1
+     - A, D=0
+     - B, D=0
+     - A, D=-1
+     - B, D=+1
+   * - slow_hot static, Magic's (CI)
+     - -0.0186
+     - -0.0676
+     - -0.0170
+     - -0.0885
+     - -0.0196
+     - -0.0679
+   * - slow_hot static, folded
+     - -0.0203
+     - -0.0682
+     - -0.0184
+     - -0.0896
+     - -0.0202
+     - -0.0679
+   * - typical gain, Magic's (CI)
+     - -0.0180
+     - -0.0508
+     - -0.0188
+     - -0.0698
+     - -0.0192
+     - -0.0527
+   * - typical gain, folded
+     - -0.0176
+     - -0.0546
+     - -0.0176
+     - -0.0703
+     - -0.0170
+     - -0.0545
+
+The folded static decks of slow_hot took 228 s to 231 s of CPU each, and the typical
+gain decks 159 s to 164 s, six running at once. In CI the typical gain deck of set 0
+had stopped at vrefp with Magic's netlist; folded it ran through at its first try.
+``signoff sim`` convert at fast_cold (eight codes side by side, on the tree committed
+as 277bdb2) gave every code right in 6.1 minutes of wall time, at 124 s to 128 s of
+CPU for the three runs that did not stop and 233 s to 361 s for the five that stopped once
+or twice before a retry ran them through, against 1212 s for code 1015 alone in the CI
+run of c7573f8.
+
 Two more ways to save time were tried on the same decks and not kept. ``gminsteps=0``
 (straight to source stepping) halved the operating points' time over 64 decks
 (745 s against 1465 s of CPU, ``.op`` alone) but failed the operating point of the
@@ -132,7 +196,14 @@ settling time moved by a half-period (slow_hot, control node high: 1.5 us agains
 The comparator deck's ``tran`` step went from 100 ps to 1 ns: ``signoff sim``
 comparator at typical (30 samples, comparator and bias schematics, working tree)
 gave the same threshold in every sample as the CI run of 91efb86, in 418 s of
-ngspice time against 840 s. KLU in place of the
+ngspice time against 840 s. Both still stepped at 0.1 ns at most, because ngspice
+caps the step at a fiftieth of the time kept (84 ns to 89 ns) unless the largest
+step is given. With 0.5 ns as the largest step, ``signoff sim`` comparator at
+typical (working tree after 277bdb2, six samples at a time) gave the same threshold
+as the CI run of 277bdb2 in 28 samples, and one bisection step (0.25 mV) lower in
+samples 6 and 15, with the same 3-sigma offset of 22.13 mV, in 243 s of ngspice time
+against 1053 s. On sample 7 alone the largest step of 1 ns took 8.6 s and 0.5 ns
+5.9 s, against 19.2 s. KLU in place of the
 default solver (with ``xmu=0.4``) ran the typical conversions 10 % faster but stopped two fast_cold
 conversions, the typical one of code 523 and the power deck, so it was not kept.
 
@@ -143,6 +214,14 @@ the operating point failed at slow_cold for three of the eight conversions
 depend on it: with the CMFB that steers the whole source current, the eight
 conversions reach the normal state and the right codes at every corner with and
 without rshunt (see Conversion over the corners below).
+
+The noise deck keeps rshunt too. In the CI run of 277bdb2 its operating point for
+the summing-node capacitance, with both sum switches open, failed at slow_hot on
+the folded core after gmin and source stepping. Rerun by hand with rshunt, the run
+went through and the output noise moved from 153.6586 uV to 153.6585 uV (the same
+deck without rshunt, whose noise analysis came before the failing point). Resistors
+of 1 Tohm from pair A's top plates to vcmi did not help, nor did a dc sweep of the
+sum switch's drive before that operating point.
 
 CPU time of one conversion
 --------------------------
