@@ -319,6 +319,9 @@ CI over 30 minutes
    that their figures need, CI took 2925 s (fresh clone of c7573f8). Every run but
    one had ended 1908 s into the specification rows; the fast_cold conversion of
    code 1015 stopped with the loose and the default tolerances and took 1212 s before
-   gear ran it through. Not fixed yet: gear ran that deck through at its first try
-   by hand, so gear as the first retry would skip the attempt at the default
-   tolerances, which stopped at 2.0 us of 2.1 us, but CI was not run with it.
+   gear ran it through. Fix: the extracted core is simulated with its identical
+   parallel fingers folded into one instance with m (84 transistors), the
+   comparator deck's largest step is 0.5 ns in place of the 0.1 ns that ngspice had
+   chosen, and the tests run beside the drawn core's sign-off. CI then took 1765 s
+   (fresh clone of 75f39c6). The stops at vrefp at fast_cold remain and still cost
+   about 1250 s of CPU time a run.

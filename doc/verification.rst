@@ -615,7 +615,20 @@ Sum over the runs with a time: 263 CPU minutes.
 CI
 --
 
-That CI run took 2925 s of wall time on eight cores and exited 0, against the 30
+The CI run of ``.ci/run`` in a fresh clone of commit 75f39c6 (2026-12-24, empty
+HOME, extracted core with its fingers folded) took 1765 s of wall time on eight
+cores and exited 0. ``signoff/mdac_core.toml`` ended ``SIGNOFF PASS`` and
+``signoff/oshcyc.toml`` ended ``SIGNOFF OPEN`` with only the model, logic and flow rows
+open. Its specification rows took 1514 s and the planted faults 195 s, and the tests
+ran beside the drawn core's sign-off. In the CI run of 277bdb2 (folded core, before
+the noise and comparator decks changed) the specification rows had taken 1535 s of
+wall time for 12,275 s of ngspice time, so the eight cores were kept busy: the
+conversions took 5153 s (the fast_cold ones 2498 s, of which about 1250 s went
+into attempts that stopped at vrefp), the residue runs 4251 s, the comparator
+1053 s, start-up 944 s and cmstart 473 s. The table above is from the earlier run
+of c7573f8 with Magic's netlist.
+
+The CI run of c7573f8 took 2925 s of wall time on eight cores and exited 0, against the 30
 minutes that CI aims at. The specification rows of ``signoff/oshcyc.toml`` took
 2538 s and the planted faults 279 s, with the capacitor miscount at the typical
 corner alone (both faults took 1183 s in the CI run of 91efb86, the miscount at

@@ -60,10 +60,10 @@ configuration in `signoff/`.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit
-c7573f8 on 2026-12-24, in which `signoff/mdac_core.toml` ended `SIGNOFF PASS` and
+75f39c6 on 2026-12-24, in which `signoff/mdac_core.toml` ended `SIGNOFF PASS` and
 `signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of `signoff/oshcyc.toml`
 the MDAC core (op-amp and both capacitor pairs) is the netlist extracted from its
-drawn layout, and bias, mdac_switches, comparator and clock_phases are schematics.
+drawn layout, with its parallel fingers folded (`make extracted`), and bias, mdac_switches, comparator and clock_phases are schematics.
 The worst value over the row's corners is given with the corner that set it.
 
 | Row | Limit | Figure | Where | Netlist | Status |
@@ -71,14 +71,14 @@ The worst value over the row's corners is given with the corner that set it.
 | conversion_typical (8 codes, whole circuit) | at most 2 LSB | 0 LSB at every code | typical | extracted core | met |
 | conversion (8 codes, 4 corners) | at most 2 LSB | 0 LSB at every code and corner | all | extracted core | met |
 | residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.088 % (pair B, D = 0, quarter-rate static run) | slow_hot | extracted core | met |
-| settling | at most 0.05 % | 0.0033 % | slow_hot, full-scale step at 80 ns | extracted core | met |
+| settling | at most 0.05 % | 0.0038 % | slow_hot, full-scale step at 80 ns | extracted core | met |
 | noise (estimate) | at most 150 uV | 137.4 uV | slow_hot | extracted core | met |
-| comparator_offset (30 samples) | within 30 mV | -12.6 mV to 15.1 mV over 30 samples (sigma 7.25 mV) | typical | comparator schematic | met |
-| power | at most 1.2 mW | 1.065 mW | typical | extracted core | met |
+| comparator_offset (30 samples) | within 30 mV | -12.6 mV to 15.1 mV over 30 samples (sigma 7.27 mV) | typical | comparator schematic | met |
+| power | at most 1.2 mW | 1.031 mW | typical | extracted core | met |
 | stability | at least 60 deg | 89.4 deg | fast_cold | extracted core | met |
 | cm_stability | at least 45 deg | 56.6 deg | fast_cold | extracted core | met |
 | startup | at most 2 us | 1.167 us | typical, slow_hot, fast_cold | extracted core | met |
-| cm_recovery (own row: forced states) | at most 2 us | 1.667 us | slow_hot | extracted core | met |
+| cm_recovery (own row: forced states) | at most 2 us | 1.583 us | typical | extracted core | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | | open |
 | mdac_core: DRC, LVS, extraction | | clean; 77 devices and 28 ports match; 1,395 fF | | drawn core | met |
 | mdac_core: stability of the core alone | at least 60 deg | 89.4 deg | fast_cold | extracted core | met |
@@ -86,7 +86,7 @@ The worst value over the row's corners is given with the corner that set it.
 
 The op-amp's DC gain is 77.8 dB to 83.3 dB and its gain-bandwidth 59 MHz to 93 MHz
 over the corners (loop bench, extracted core). The output common-mode error at h15
-is 11.0 mV at slow_cold against the design target of 10 mV, with every code right.
+is 11.3 mV at slow_cold against the design target of 10 mV, with every code right.
 The three planted faults of the core are caught: a Cs unit wired to Cf's node by
 LVS, a miscounted Cs unit by residue_gain at the typical corner (-14.5 %) and a
 halved Cc by cm_stability. The
