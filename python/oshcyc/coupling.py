@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from oshcyc.fold import joined
 from oshcyc.measure import MeasureError
 
 CELL = "mdac_core"
@@ -32,15 +33,8 @@ def read(path, cell=CELL):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     ports, capacitors, devices = None, {}, []
-    for line in lines:
+    for line in joined(path.read_text()):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue

@@ -51,7 +51,7 @@ configuration in `signoff/`.
 | `spice/` | one block a file: bias, opamp, capacitor_array, mdac_switches, comparator, clock_phases, and the levels mdac_core, mdac and adc |
 | `rtl/` | adc_control.sv, the conversion control |
 | `benches/` | plain ngspice decks of the loop, noise, comparator and phase-generator benches |
-| `python/oshcyc/` | the command benches (convert, power, residue, settling, startup), the measurements, the gm/ID tables and their generator |
+| `python/oshcyc/` | the command benches (convert, power, residue, settling, startup), the measurements, the finger fold of the extracted core, the gm/ID tables and their generator |
 | `layout/` | the gdstk script of the MDAC core, the KLayout scripts of its device cells and its picture |
 | `signoff/` | the sign-off configurations (the converter, and the drawn MDAC core), the locked limits and the pending list |
 | `doc/` | design review, timing, verification record and design failures |
