@@ -41,8 +41,12 @@ build/layout/devices.txt: layout/mdac_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/mdac_core.py --devices > $@
 
+# the kit's PCell library writes its preprocessed modules to the temporary folder under
+# fixed names, so two builds side by side (the fault copies) race on them: each build
+# keeps its own temporary folder
 build/layout/devices.done: build/layout/devices.txt layout/devices.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd devices=$< -r layout/devices.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd devices=$< -r layout/devices.py
 	touch $@
 
 $(layout_gds): build/layout/devices.done layout/mdac_core.py
@@ -60,7 +64,8 @@ $(core_netlist): $(magic_netlist) python/oshcyc/fold.py
 
 # the committed picture of the drawn cell
 picture: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd gds=$(layout_gds) \
+	mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd gds=$(layout_gds) \
 		-rd png=doc/mdac_core.png -r layout/picture.py
 
 convert: deps rtl

@@ -325,3 +325,14 @@ CI over 30 minutes
    chosen, and the tests run beside the drawn core's sign-off. CI then took 1765 s
    (fresh clone of 75f39c6). The stops at vrefp at fast_cold remain and still cost
    about 1250 s of CPU time a run.
+
+Fault builds that raced on the kit's temporary files
+   In the CI run of 00c1c90 the half-compensation fault's build failed: the kit's
+   PCell library, loaded by KLayout to draw the device cells, writes each
+   preprocessed module to the temporary folder under a fixed name
+   (``via_stack_code_pre.py``) and deletes it after loading, and the two fault copies
+   of the converter's configuration built their layouts side by side, so one build
+   found the other's file gone. A fault whose build fails is no catch, so the
+   sign-off failed. Fix: every KLayout run of the Makefile has its own temporary
+   folder under its build folder (``TMPDIR``). Two copies built side by side by hand
+   then both ended with the drawn cell.
