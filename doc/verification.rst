@@ -615,6 +615,16 @@ Sum over the runs with a time: 263 CPU minutes.
 CI
 --
 
+The CI run of commit 00c1c90 failed after 1768 s: the half-compensation fault's
+build stopped on a temporary file of the kit's PCell library that the other fault
+copy's build had deleted (see the design failures). With each KLayout run in its own
+temporary folder, the CI run of ``.ci/run`` in a fresh clone of commit 3240fc2
+(2026-12-24, empty HOME) took 1597 s of wall time and exited 0: ``signoff/mdac_core.toml``
+ended ``SIGNOFF PASS``, and ``signoff/oshcyc.toml`` ended ``SIGNOFF OPEN`` with the same
+six model, logic and flow rows open, its specification rows in 1327 s and both planted
+faults caught in 203 s. The circuits and decks are those of 75f39c6, whose figures
+the tables keep.
+
 The CI run of ``.ci/run`` in a fresh clone of commit 75f39c6 (2026-12-24, empty
 HOME, extracted core with its fingers folded) took 1765 s of wall time on eight
 cores and exited 0. ``signoff/mdac_core.toml`` ended ``SIGNOFF PASS`` and
