@@ -2,6 +2,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
+# the kit's PCell library writes its preprocessed modules to the temporary folder under
+# fixed names, so two builds side by side (the fault copies) race on them: each build
+# runs KLayout with its own temporary folder
+klayout_run = mkdir -p build/layout/tmp && TMPDIR=$(abspath build/layout/tmp) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
 PDK_ROOT ?= /opt/pdk
 CORNER ?= typical
 CODE ?= 523
@@ -41,12 +46,8 @@ build/layout/devices.txt: layout/mdac_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/mdac_core.py --devices > $@
 
-# the kit's PCell library writes its preprocessed modules to the temporary folder under
-# fixed names, so two builds side by side (the fault copies) race on them: each build
-# keeps its own temporary folder
 build/layout/devices.done: build/layout/devices.txt layout/devices.py
-	mkdir -p build/layout/tmp
-	TMPDIR=$(abspath build/layout/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd devices=$< -r layout/devices.py
+	$(klayout_run) -rd devices=$< -r layout/devices.py
 	touch $@
 
 $(layout_gds): build/layout/devices.done layout/mdac_core.py
@@ -64,9 +65,7 @@ $(core_netlist): $(magic_netlist) python/oshcyc/fold.py
 
 # the committed picture of the drawn cell
 picture: layout
-	mkdir -p build/layout/tmp
-	TMPDIR=$(abspath build/layout/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd gds=$(layout_gds) \
-		-rd png=doc/mdac_core.png -r layout/picture.py
+	$(klayout_run) -rd gds=$(layout_gds) -rd png=doc/mdac_core.png -r layout/picture.py
 
 convert: deps rtl
 	$(PYTHON) -m oshcyc.convert --corner $(CORNER) --code $(CODE)

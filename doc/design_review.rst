@@ -361,7 +361,8 @@ the op-amp change below).
        settling and start-up decks, whose figures need them; a run that stops runs
        again with each other option set once, gear among them.
      - The same deck before and after, side by side (verification record); CI wall
-       time, 1765 s in the CI run of 75f39c6 with the core's fingers folded.
+       time, 1765 s in the CI run of 75f39c6 with the core's fingers folded and 1597 s in
+       that of 3240fc2.
 
 Findings on the op-amp change
 -----------------------------
