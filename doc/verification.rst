@@ -623,7 +623,10 @@ temporary folder, the CI run of ``.ci/run`` in a fresh clone of commit 3240fc2
 ended ``SIGNOFF PASS``, and ``signoff/oshcyc.toml`` ended ``SIGNOFF OPEN`` with the same
 six model, logic and flow rows open, its specification rows in 1327 s and both planted
 faults caught in 203 s. The circuits and decks are those of 75f39c6, whose figures
-the tables keep.
+the tables keep. The CI run of a fresh clone of 26880a1, whose Makefile runs
+KLayout through one command with the same temporary folder, took 1727 s and exited 0,
+with the same verdicts, its specification rows in 1452 s and the faults in 194 s; the
+125 s of spread in the specification rows against 3240fc2 was not traced.
 
 The CI run of ``.ci/run`` in a fresh clone of commit 75f39c6 (2026-12-24, empty
 HOME, extracted core with its fingers folded) took 1765 s of wall time on eight
