@@ -193,19 +193,9 @@ took 200 s to 217 s of CPU against 230 s to 252 s in the CI run of 91efb86, and 
 settling time moved by a half-period (slow_hot, control node high: 1.5 us against
 1.667 us); for a gain of about 12 % they keep gear.
 
-The comparator deck's ``tran`` step went from 100 ps to 1 ns: ``signoff sim``
-comparator at typical (30 samples, comparator and bias schematics, working tree)
-gave the same threshold in every sample as the CI run of 91efb86, in 418 s of
-ngspice time against 840 s. Both still stepped at 0.1 ns at most, because ngspice
-caps the step at a fiftieth of the time kept (84 ns to 89 ns) unless the largest
-step is given. With 0.5 ns as the largest step, ``signoff sim`` comparator at
-typical (working tree after 277bdb2, six samples at a time) gave the same threshold
-as the CI run of 277bdb2 in 28 samples, and one bisection step (0.25 mV) lower in
-samples 6 and 15, with the same 3-sigma offset of 22.13 mV, in 243 s of ngspice time
-against 1053 s. On sample 7 alone the largest step of 1 ns took 8.6 s and 0.5 ns
-5.9 s, against 19.2 s. KLU in place of the
-default solver (with ``xmu=0.4``) ran the typical conversions 10 % faster but stopped two fast_cold
-conversions, the typical one of code 523 and the power deck, so it was not kept.
+KLU in place of the default solver (with ``xmu=0.4``) ran the typical conversions
+10 % faster but stopped two fast_cold conversions, the typical one of code 523 and
+the power deck, so it was not kept.
 
 rshunt stays in the decks. It gives a dc path to the nodes that only capacitors
 reach (the summing nodes while a pair holds, the plates of the CMFB), and without it
@@ -653,6 +643,46 @@ Against that run, the residue decks, now at the default tolerances that their ga
 need, took more (the residue runs 5683 CPU seconds against 4798 s), and the
 comparator deck half as much. An earlier CI run, before the residue decks were split, failed because the
 residue run at fast_cold stopped in every attempt (see the design failures).
+
+Comparator offset
+-----------------
+
+The ``comparator`` bench drives both comparators as adc does: their signal inputs
+come through the comparator mux of mdac_switches, from the op-amp outputs (50 ohm a
+side) on the residue path and from the input source (200 ohm a side) on the input
+path, and their thresholds from the bias block's ladder taps with their 5 pF. The
+latch clock comes from a kit buffer with the high time of lclk in the phases bench
+(2.48 ns at typical, 2.79 ns at slow_hot, 2.93 ns at slow_cold, 2.24 ns at
+fast_cold). Each of the four thresholds is bisected to 0.5 mV and taken against the
+ladder's own span at the decision, so ladder error is not counted. The table gives
+mean - 3 sigma and mean + 3 sigma over 30 fixed-seed samples (``signoff sim``
+comparator, schematics of comparator, mdac_switches and bias, with the mux at
+4u/8u).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+   * - offset_mv (comparator_hi, residue)
+     - -6.2 to 27.8 mV
+     - 17.8 to 60.6 mV
+   * - offset_lo_mv (comparator_lo, residue)
+     - -36.0 to 6.8 mV
+     - -68.4 to -19.0 mV
+   * - offset_input_mv (comparator_hi, input)
+     - -2.1 to 32.5 mV
+     - 21.0 to 63.1 mV
+   * - offset_input_lo_mv (comparator_lo, input)
+     - -39.4 to 2.0 mV
+     - -66.1 to -25.2 mV
+
+Without mismatch the thresholds move outward by 12.3 mV on the residue path and
+16.8 mV on the input path at typical, because the signal pairs draw their channel
+charge through the mux (2.7 kohm at vdd/2 at slow_cold, operating point of one mux
+pair on the kit's models) while the threshold pairs sit on the ladder's capacitors. slow_hot and fast_cold were not run. A run took
+about 42 s of CPU time at typical.
 
 Phase generator and switches
 ----------------------------
