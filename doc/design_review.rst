@@ -290,7 +290,8 @@ Findings on the first whole-circuit cut
 
 A reviewer read the landed schematics, benches and records of the first cut and
 checked them against a fresh CI run. The op-amp was then redesigned (see Findings on
-the op-amp change below).
+the op-amp change below). C9 came from a measurement of the comparators driven as
+adc drives them.
 
 .. list-table::
    :header-rows: 1
@@ -363,6 +364,12 @@ the op-amp change below).
      - The same deck before and after, side by side (verification record); CI wall
        time, 1765 s in the CI run of 75f39c6 with the core's fingers folded and 1597 s in
        that of 3240fc2.
+   * - C9
+     - Through the comparator mux (4u/8u) the thresholds moved outward by 40.8 mV at
+       slow_cold; the comparator bench bypassed the mux.
+     - serious
+     - Each threshold input through switches matched to the mux leg.
+     - ``comparator`` bench through both mux paths; four offset rows at every corner.
 
 Findings on the op-amp change
 -----------------------------

@@ -72,6 +72,23 @@ Kickback from two comparators on one source
    capacitance while the two sides enter triode unevenly. Fix: 4 um NMOS
    cascodes between the pairs and the integration nodes (8.5 mV).
 
+Thresholds moved by the comparator mux
+   The comparator bench fed comparator_hi from 200 ohm and ran its samples at
+   typical alone, while adc feeds both comparators through the comparator mux. With
+   the mux in the bench, its 4u/8u legs (2.7 kohm at vdd/2 at slow_cold) moved both
+   thresholds outward by 12.3 mV at typical and 40.8 mV at slow_cold without
+   mismatch, and over 30 samples comparator_lo reached -36.0 mV at 3 sigma at
+   typical and -68.4 mV at slow_cold. Cause: the signal pairs draw their channel
+   charge through the mux as the tails turn on, and the threshold pairs sit on the
+   ladder's 5 pF. A mux of 24u/48u (0.45 kohm) brought every offset row within
+   25.6 mV, but moved pair B's residue gain with D = 0 at fast_cold from -0.041 % to
+   -0.106 % (residue bench, extracted core): there lclk rises 38 ps after pair B's
+   top-plate drive falls through vdd/2, and the lower resistance lets the
+   comparators' kickback reach the residue as it is sampled. Fix: the mux stays at
+   4u/8u, and each comparator's threshold inputs go through an on switch of half
+   the mux leg beside an off one, so both pairs meet the same impedance (-0.2 mV on
+   the residue path at every corner without mismatch).
+
 Slow reset of the outputs
    q stayed high 0.83 ns after the clock fell at slow_cold because reset went
    through the same delay chain. Fix: a NAND in the chain and output pull-downs

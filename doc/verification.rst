@@ -653,36 +653,48 @@ side) on the residue path and from the input source (200 ohm a side) on the inpu
 path, and their thresholds from the bias block's ladder taps with their 5 pF. The
 latch clock comes from a kit buffer with the high time of lclk in the phases bench
 (2.48 ns at typical, 2.79 ns at slow_hot, 2.93 ns at slow_cold, 2.24 ns at
-fast_cold). Each of the four thresholds is bisected to 0.5 mV and taken against the
-ladder's own span at the decision, so ladder error is not counted. The table gives
-mean - 3 sigma and mean + 3 sigma over 30 fixed-seed samples (``signoff sim``
-comparator, schematics of comparator, mdac_switches and bias, with the mux at
-4u/8u).
+fast_cold), and q_hi and qb_lo carry the capture latch's 20 fF. Each of the four
+thresholds is bisected to 0.5 mV and taken against the ladder's own span at the
+decision, so ladder error is not counted. The input path is measured without pair
+A's tracking capacitors on vinp, which would take part of the kickback.
+
+The table gives mean - 3 sigma to mean + 3 sigma over 30 fixed-seed samples, with
+sigma in parentheses (``signoff sim`` comparator, one corner a call, schematics of
+comparator, mdac_switches and bias).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (mV)
      - typical
+     - slow_hot
      - slow_cold
+     - fast_cold
    * - offset_mv (comparator_hi, residue)
-     - -6.2 to 27.8 mV
-     - 17.8 to 60.6 mV
+     - -22.0 to 21.3 (7.21)
+     - -23.8 to 22.7 (7.75)
+     - -25.1 to 24.8 (8.32)
+     - -20.9 to 19.9 (6.80)
    * - offset_lo_mv (comparator_lo, residue)
-     - -36.0 to 6.8 mV
-     - -68.4 to -19.0 mV
+     - -16.7 to 16.6 (5.55)
+     - -18.2 to 17.9 (6.02)
+     - -21.4 to 20.0 (6.90)
+     - -15.7 to 15.9 (5.26)
    * - offset_input_mv (comparator_hi, input)
-     - -2.1 to 32.5 mV
-     - 21.0 to 63.1 mV
+     - -18.6 to 25.9 (7.41)
+     - -21.8 to 25.6 (7.90)
+     - -23.9 to 28.0 (8.65)
+     - -15.6 to 27.3 (7.15)
    * - offset_input_lo_mv (comparator_lo, input)
-     - -39.4 to 2.0 mV
-     - -66.1 to -25.2 mV
+     - -20.5 to 12.9 (5.56)
+     - -19.8 to 15.6 (5.90)
+     - -22.0 to 18.2 (6.69)
+     - -22.6 to 10.3 (5.48)
 
-Without mismatch the thresholds move outward by 12.3 mV on the residue path and
-16.8 mV on the input path at typical, because the signal pairs draw their channel
-charge through the mux (2.7 kohm at vdd/2 at slow_cold, operating point of one mux
-pair on the kit's models) while the threshold pairs sit on the ladder's capacitors. slow_hot and fast_cold were not run. A run took
-about 42 s of CPU time at typical.
+Without mismatch the thresholds lie 0.2 mV inside their ideal on the residue path at
+every corner, and outward by 3.8 mV (typical), 1.8 mV (slow_hot), 1.3 mV (slow_cold)
+and 6.3 mV (fast_cold) on the input path, whose 200 ohm source has no counterpart on
+the threshold side. A sample took 46 s (slow_hot) to 55 s (slow_cold) of CPU time.
 
 Phase generator and switches
 ----------------------------

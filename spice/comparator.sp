@@ -6,9 +6,24 @@ xtail tail clk vss vss sg13_lv_nmos w=1u l=0.13u $ about 105 uA at slow_cold put
 
 * input pairs, inp and refn pull dp, inn and refp pull dn
 xinp sp inp tail vss sg13_lv_nmos w=6u l=0.5u ng=2 $ gm/ID 12 at slow_cold, 47 uA: tables/gmid_slow_cold.csv; w*l 3 um2 for 2.3 mV sigma-vt
-xrefn sp refn tail vss sg13_lv_nmos w=6u l=0.5u ng=2 $ equal to the signal devices so the threshold is refp - refn
+xrefn sp refn_g tail vss sg13_lv_nmos w=6u l=0.5u ng=2 $ equal to the signal devices so the threshold is refp - refn
 xinn sn inn tail vss sg13_lv_nmos w=6u l=0.5u ng=2 $ gm/ID 12 at slow_cold, 47 uA: tables/gmid_slow_cold.csv; w*l 3 um2 for 2.3 mV sigma-vt
-xrefp sn refp tail vss sg13_lv_nmos w=6u l=0.5u ng=2 $ equal to the signal devices so the threshold is refp - refn
+xrefp sn refp_g tail vss sg13_lv_nmos w=6u l=0.5u ng=2 $ equal to the signal devices so the threshold is refp - refn
+
+* threshold inputs through half a comparator mux
+* Both comparators draw their signal pairs' channel charge through one leg of the
+* comparator mux as their tails turn on, while the ladder taps are stiff. Each threshold
+* input goes through an on switch of twice the mux's resistance, beside an off switch
+* like the mux's other leg, so both pairs meet the same impedance and the kickback
+* moves neither threshold.
+xthp_n refp vdd refp_g vss sg13_lv_nmos w=2.2u l=0.26u $ half the 4u/8u leg, 10 % wider for the narrower finger: -0.2 mV through the mux at every corner
+xthp_p refp vss refp_g vdd sg13_lv_pmos w=4.4u l=0.26u $ half the 4u/8u leg
+xthpo_n refp vss refp_g vss sg13_lv_nmos w=2.2u l=0.26u $ off, the junctions of the mux's other leg
+xthpo_p refp vdd refp_g vdd sg13_lv_pmos w=4.4u l=0.26u $ off, the junctions of the mux's other leg
+xthn_n refn vdd refn_g vss sg13_lv_nmos w=2.2u l=0.26u $ half the 4u/8u leg, 10 % wider for the narrower finger
+xthn_p refn vss refn_g vdd sg13_lv_pmos w=4.4u l=0.26u $ half the 4u/8u leg
+xthno_n refn vss refn_g vss sg13_lv_nmos w=2.2u l=0.26u $ off, the junctions of the mux's other leg
+xthno_p refn vdd refn_g vdd sg13_lv_pmos w=4.4u l=0.26u $ off, the junctions of the mux's other leg
 
 * cascodes
 * The pairs would otherwise see dp and dn fall by a volt through their gate
@@ -86,4 +101,6 @@ clnb lnb vss 0.5f
 crelease release vss 1f
 chold holdb vss 0.5f
 cclk clk vss 2f
+crefp_g refp_g vss 2.5f
+crefn_g refn_g vss 2.5f
 .ends comparator

@@ -93,7 +93,8 @@ xbzcm_n_p b_cs_n b_zero_b vcm vdd sg13_lv_pmos w=4u l=0.26u
 xsrst_p sp s_rst vcmi vss sg13_lv_nmos w=4u l=0.26u
 xsrst_n sn s_rst vcmi vss sg13_lv_nmos w=4u l=0.26u
 
-* comparator mux: 4u/8u, 3.6 kohm into the comparator's 20 fF, 70 ps
+* comparator mux: 4u/8u, 3.6 kohm into the comparator's 20 fF, 70 ps. Each comparator's
+* threshold inputs carry half of this leg to match its kickback, so the two change together.
 xmvin_p_n vinp mux_vin cmp_p vss sg13_lv_nmos w=4u l=0.26u
 xmvin_p_p vinp mux_vin_b cmp_p vdd sg13_lv_pmos w=8u l=0.26u ng=2
 xmvin_n_n vinn mux_vin cmp_n vss sg13_lv_nmos w=4u l=0.26u

@@ -64,7 +64,7 @@ Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit
 `signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of `signoff/oshcyc.toml`
 the MDAC core (op-amp and both capacitor pairs) is the netlist extracted from its
 drawn layout, with its parallel fingers folded (`make extracted`), and bias, mdac_switches, comparator and clock_phases are schematics.
-The worst value over the row's corners is given with the corner that set it. The comparator rows come instead from `signoff sim` of the comparator bench at typical and slow_cold, with both comparators driven through the comparator mux as in adc; the mux puts about 3.6 kohm in front of the signal pair, whose kickback moves both thresholds outward, and slow_hot and fast_cold were not run.
+The worst value over the row's corners is given with the corner that set it. The comparator rows come instead from `signoff sim` of the comparator bench, one corner a call with 30 samples, with both comparators driven through the comparator mux as in adc. The other rows come from circuits whose comparators had no switches on their threshold inputs.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -73,8 +73,8 @@ The worst value over the row's corners is given with the corner that set it. The
 | residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.088 % (pair B, D = 0, quarter-rate static run) | slow_hot | extracted core | met |
 | settling | at most 0.05 % | 0.0038 % | slow_hot, full-scale step at 80 ns | extracted core | met |
 | noise (estimate) | at most 150 uV | 137.4 uV | slow_hot | extracted core | met |
-| comparator_offset (30 samples, comparator_hi through the residue path of the mux; own row comparator_offset_corners beyond typical) | within 30 mV at 3 sigma | 17.8 mV to 60.6 mV (mean +/- 3 sigma) | slow_cold | comparator, mux and bias schematics | failing |
-| comparator_lo_offset, comparator_input_offset, comparator_lo_input_offset (own rows: comparator_lo, and the input path of the mux) | within 30 mV at 3 sigma | -39.4 mV to 2.0 mV at typical, -68.4 mV at slow_cold | typical, slow_cold | comparator, mux and bias schematics | failing |
+| comparator_offset (30 samples, comparator_hi through the residue path of the mux; own row comparator_offset_corners beyond typical) | within 30 mV at 3 sigma | -25.1 mV to 24.8 mV (mean +/- 3 sigma) | slow_cold | comparator, mux and bias schematics | met |
+| comparator_lo_offset, comparator_input_offset, comparator_lo_input_offset (own rows: comparator_lo, and the input path of the mux) | within 30 mV at 3 sigma | -23.9 mV to 28.0 mV (comparator_hi, input path) | slow_cold | comparator, mux and bias schematics | met |
 | power | at most 1.2 mW | 1.031 mW | typical | extracted core | met |
 | stability | at least 60 deg | 89.4 deg | fast_cold | extracted core | met |
 | cm_stability | at least 45 deg | 56.6 deg | fast_cold | extracted core | met |
