@@ -299,6 +299,18 @@ Stops at the reference pin not found
    start at the default tolerances at fast_cold, and the start-up decks at every
    corner, where each of them ran through (verification record, Integration).
 
+Start-up ramp stopped in every option set
+   With switches on the comparators' threshold inputs, the start-up ramp deck at
+   fast_cold stopped at vrefp 0.3 ns into a clock edge at the default tolerances
+   (1.338 us), with gear (1.255 us) and at the loose tolerances (2.005 us) in the CI
+   run of 98cd8ad, so the startup row had no figure there and the sign-off failed.
+   Run by hand, the same deck ran through with gear at the loose tolerances (110 s of
+   CPU) and with gear at ``reltol=1e-4`` (215 s), and stopped again with gear and
+   ``gmin=1e-11``. Its cause is that of the stops at the reference pin, not found.
+   Fix: a run that every option set of the chain stops runs once more with gear at
+   the loose tolerances, after the others, so no run that they carry through changes
+   its options (``signoff sim`` startup at fast_cold: 1.167 us).
+
 A bench that named cells the library no longer has
    After the op-amp and the capacitor pairs became the drawn cell mdac_core, the
    cmstart bench still listed opamp and capacitor_array as its cells, and

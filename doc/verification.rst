@@ -38,7 +38,8 @@ and 0.1 fC (``abstol=1e-10 vntol=1e-5 chgtol=1e-13``) and with ``rshunt=1e12``. 
 residue, settling and start-up decks start at the default tolerances with rshunt. A run that
 stops on a time step too small runs again with the next options of the chain (the
 default tolerances, then gear and ``trtol=1``, then the loose tolerances), so every
-deck gets each of the three once. Its CPU time then holds every attempt. The stops
+deck gets each of the three once, and a run that all three stop runs once more with
+gear at the loose tolerances. Its CPU time then holds every attempt. The stops
 came at the reference pin vrefp, at iref, and 0.3 ns into clock edges with no node
 named, most often at fast_cold.
 

@@ -271,9 +271,18 @@ def _decks_of_a_run_that_always_stops(monkeypatch, tmp_path, options):
 def test_a_deck_further_down_the_chain_retries_round_it(monkeypatch, tmp_path):
     from oshcyc import bench
     decks = _decks_of_a_run_that_always_stops(monkeypatch, tmp_path, bench.RETRY_OPTIONS[0])
-    assert len(decks) == 3
+    assert len(decks) == 4
     assert bench.RETRY_OPTIONS[0] + "\n" in decks[0] and bench.RETRY_OPTIONS[1] + "\n" in decks[1]
     assert bench.TRAN_OPTIONS + "\n" in decks[2]
+    assert bench.LAST_OPTIONS + "\n" in decks[3]
+
+
+def test_the_last_options_come_after_the_whole_chain(monkeypatch, tmp_path):
+    from oshcyc import bench
+    decks = _decks_of_a_run_that_always_stops(monkeypatch, tmp_path, bench.TRAN_OPTIONS)
+    assert len(decks) == 4
+    assert [bench.TRAN_OPTIONS, *bench.RETRY_OPTIONS, bench.LAST_OPTIONS] == [
+        next(line for line in deck.splitlines() if line.startswith(".option")) for deck in decks]
 
 
 def test_a_deck_with_its_own_options_runs_once(monkeypatch, tmp_path):

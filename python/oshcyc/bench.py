@@ -12,12 +12,15 @@ HALF_PERIOD = 1 / 6e6 / 2
 
 # conversions run with loose absolute tolerances (0.1 nA, 10 uV, 0.1 fC), which halve
 # their CPU time; the residue, settling and start-up figures need the default ones.
-# a run that stops on its time step runs again once with each other option set.
+# a run that stops on its time step runs again once with each other option set, and
+# last with gear at the loose tolerances, which comes after the others so that every
+# run they carry through keeps its options.
 # rshunt gives capacitor-only nodes a dc solution (verification record, Integration)
 TRAN_OPTIONS = ".option rshunt=1e12 abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 DEFAULT_OPTIONS = ".option rshunt=1e12"
 GEAR_OPTIONS = ".option rshunt=1e12 trtol=1 method=gear"
 RETRY_OPTIONS = (DEFAULT_OPTIONS, GEAR_OPTIONS)
+LAST_OPTIONS = ".option rshunt=1e12 trtol=1 method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-13"
 FIRST_RISE = 5e-9
 VVP = kit.ROOT / "build" / "rtl" / "adc_control.vvp"
 
@@ -128,14 +131,16 @@ xbuf_track track track_l vdd_logic 0 sg13g2_buf_2"""
 
 def run_ngspice(deck_text, folder, name):
     """Run a deck and return its log and CPU seconds. A deck whose option line is one
-    of the chain's is run again with each other one in turn, from the next, while it
-    stops on its time step."""
+    of the chain's is run again with each other one in turn, from the next, and then
+    with LAST_OPTIONS, while it stops on its time step."""
     folder = Path(folder)
     chain = (TRAN_OPTIONS,) + RETRY_OPTIONS
     lines = deck_text.splitlines()
     start = next((index for index, options in enumerate(chain) if options in lines), None)
     # every other option set once, from the next one round the chain
     order = [] if start is None else [chain[(start + step) % len(chain)] for step in range(1, len(chain))]
+    if order:
+        order.append(LAST_OPTIONS)
     attempts = [deck_text] + [deck_text.replace(chain[start] + "\n", options + "\n") for options in order]
     before = _children_cpu()
     for number, text in enumerate(attempts):
