@@ -362,8 +362,7 @@ adc drives them.
        settling and start-up decks, whose figures need them; a run that stops runs
        again with each other option set once, gear among them.
      - The same deck before and after, side by side (verification record); CI wall
-       time, 1765 s in the CI run of 75f39c6 with the core's fingers folded and 1597 s in
-       that of 3240fc2.
+       time, 2053 s in the CI run of 9526c3b with the core's fingers folded.
    * - C9
      - Through the comparator mux (4u/8u) the thresholds moved outward by 40.8 mV at
        slow_cold; the comparator bench bypassed the mux.

@@ -263,11 +263,13 @@ CPU time of the sign-off benches
 --------------------------------
 
 The table was made by ``python3 -m oshcyc.cputable`` from the run folders of the CI
-run of ``.ci/run`` in a fresh clone of commit c7573f8 (2026-12-24), with the
+run of ``.ci/run`` in a fresh clone of commit 9526c3b (2026-12-25), with the
 extracted core. Command benches give ngspice's user and system time as cpu_s, which
 holds every attempt of a retried run and every deck of a bench that runs decks side
 by side. Plain decks give ngspice's elapsed time, and the loop and noise decks print
-none.
+none. The comparator runs shared the eight cores with the other runs, so their
+elapsed times exceed their CPU time (46 s to 55 s a sample in ``signoff sim``,
+Comparator offset).
 
 .. list-table::
    :header-rows: 1
@@ -278,267 +280,627 @@ none.
      - From
    * - cmstart
      - fast_cold
-     - 224
+     - 108
      - cpu_s
    * - cmstart
      - slow_cold
-     - 212
+     - 100
      - cpu_s
    * - cmstart
      - slow_hot
-     - 262
+     - 96
      - cpu_s
    * - cmstart
      - typical
-     - 280
+     - 98
      - cpu_s
    * - comparator
+     - fast_cold_sample_1
+     - 44
+     - elapsed
+   * - comparator
+     - fast_cold_sample_10
+     - 44
+     - elapsed
+   * - comparator
+     - fast_cold_sample_11
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_12
+     - 44
+     - elapsed
+   * - comparator
+     - fast_cold_sample_13
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_14
+     - 43
+     - elapsed
+   * - comparator
+     - fast_cold_sample_15
+     - 47
+     - elapsed
+   * - comparator
+     - fast_cold_sample_16
+     - 46
+     - elapsed
+   * - comparator
+     - fast_cold_sample_17
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_18
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_19
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_2
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_20
+     - 44
+     - elapsed
+   * - comparator
+     - fast_cold_sample_21
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_22
+     - 44
+     - elapsed
+   * - comparator
+     - fast_cold_sample_23
+     - 43
+     - elapsed
+   * - comparator
+     - fast_cold_sample_24
+     - 49
+     - elapsed
+   * - comparator
+     - fast_cold_sample_25
+     - 44
+     - elapsed
+   * - comparator
+     - fast_cold_sample_26
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_27
+     - 47
+     - elapsed
+   * - comparator
+     - fast_cold_sample_28
+     - 46
+     - elapsed
+   * - comparator
+     - fast_cold_sample_29
+     - 47
+     - elapsed
+   * - comparator
+     - fast_cold_sample_3
+     - 43
+     - elapsed
+   * - comparator
+     - fast_cold_sample_30
+     - 48
+     - elapsed
+   * - comparator
+     - fast_cold_sample_4
+     - 45
+     - elapsed
+   * - comparator
+     - fast_cold_sample_5
+     - 44
+     - elapsed
+   * - comparator
+     - fast_cold_sample_6
+     - 43
+     - elapsed
+   * - comparator
+     - fast_cold_sample_7
+     - 43
+     - elapsed
+   * - comparator
+     - fast_cold_sample_8
+     - 42
+     - elapsed
+   * - comparator
+     - fast_cold_sample_9
+     - 43
+     - elapsed
+   * - comparator
+     - slow_cold_sample_1
+     - 44
+     - elapsed
+   * - comparator
+     - slow_cold_sample_10
+     - 44
+     - elapsed
+   * - comparator
+     - slow_cold_sample_11
+     - 44
+     - elapsed
+   * - comparator
+     - slow_cold_sample_12
+     - 44
+     - elapsed
+   * - comparator
+     - slow_cold_sample_13
+     - 45
+     - elapsed
+   * - comparator
+     - slow_cold_sample_14
+     - 45
+     - elapsed
+   * - comparator
+     - slow_cold_sample_15
+     - 45
+     - elapsed
+   * - comparator
+     - slow_cold_sample_16
+     - 46
+     - elapsed
+   * - comparator
+     - slow_cold_sample_17
+     - 44
+     - elapsed
+   * - comparator
+     - slow_cold_sample_18
+     - 44
+     - elapsed
+   * - comparator
+     - slow_cold_sample_19
+     - 44
+     - elapsed
+   * - comparator
+     - slow_cold_sample_2
+     - 46
+     - elapsed
+   * - comparator
+     - slow_cold_sample_20
+     - 45
+     - elapsed
+   * - comparator
+     - slow_cold_sample_21
+     - 44
+     - elapsed
+   * - comparator
+     - slow_cold_sample_22
+     - 42
+     - elapsed
+   * - comparator
+     - slow_cold_sample_23
+     - 43
+     - elapsed
+   * - comparator
+     - slow_cold_sample_24
+     - 42
+     - elapsed
+   * - comparator
+     - slow_cold_sample_25
+     - 42
+     - elapsed
+   * - comparator
+     - slow_cold_sample_26
+     - 43
+     - elapsed
+   * - comparator
+     - slow_cold_sample_27
+     - 43
+     - elapsed
+   * - comparator
+     - slow_cold_sample_28
+     - 42
+     - elapsed
+   * - comparator
+     - slow_cold_sample_29
+     - 42
+     - elapsed
+   * - comparator
+     - slow_cold_sample_3
+     - 46
+     - elapsed
+   * - comparator
+     - slow_cold_sample_30
+     - 43
+     - elapsed
+   * - comparator
+     - slow_cold_sample_4
+     - 45
+     - elapsed
+   * - comparator
+     - slow_cold_sample_5
+     - 47
+     - elapsed
+   * - comparator
+     - slow_cold_sample_6
+     - 47
+     - elapsed
+   * - comparator
+     - slow_cold_sample_7
+     - 51
+     - elapsed
+   * - comparator
+     - slow_cold_sample_8
+     - 46
+     - elapsed
+   * - comparator
+     - slow_cold_sample_9
+     - 51
+     - elapsed
+   * - comparator
+     - slow_hot_sample_1
+     - 67
+     - elapsed
+   * - comparator
+     - slow_hot_sample_10
+     - 44
+     - elapsed
+   * - comparator
+     - slow_hot_sample_11
+     - 43
+     - elapsed
+   * - comparator
+     - slow_hot_sample_12
+     - 44
+     - elapsed
+   * - comparator
+     - slow_hot_sample_13
+     - 44
+     - elapsed
+   * - comparator
+     - slow_hot_sample_14
+     - 43
+     - elapsed
+   * - comparator
+     - slow_hot_sample_15
+     - 45
+     - elapsed
+   * - comparator
+     - slow_hot_sample_16
+     - 45
+     - elapsed
+   * - comparator
+     - slow_hot_sample_17
+     - 45
+     - elapsed
+   * - comparator
+     - slow_hot_sample_18
+     - 43
+     - elapsed
+   * - comparator
+     - slow_hot_sample_19
+     - 43
+     - elapsed
+   * - comparator
+     - slow_hot_sample_2
+     - 65
+     - elapsed
+   * - comparator
+     - slow_hot_sample_20
+     - 43
+     - elapsed
+   * - comparator
+     - slow_hot_sample_21
+     - 46
+     - elapsed
+   * - comparator
+     - slow_hot_sample_22
+     - 42
+     - elapsed
+   * - comparator
+     - slow_hot_sample_23
+     - 47
+     - elapsed
+   * - comparator
+     - slow_hot_sample_24
+     - 44
+     - elapsed
+   * - comparator
+     - slow_hot_sample_25
+     - 43
+     - elapsed
+   * - comparator
+     - slow_hot_sample_26
+     - 41
+     - elapsed
+   * - comparator
+     - slow_hot_sample_27
+     - 42
+     - elapsed
+   * - comparator
+     - slow_hot_sample_28
+     - 41
+     - elapsed
+   * - comparator
+     - slow_hot_sample_29
+     - 42
+     - elapsed
+   * - comparator
+     - slow_hot_sample_3
+     - 55
+     - elapsed
+   * - comparator
+     - slow_hot_sample_30
+     - 42
+     - elapsed
+   * - comparator
+     - slow_hot_sample_4
+     - 50
+     - elapsed
+   * - comparator
+     - slow_hot_sample_5
+     - 47
+     - elapsed
+   * - comparator
+     - slow_hot_sample_6
+     - 42
+     - elapsed
+   * - comparator
+     - slow_hot_sample_7
+     - 42
+     - elapsed
+   * - comparator
+     - slow_hot_sample_8
+     - 44
+     - elapsed
+   * - comparator
+     - slow_hot_sample_9
+     - 44
+     - elapsed
+   * - comparator
      - typical_sample_1
-     - 22
+     - 123
      - elapsed
    * - comparator
      - typical_sample_10
-     - 30
+     - 98
      - elapsed
    * - comparator
      - typical_sample_11
-     - 27
+     - 88
      - elapsed
    * - comparator
      - typical_sample_12
-     - 27
+     - 81
      - elapsed
    * - comparator
      - typical_sample_13
-     - 30
+     - 74
      - elapsed
    * - comparator
      - typical_sample_14
-     - 25
+     - 67
      - elapsed
    * - comparator
      - typical_sample_15
-     - 27
+     - 72
      - elapsed
    * - comparator
      - typical_sample_16
-     - 27
+     - 67
      - elapsed
    * - comparator
      - typical_sample_17
-     - 25
+     - 63
      - elapsed
    * - comparator
      - typical_sample_18
-     - 25
+     - 60
      - elapsed
    * - comparator
      - typical_sample_19
-     - 28
+     - 62
      - elapsed
    * - comparator
      - typical_sample_2
-     - 25
+     - 120
      - elapsed
    * - comparator
      - typical_sample_20
-     - 23
+     - 59
      - elapsed
    * - comparator
      - typical_sample_21
-     - 29
+     - 65
      - elapsed
    * - comparator
      - typical_sample_22
-     - 34
+     - 59
      - elapsed
    * - comparator
      - typical_sample_23
-     - 33
+     - 53
      - elapsed
    * - comparator
      - typical_sample_24
-     - 29
+     - 59
      - elapsed
    * - comparator
      - typical_sample_25
-     - 31
+     - 63
      - elapsed
    * - comparator
      - typical_sample_26
-     - 30
+     - 57
      - elapsed
    * - comparator
      - typical_sample_27
-     - 25
+     - 56
      - elapsed
    * - comparator
      - typical_sample_28
-     - 27
+     - 58
      - elapsed
    * - comparator
      - typical_sample_29
-     - 27
+     - 57
      - elapsed
    * - comparator
      - typical_sample_3
-     - 25
+     - 124
      - elapsed
    * - comparator
      - typical_sample_30
-     - 27
+     - 57
      - elapsed
    * - comparator
      - typical_sample_4
-     - 26
+     - 124
      - elapsed
    * - comparator
      - typical_sample_5
-     - 30
+     - 130
      - elapsed
    * - comparator
      - typical_sample_6
-     - 31
+     - 132
      - elapsed
    * - comparator
      - typical_sample_7
-     - 28
+     - 131
      - elapsed
    * - comparator
      - typical_sample_8
-     - 29
+     - 121
      - elapsed
    * - comparator
      - typical_sample_9
-     - 30
+     - 123
      - elapsed
    * - convert
      - fast_cold_dc_code_1015
-     - 1105
+     - 131
      - cpu_s
    * - convert
      - fast_cold_dc_code_150
-     - 338
+     - 111
      - cpu_s
    * - convert
      - fast_cold_dc_code_383
-     - 177
-     - cpu_s
-   * - convert
-     - fast_cold_dc_code_500
-     - 423
-     - cpu_s
-   * - convert
-     - fast_cold_dc_code_523
-     - 197
-     - cpu_s
-   * - convert
-     - fast_cold_dc_code_640
-     - 170
-     - cpu_s
-   * - convert
-     - fast_cold_dc_code_8
-     - 187
-     - cpu_s
-   * - convert
-     - fast_cold_dc_code_873
-     - 188
-     - cpu_s
-   * - convert
-     - slow_cold_dc_code_1015
      - 140
      - cpu_s
    * - convert
+     - fast_cold_dc_code_500
+     - 233
+     - cpu_s
+   * - convert
+     - fast_cold_dc_code_523
+     - 104
+     - cpu_s
+   * - convert
+     - fast_cold_dc_code_640
+     - 103
+     - cpu_s
+   * - convert
+     - fast_cold_dc_code_8
+     - 132
+     - cpu_s
+   * - convert
+     - fast_cold_dc_code_873
+     - 108
+     - cpu_s
+   * - convert
+     - slow_cold_dc_code_1015
+     - 76
+     - cpu_s
+   * - convert
      - slow_cold_dc_code_150
-     - 155
+     - 91
      - cpu_s
    * - convert
      - slow_cold_dc_code_383
-     - 146
+     - 84
      - cpu_s
    * - convert
      - slow_cold_dc_code_500
-     - 134
+     - 86
      - cpu_s
    * - convert
      - slow_cold_dc_code_523
-     - 135
+     - 85
      - cpu_s
    * - convert
      - slow_cold_dc_code_640
-     - 152
+     - 81
      - cpu_s
    * - convert
      - slow_cold_dc_code_8
-     - 148
+     - 92
      - cpu_s
    * - convert
      - slow_cold_dc_code_873
-     - 149
+     - 85
      - cpu_s
    * - convert
      - slow_hot_dc_code_1015
-     - 152
+     - 76
      - cpu_s
    * - convert
      - slow_hot_dc_code_150
-     - 127
+     - 82
      - cpu_s
    * - convert
      - slow_hot_dc_code_383
-     - 134
+     - 78
      - cpu_s
    * - convert
      - slow_hot_dc_code_500
-     - 135
+     - 86
      - cpu_s
    * - convert
      - slow_hot_dc_code_523
-     - 143
+     - 80
      - cpu_s
    * - convert
      - slow_hot_dc_code_640
-     - 143
+     - 87
      - cpu_s
    * - convert
      - slow_hot_dc_code_8
-     - 126
+     - 79
      - cpu_s
    * - convert
      - slow_hot_dc_code_873
-     - 144
+     - 83
      - cpu_s
    * - convert
      - typical_dc_code_1015
-     - 177
+     - 89
      - cpu_s
    * - convert
      - typical_dc_code_150
-     - 175
+     - 99
      - cpu_s
    * - convert
      - typical_dc_code_383
-     - 179
+     - 97
      - cpu_s
    * - convert
      - typical_dc_code_500
-     - 160
+     - 101
      - cpu_s
    * - convert
      - typical_dc_code_523
-     - 158
+     - 93
      - cpu_s
    * - convert
      - typical_dc_code_640
-     - 169
+     - 95
      - cpu_s
    * - convert
      - typical_dc_code_8
-     - 183
+     - 102
      - cpu_s
    * - convert
      - typical_dc_code_873
-     - 175
+     - 96
      - cpu_s
    * - loop
      - fast_cold
@@ -562,88 +924,60 @@ none.
      - none
    * - power
      - typical
-     - 173
+     - 92
      - cpu_s
    * - residue
      - fast_cold
-     - 1278
+     - 1501
      - cpu_s
    * - residue
      - slow_cold
-     - 1064
+     - 638
      - cpu_s
    * - residue
      - slow_hot
-     - 1902
+     - 1139
      - cpu_s
    * - residue
      - typical
-     - 1439
+     - 509
      - cpu_s
    * - settling
      - slow_hot
-     - 340
+     - 213
      - cpu_s
    * - startup
      - fast_cold
-     - 377
+     - 450
      - cpu_s
    * - startup
      - slow_cold
-     - 316
+     - 158
      - cpu_s
    * - startup
      - slow_hot
-     - 301
+     - 150
      - cpu_s
    * - startup
      - typical
-     - 350
+     - 178
      - cpu_s
 
-Sum over the runs with a time: 263 CPU minutes.
+Sum over the runs with a time: 252 CPU minutes.
 
 CI
 --
 
-The CI run of commit 00c1c90 failed after 1768 s: the half-compensation fault's
-build stopped on a temporary file of the kit's PCell library that the other fault
-copy's build had deleted (see the design failures). With each KLayout run in its own
-temporary folder, the CI run of ``.ci/run`` in a fresh clone of commit 3240fc2
-(2026-12-24, empty HOME) took 1597 s of wall time and exited 0: ``signoff/mdac_core.toml``
-ended ``SIGNOFF PASS``, and ``signoff/oshcyc.toml`` ended ``SIGNOFF OPEN`` with the same
-six model, logic and flow rows open, its specification rows in 1327 s and both planted
-faults caught in 203 s. The circuits and decks are those of 75f39c6, whose figures
-the tables keep. The CI run of a fresh clone of 26880a1, whose Makefile runs
-KLayout through one command with the same temporary folder, took 1727 s and exited 0,
-with the same verdicts, its specification rows in 1452 s and the faults in 194 s; the
-125 s of spread in the specification rows against 3240fc2 was not traced.
-
-The CI run of ``.ci/run`` in a fresh clone of commit 75f39c6 (2026-12-24, empty
-HOME, extracted core with its fingers folded) took 1765 s of wall time on eight
+The CI run of ``.ci/run`` in a fresh clone of commit 9526c3b (2026-12-25, empty
+HOME, extracted core with its fingers folded) took 2053 s of wall time on eight
 cores and exited 0. ``signoff/mdac_core.toml`` ended ``SIGNOFF PASS`` and
-``signoff/oshcyc.toml`` ended ``SIGNOFF OPEN`` with only the model, logic and flow rows
-open. Its specification rows took 1514 s and the planted faults 195 s, and the tests
-ran beside the drawn core's sign-off. In the CI run of 277bdb2 (folded core, before
-the noise and comparator decks changed) the specification rows had taken 1535 s of
-wall time for 12,275 s of ngspice time, so the eight cores were kept busy: the
-conversions took 5153 s (the fast_cold ones 2498 s, of which about 1250 s went
-into attempts that stopped at vrefp), the residue runs 4251 s, the comparator
-1053 s, start-up 944 s and cmstart 473 s. The table above is from the earlier run
-of c7573f8 with Magic's netlist.
-
-The CI run of c7573f8 took 2925 s of wall time on eight cores and exited 0, against the 30
-minutes that CI aims at. The specification rows of ``signoff/oshcyc.toml`` took
-2538 s and the planted faults 279 s, with the capacitor miscount at the typical
-corner alone (both faults took 1183 s in the CI run of 91efb86, the miscount at
-every corner). Every run but one had ended
-1908 s into the specification rows; the fast_cold conversion of code 1015 started at
-1326 s and took 1212 s, because it stopped on its time step with the loose and with
-the default tolerances before gear ran it through, as it had in the run of 91efb86.
-Against that run, the residue decks, now at the default tolerances that their gains
-need, took more (the residue runs 5683 CPU seconds against 4798 s), and the
-comparator deck half as much. An earlier CI run, before the residue decks were split, failed because the
-residue run at fast_cold stopped in every attempt (see the design failures).
+``signoff/oshcyc.toml`` ended ``SIGNOFF OPEN`` with only the model, logic and flow
+rows open. Its specification rows took 1800 s and the planted faults 157 s, and the
+tests (144 passed) ran beside the drawn core's sign-off. Of the 252 minutes in the
+table above, the comparator bench's 120 runs hold 109, the residue runs 63 and the
+conversions 53. The CI run of 98cd8ad, with the same circuits, failed after 1893 s
+because the start-up ramp at fast_cold stopped in every option set of the chain
+(see the design failures).
 
 Comparator offset
 -----------------
@@ -661,7 +995,8 @@ A's tracking capacitors on vinp, which would take part of the kickback.
 
 The table gives mean - 3 sigma to mean + 3 sigma over 30 fixed-seed samples, with
 sigma in parentheses (``signoff sim`` comparator, one corner a call, schematics of
-comparator, mdac_switches and bias).
+comparator, mdac_switches and bias). The rows of the CI run of 9526c3b hold the same
+bounds.
 
 .. list-table::
    :header-rows: 1
@@ -946,9 +1281,9 @@ by a conversion with the previous set's decisions, and the three decks run side 
 side. At slow_hot the same decks run once more at a quarter of the clock rate (the
 ``static_`` figures), and the row judges both. Every residue deck runs at the
 default tolerances (see Integration). The figures below come from the extracted core
-in the CI run of ``.ci/run`` in a fresh clone of commit c7573f8 (2026-12-24), in
-which the typical deck of set 0 stopped at the default tolerances and ran through
-with gear.
+in the CI run of ``.ci/run`` in a fresh clone of commit 9526c3b (2026-12-25), in
+which the fast_cold deck of set 1 and the clipped-hold deck stopped at the default
+tolerances and ran through with gear.
 
 .. list-table::
    :header-rows: 1
@@ -959,122 +1294,126 @@ with gear.
      - slow_cold
      - fast_cold
    * - gain_err_a_p1_pct
-     - -0.01796
-     - -0.01888
-     - -0.01126
-     - -0.02308
+     - -0.01988
+     - -0.01864
+     - -0.0115
+     - -0.02081
    * - gain_err_a_0_pct
-     - -0.01876
-     - -0.02144
-     - -0.009171
-     - -0.01825
+     - -0.0188
+     - -0.02214
+     - -0.01058
+     - -0.01701
    * - gain_err_a_m1_pct
-     - -0.01917
-     - -0.02308
-     - -0.008426
-     - -0.01646
+     - -0.01851
+     - -0.02402
+     - -0.009128
+     - -0.01817
    * - gain_err_b_p1_pct
-     - -0.05272
-     - -0.06708
-     - -0.04228
-     - -0.06794
+     - -0.05508
+     - -0.06639
+     - -0.04247
+     - -0.07378
    * - gain_err_b_0_pct
-     - -0.06979
-     - -0.08783
-     - -0.0574
-     - -0.06525
+     - -0.06729
+     - -0.08638
+     - -0.05854
+     - -0.04156
    * - gain_err_b_m1_pct
-     - -0.0508
-     - -0.06855
-     - -0.04099
-     - -0.03869
+     - -0.05284
+     - -0.06827
+     - -0.04063
+     - -0.0703
    * - static_gain_err_a_p1_pct
      - not run
-     - -0.01863
+     - -0.01857
      - not run
      - not run
    * - static_gain_err_a_0_pct
      - not run
-     - -0.01705
+     - -0.01717
      - not run
      - not run
    * - static_gain_err_a_m1_pct
      - not run
-     - -0.01961
+     - -0.01991
      - not run
      - not run
    * - static_gain_err_b_p1_pct
      - not run
-     - -0.06786
+     - -0.06749
      - not run
      - not run
    * - static_gain_err_b_0_pct
      - not run
-     - -0.08847
+     - -0.08748
      - not run
      - not run
    * - static_gain_err_b_m1_pct
      - not run
-     - -0.06764
+     - -0.06729
      - not run
      - not run
    * - offset_mv
-     - -0.01308
-     - -0.01228
-     - -0.01507
-     - -0.01675
+     - -0.01285
+     - -0.01192
+     - -0.0125
+     - -0.01595
    * - offset_b_mv
-     - 0.0009937
-     - 0.003496
-     - 0.001001
-     - -0.02927
+     - 0.001109
+     - 0.003227
+     - 0.001321
+     - -0.001711
    * - memory_a_uv
-     - 270.8
-     - 263
-     - 172.8
-     - 250.8
+     - 276.8
+     - 263.1
+     - 174.5
+     - 266.6
    * - static_memory_a_uv
      - not run
-     - 261.7
+     - 261.8
      - not run
      - not run
    * - vcm_kick_mv
-     - 6.036
-     - 5.528
-     - 5.697
-     - 6.576
+     - 6.058
+     - 5.619
+     - 5.626
+     - 6.404
    * - vcm_err_zero_mv
-     - 0.6632
-     - 0.9088
-     - 0.8384
-     - 0.5077
+     - 0.6552
+     - 0.9683
+     - 0.8173
+     - 0.483
    * - vcm_err_reference_mv
-     - 0.1359
-     - 0.2476
-     - 0.4679
-     - 0.1648
+     - 0.1406
+     - 0.439
+     - 0.3936
+     - 0.08362
    * - clip_shift_mv
      - not run
      - not run
-     - 3.833
-     - 4.482
+     - 3.898
+     - 3.443
    * - cpu_s
-     - 1439
-     - 1902
-     - 1064
-     - 1278
+     - 509
+     - 1139
+     - 638
+     - 1501
 
 Pair A's gain error stays within 0.024 % at every corner, near the 1/(A beta) of the
 op-amp (0.031 % at slow_hot with 77.8 dB and beta of 0.41). Pair B reads up to
--0.088 % (static, D = 0 at slow_hot), and as much at a quarter of the clock rate as at the full rate, so its excess
-over pair A is static and not settling. Its source is not found yet: a top-plate
-switch four times wider moved nothing at ss, 85 C, 1.08 V with bcs passives, where
-pair B misses the row (see Crossings). It is the least margin of the row.
+-0.087 % (static, D = 0 at slow_hot), and as much at a quarter of the clock rate as
+at the full rate, so its excess over pair A is static and not settling. Its source is
+not found yet: a top-plate switch four times wider moved nothing at ss, 85 C, 1.08 V
+with bcs passives, where pair B misses the row (see Crossings). The comparators'
+kickback through the comparator mux takes part: with the mux six times wider, pair
+B's gain errors at fast_cold moved from -0.069 %, -0.041 % and -0.068 % (D = +1, 0
+and -1) to -0.043 %, -0.106 % and -0.043 % (``signoff sim`` residue, extracted
+core, see the design failures). It is the least margin of the row.
 
 The first conversion of each pair differs from the second by the memory of the
-previous conversion. Pair A's first residue moves by 0.35 mV to 0.54 mV over the
+previous conversion. Pair A's first residue moves by 0.35 mV to 0.55 mV over the
 corners when its decision differs from the previous conversion's (memory_a_uv is the
-largest such shift referred to the input, 173 uV to 271 uV), while the sampled charge itself lies within 10 uV of the source (a
+largest such shift referred to the input, 175 uV to 277 uV), while the sampled charge itself lies within 10 uV of the source (a
 slow_hot run on the schematic, read from its waveforms). Read from conversions with
 different predecessors, as the bench first did, this shift showed up as gain errors
 of up to 0.3 % that changed with the decision.
@@ -1223,7 +1562,10 @@ The rows that signoff gives as missed or not measured are these:
   any ngspice error. The extracted core's noise at those two crossings is measured.
 
 Every other row is met at every crossing: comparator_offset (one run without
-mismatch), conversion at code 523, phase_decode, phase_glitches and cm_recovery.
+mismatch), conversion at code 523, phase_decode, phase_glitches and cm_recovery. The
+comparator runs of the crossings fed comparator_hi straight from 200 ohm, with no
+switches on its threshold inputs; the crossings have not been run again since the
+comparator bench drives both comparators through the mux.
 
 Figures
 ~~~~~~~

@@ -60,25 +60,28 @@ configuration in `signoff/`.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit
-75f39c6 on 2026-12-24, in which `signoff/mdac_core.toml` ended `SIGNOFF PASS` and
-`signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of `signoff/oshcyc.toml`
-the MDAC core (op-amp and both capacitor pairs) is the netlist extracted from its
-drawn layout, with its parallel fingers folded (`make extracted`), and bias, mdac_switches, comparator and clock_phases are schematics.
-The worst value over the row's corners is given with the corner that set it. The comparator rows come instead from `signoff sim` of the comparator bench, one corner a call with 30 samples, with both comparators driven through the comparator mux as in adc. The other rows come from circuits whose comparators had no switches on their threshold inputs.
+9526c3b on 2026-12-25 (empty HOME), in which `signoff/mdac_core.toml` ended
+`SIGNOFF PASS` and `signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of
+`signoff/oshcyc.toml` the MDAC core (op-amp and both capacitor pairs) is the netlist
+extracted from its drawn layout, with its parallel fingers folded (`make extracted`),
+and bias, mdac_switches, comparator and clock_phases are schematics. The worst value
+over the row's corners is given with the corner that set it. The comparator rows drive
+both comparators through the comparator mux as adc does, with 30 fixed-seed samples
+at each corner.
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | conversion_typical (8 codes, whole circuit) | at most 2 LSB | 0 LSB at every code | typical | extracted core | met |
 | conversion (8 codes, 4 corners) | at most 2 LSB | 0 LSB at every code and corner | all | extracted core | met |
-| residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.088 % (pair B, D = 0, quarter-rate static run) | slow_hot | extracted core | met |
-| settling | at most 0.05 % | 0.0038 % | slow_hot, full-scale step at 80 ns | extracted core | met |
+| residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.087 % (pair B, D = 0, quarter-rate static run) | slow_hot | extracted core | met |
+| settling | at most 0.05 % | 0.0038 % | slow_hot, full-scale step, held charge at the sampling instant | extracted core | met |
 | noise (estimate) | at most 150 uV | 137.4 uV | slow_hot | extracted core | met |
-| comparator_offset (30 samples, comparator_hi through the residue path of the mux; own row comparator_offset_corners beyond typical) | within 30 mV at 3 sigma | -25.1 mV to 24.8 mV (mean +/- 3 sigma) | slow_cold | comparator, mux and bias schematics | met |
+| comparator_offset (comparator_hi through the residue path of the mux; own row comparator_offset_corners beyond typical) | within 30 mV at 3 sigma | -25.1 mV to 24.8 mV (mean +/- 3 sigma) | slow_cold | comparator, mux and bias schematics | met |
 | comparator_lo_offset, comparator_input_offset, comparator_lo_input_offset (own rows: comparator_lo, and the input path of the mux) | within 30 mV at 3 sigma | -23.9 mV to 28.0 mV (comparator_hi, input path) | slow_cold | comparator, mux and bias schematics | met |
-| power | at most 1.2 mW | 1.031 mW | typical | extracted core | met |
+| power | at most 1.2 mW | 1.032 mW | typical | extracted core | met |
 | stability | at least 60 deg | 89.4 deg | fast_cold | extracted core | met |
 | cm_stability | at least 45 deg | 56.6 deg | fast_cold | extracted core | met |
-| startup | at most 2 us | 1.167 us | typical, slow_hot, fast_cold | extracted core | met |
+| startup | at most 2 us | 1.167 us | every corner | extracted core | met |
 | cm_recovery (own row: forced states) | at most 2 us | 1.583 us | typical | extracted core | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | | open |
 | mdac_core: DRC, LVS, extraction | | clean; 77 devices and 28 ports match; 1,395 fF | | drawn core | met |
@@ -94,6 +97,9 @@ halved Cc by cm_stability. The
 crossings of the specification's ranges and the fixed-seed mismatch runs (`make
 crossings`, `make mismatch`) are in `doc/verification.rst`, with their misses.
 `signoff/pending` holds every open row, miss and part not built yet, with its
-reason, and `doc/failures.rst` the design failures met so far. CI took 2925 s (49 minutes) on eight cores, over the 30 minutes it aims at; the
+reason, and `doc/failures.rst` the design failures met so far. CI took 2053 s (34
+minutes) on eight cores, over the 30 minutes it aims at. The comparator bench's 120
+mismatch runs take about 109 minutes of ngspice time, the most of any bench, and the
 residue, settling and start-up decks run at the default tolerances, which their
-figures need (`doc/verification.rst`, Integration).
+figures need (`doc/verification.rst`, CPU time of the sign-off benches and
+Integration).
