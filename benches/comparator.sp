@@ -129,14 +129,14 @@ foreach path 0 1
       let vp = middle + trial/2
       let vn = middle - trial/2
       set trial = $&trial
-      alter vresp dc = $&middle
-      alter vresn dc = $&middle
-      alter vinp dc = $&middle
-      alter vinn dc = $&middle
       if $path = 0
         alter vresp dc = $&vp
         alter vresn dc = $&vn
+        alter vinp dc = $&middle
+        alter vinn dc = $&middle
       else
+        alter vresp dc = $&middle
+        alter vresn dc = $&middle
         alter vinp dc = $&vp
         alter vinn dc = $&vn
       end

@@ -422,3 +422,71 @@ The reviewer found these sound: both loops in every switch state at fast_cold, t
 clipped hold's CM loop, the output swing at slow_hot, power at typical, the noise
 accounting apart from F4, the loop-bench cut (Middlebrook's figures agree with the
 step response) and the start-up at fast_cold.
+
+Findings on the drawn core
+--------------------------
+
+A reviewer read the landed schematics, the residue, settling and noise benches, the
+conversion control and the records of the drawn core, and checked them against a
+fresh CI run and a new user's ``make convert``. Findings whose fix is not built yet
+are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - ``make convert`` stopped on an unknown mdac_core: its own leaf list had lost the
+       core, and CI did not run the main job.
+     - serious
+     - The main job takes the configuration's cells, with the drawn core extracted
+       where it is built and its schematic otherwise.
+     - ``.ci/run`` runs ``make convert`` and fails on a wrong code;
+       ``test_convert``.
+   * - D2
+     - Pair A's gain is read only where it samples the input, never where it samples
+       a residue, which it does in four of its five steps.
+     - serious
+     - Forced sets of four steps, pair A's gain on step 3 and pair B's on step 4.
+     - ``residue`` over steps 1 to 4 (later).
+   * - D3
+     - Cascode and tail biases come from 5 uA through rppd, so at ss, 85 C, 1.08 V
+       with bcs passives the sinks sit 12.1 mV above saturation and xmc 6.2 mV.
+     - serious
+     - Replica cascode and tail biases set by device ratios.
+     - ``make crossings`` with the 50 mV check at every crossing (later; F3).
+   * - D4
+     - The raw decisions fix the first two weights, the loop gain of both pairs and
+       the offset, not each pair's gain.
+     - serious
+     - The estimator reports what the decisions fix and each pair's gain through the
+       flip-around relation, saying so.
+     - Estimator tests with unequal gains in both orders (later).
+   * - D5
+     - With mismatch at typical the code error has a sigma of 2.26 LSB, the op-amp's
+       offset reaching the code at twice its size.
+     - moderate
+     - The datasheet states offset and gain error with their spread over seeds.
+     - ``make mismatch`` recorded in the datasheet (later).
+   * - D6
+     - dec_up and dec_dn have no measured delay from the clock edge for the flow's
+       constraints, and rst_n is released with no synchroniser.
+     - moderate
+     - The phases bench prints those delays; a two-flop synchroniser on the reset.
+     - Logic bench releasing reset at several clock phases; flow setup and hold rows
+       (later).
+   * - D7
+     - The settling bench steps pair A alone.
+     - moderate
+     - A full-scale and a D = 0 step with pair B amplifying.
+     - ``settling`` at slow_hot takes the worst of both pairs (later).
+   * - D8
+     - The power figure leaves out adc_control and its port cells on vdd_logic.
+     - moderate
+     - The routed logic's power at typical from the flow, in the datasheet.
+     - The flow prints logic_power_uw (later).

@@ -299,6 +299,15 @@ Stops at the reference pin not found
    start at the default tolerances at fast_cold, and the start-up decks at every
    corner, where each of them ran through (verification record, Integration).
 
+Main job stopped on an unknown core
+   ``make convert`` stopped at once on an unknown subckt mdac_core: its standalone
+   path built the netlist from its own list of leaf blocks, which had lost the core
+   when it became a level of its own, and CI never ran the main job. Fix: the
+   standalone path takes the cells of signoff/oshcyc.toml, with the drawn core's
+   extracted netlist where ``make extracted`` has built it, and ``.ci/run`` runs
+   ``make convert``, which exits 1 on a wrong code (code 523 at typical, extracted
+   core, 83 s of CPU).
+
 Start-up ramp stopped in every option set
    With switches on the comparators' threshold inputs, the start-up ramp deck at
    fast_cold stopped at vrefp 0.3 ns into a clock edge at the default tolerances

@@ -101,6 +101,7 @@ clnb lnb vss 0.5f
 crelease release vss 1f
 chold holdb vss 0.5f
 cclk clk vss 2f
+* half the mux's 5 fF on each threshold node, as for the switches
 crefp_g refp_g vss 2.5f
 crefn_g refn_g vss 2.5f
 .ends comparator

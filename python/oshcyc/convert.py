@@ -2,17 +2,19 @@
 
 Prints the code, its error against the bin's code and the output common-mode
 error at the start of step 1. Run with --corner and --code outside the sign-off
-tool, it converts one input on the schematic and exits 0 when the code is right.
+tool, it converts one input on the configuration's cells, the drawn core extracted
+where make extracted has built it, and exits 0 when the code is right.
 """
 
 import argparse
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from oshcyc import bench, kit, measure
 
-LEAVES = ["bias", "opamp", "capacitor_array", "mdac_switches", "comparator", "clock_phases"]
+CONFIG = kit.ROOT / "signoff" / "oshcyc.toml"
 TOLERANCE_LSB = 2
 
 STOP = bench.half_start(25) + 15e-9
@@ -43,20 +45,40 @@ def figures(folder, code):
     }
 
 
+def cell_files(config=CONFIG):
+    """The netlist files of the configuration's cells, and the names of the drawn cells
+    taken extracted: a drawn cell's extracted netlist where it is built and its
+    schematic otherwise, and spice/CELL.sp for the rest."""
+    settings = tomllib.loads(Path(config).read_text())
+    drawn = {cell["name"]: cell for cell in settings.get("cell", [])}
+    files, extracted = [], []
+    for name in settings["library"]["cells"]:
+        cell = drawn.get(name)
+        if cell is None:
+            files.append(kit.ROOT / "spice" / f"{name}.sp")
+        elif (kit.ROOT / cell["extracted"]).is_file():
+            files.append(kit.ROOT / cell["extracted"])
+            extracted.append(name)
+        else:
+            files += [kit.ROOT / path for path in cell["schematic"]]
+    return files, extracted
+
+
 def standalone(corner_name, code):
-    """One conversion on the schematic at a corner of the locked limits, in build/convert."""
+    """One conversion at a corner of the locked limits, in build/convert."""
     corner = kit.corner(corner_name)
     folder = kit.ROOT / "build" / "convert" / f"{corner.name}_{code}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corner.header() + "\n.param vref=0.5\n")
-    (folder / "cells.spice").write_text("".join(
-        (kit.ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES))
+    files, extracted = cell_files()
+    (folder / "cells.spice").write_text("".join(path.read_text() + "\n" for path in files))
+    core = "extracted core" if "mdac_core" in extracted else "schematic core"
     env = {"dir": str(folder), "header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"),
            "vdd": str(corner.vdd), "vref": "0.5", "corner": corner.name}
     _, cpu = bench.run_ngspice(deck(env, code), folder, "convert")
     result = figures(folder, code)
     differential = measure.input_for_code(code, 0.5)
-    print(f"corner {corner.name} (schematic), input {1e3 * differential:.3f} mV differential, "
+    print(f"corner {corner.name} ({core}, other blocks schematic), input {1e3 * differential:.3f} mV differential, "
           f"expected code {code}")
     print(f"code {result['code']}, error {result['code_err_lsb']} LSB, "
           f"output CM {result['cm_err_mv']:.2f} mV from vcm at step 1, {cpu:.0f} CPU s")

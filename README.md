@@ -30,7 +30,7 @@ their reasons.
 
 | Command | What it does |
 |---|---|
-| `make convert` | the main job: one conversion at the typical corner (code 523), whole circuit on transistors with the logic in the loop |
+| `make convert` | the main job: one conversion at the typical corner (code 523), whole circuit on transistors with the logic in the loop, the drawn core extracted once `make extracted` has built it |
 | `make test` | the tests: measurement code, the conversion control in Icarus, the phase-generator checks |
 | `make layout` | the drawn MDAC core (op-amp and both capacitor pairs), `build/layout/mdac_core.gds`, from the kit's PCells (KLayout) and gdstk |
 | `make extracted` | the core's netlist that the sign-off simulates, `build/folded/mdac_core.spice`: Magic's extraction through `signoff extract`, with identical parallel fingers folded into one instance with `m` |
@@ -41,8 +41,8 @@ inverter tables in `python/oshcyc/tables/`, and `make picture` redraws
 the crossings of the specification's ranges (`signoff/crossings/oshcyc_crossings.toml`),
 `make mismatch` runs the residue and conversion benches with fixed-seed mismatch at
 typical, and `make records` prints their tables for `doc/verification.rst`. The layout also needs KLayout and gdstk. `.ci/run` installs what the project uses,
-builds the layout and its netlist, runs `make test` and then `signoff run` on every
-configuration in `signoff/`.
+builds the layout and its netlist, runs `make test` and `make convert` (which fails on
+a wrong code) and then `signoff run` on every configuration in `signoff/`.
 
 ## Layout of the project
 
