@@ -968,12 +968,19 @@ Sum over the runs with a time: 252 CPU minutes.
 CI
 --
 
+The CI run of ``.ci/run`` in a fresh clone of commit 1cbb1bd (2026-12-25, empty
+HOME, extracted core with its fingers folded) took 1935 s of wall time on eight
+cores and exited 0, with every figure of the sign-off equal to that of the run of
+9526c3b below. Its main job, ``make convert``, ran beside the tests and converted
+code 523 to 523 at typical on the extracted core in 86 s of CPU; the specification
+rows took 1698 s and the planted faults 139 s.
+
 The CI run of ``.ci/run`` in a fresh clone of commit 9526c3b (2026-12-25, empty
 HOME, extracted core with its fingers folded) took 2053 s of wall time on eight
 cores and exited 0. ``signoff/mdac_core.toml`` ended ``SIGNOFF PASS`` and
 ``signoff/oshcyc.toml`` ended ``SIGNOFF OPEN`` with only the model, logic and flow
 rows open. Its specification rows took 1800 s and the planted faults 157 s, and the
-tests (144 passed) ran beside the drawn core's sign-off. Of the 252 minutes in the
+tests (144 then) ran beside the drawn core's sign-off. Of the 252 minutes in the
 table above, the comparator bench's 120 runs hold 109, the residue runs 63 and the
 conversions 53. The CI run of 98cd8ad, with the same circuits, failed after 1893 s
 because the start-up ramp at fast_cold stopped in every option set of the chain

@@ -60,7 +60,8 @@ a wrong code) and then `signoff run` on every configuration in `signoff/`.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit
-9526c3b on 2026-12-25 (empty HOME), in which `signoff/mdac_core.toml` ended
+1cbb1bd on 2026-12-25 (empty HOME), which gave the same figures as that of 9526c3b
+and in which `make convert` converted code 523 to 523, and in which `signoff/mdac_core.toml` ended
 `SIGNOFF PASS` and `signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of
 `signoff/oshcyc.toml` the MDAC core (op-amp and both capacitor pairs) is the netlist
 extracted from its drawn layout, with its parallel fingers folded (`make extracted`),
@@ -97,7 +98,7 @@ halved Cc by cm_stability. The
 crossings of the specification's ranges and the fixed-seed mismatch runs (`make
 crossings`, `make mismatch`) are in `doc/verification.rst`, with their misses.
 `signoff/pending` holds every open row, miss and part not built yet, with its
-reason, and `doc/failures.rst` the design failures met so far. CI took 2053 s (34
+reason, and `doc/failures.rst` the design failures met so far. CI took 1935 s (32
 minutes) on eight cores, over the 30 minutes it aims at. The comparator bench's 120
 mismatch runs take about 109 minutes of ngspice time, the most of any bench, and the
 residue, settling and start-up decks run at the default tolerances, which their
