@@ -60,8 +60,8 @@ a wrong code) and then `signoff run` on every configuration in `signoff/`.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit
-1cbb1bd on 2026-12-25 (empty HOME), which gave the same figures as that of 9526c3b
-and in which `make convert` converted code 523 to 523, and in which `signoff/mdac_core.toml` ended
+1cbb1bd on 2026-12-25 (empty HOME). That run gave the same figures as the run of
+9526c3b, its `make convert` converted code 523 to 523, and in it `signoff/mdac_core.toml` ended
 `SIGNOFF PASS` and `signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of
 `signoff/oshcyc.toml` the MDAC core (op-amp and both capacitor pairs) is the netlist
 extracted from its drawn layout, with its parallel fingers folded (`make extracted`),
