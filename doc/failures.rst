@@ -195,6 +195,15 @@ Drawn core behind the schematic
    script draws the present sizes. The core's LVS runs in CI, so a resize that
    skips the layout cannot land.
 
+TopVia2 beside the positive summing node's strip
+   The TopVia2 row on each positive unit spanned 6 um, and the TopMetal2 strip of
+   the lower positive row ended 1.5 um past the centre of its last unit, so one
+   via of each pair lay wholly outside TopMetal2. The kit's TV2.d deck measures the
+   enclosure only of a via that overlaps TopMetal2, and the sign-off DRC passed.
+   Fix: the strip runs 3 um past that centre, and each via row is placed 0.5 um
+   inside the strip's length. A KLayout query of the drawn core outside CI finds
+   no cut of Via1 to TopVia2 outside the metal above or below it.
+
 Benches and simulation
 ----------------------
 

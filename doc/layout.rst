@@ -42,7 +42,9 @@ the array. A vss TopMetal1 strip, tied to that plane, runs between the rows of t
 two sides. The negative summing node runs in TopMetal1 between its own two rows, and
 the positive one in TopMetal2 over its own rows, joined over the plane west of the
 array. No summing-node wire therefore runs beside a bottom plate of the other side,
-nor over a bottom-plate track.
+nor over a bottom-plate track. Each positive unit joins the TopMetal2 strip by a row of
+three TopVia2 (``TV2_ROW``, 6 um of TopMetal2 over the row), placed 0.5 um inside the
+strip at each end, which is the kit's enclosure of TopVia2 by TopMetal2.
 
 The positive side's TopMetal2 sees more of the vss plane than the negative side's
 TopMetal1 strip. The negative summing node of each pair therefore carries a

@@ -26,6 +26,8 @@ PITCH = UNIT_UM + 2 * LIP + GAP
 BAND = 4.0            # vss metal5 around the dummies
 STRIP = 2.0           # TopMetal1 strips
 WIDE = 3.0            # TopMetal2 strips
+TV2_ROW = 6.0         # TopMetal2 over each p unit's TopVia2 row: three 0.9 vias at 1.06 space
+TV2_ENCLOSURE = 0.5   # TopMetal1 and TopMetal2 around a TopVia2
 BRIDGE = 4.0          # TopMetal1 from a top plate to its strip
 TAB = 2.0
 TRACK = 1.6           # bottom-plate metal4 tracks, two under each core row
@@ -235,13 +237,14 @@ def summing_nodes(top, grid, nets):
     bar = grid.west - BAND / 2
     low, high = grid.centre(1), grid.centre(4)
     rect(top, TM2, bar - WIDE / 2, low - WIDE / 2, bar + WIDE / 2, high + WIDE / 2)
-    rect(top, TM2, bar - WIDE / 2, low - WIDE / 2, grid.middle(grid.columns - 2) + WIDE / 2, low + WIDE / 2)
+    rect(top, TM2, bar - WIDE / 2, low - WIDE / 2, grid.middle(grid.columns - 2) + TV2_ROW / 2, low + WIDE / 2)
     rect(top, TM2, bar - WIDE / 2, high - WIDE / 2, grid.exit, high + WIDE / 2)
     label(top, TM2, nets["tp_p"], grid.east + BAND, high - WIDE / 2, grid.exit, high + WIDE / 2)
     for (column, row), (side, _) in grid.core.items():
         if side == "p":
             x, y = grid.middle(column), grid.centre(row)
-            vias(top, TOPVIA2, x - 3.0, y - 0.5, x + 3.0, y + 0.5, 0.9, 1.06)
+            inner = TV2_ROW / 2 - TV2_ENCLOSURE
+            vias(top, TOPVIA2, x - inner, y - 0.5, x + inner, y + 0.5, 0.9, 1.06)
 
 
 def bottom_plates(top, grid, nets, reach):
