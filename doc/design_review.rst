@@ -362,7 +362,9 @@ adc drives them.
        settling and start-up decks, whose figures need them; a run that stops runs
        again with each other option set once, gear among them.
      - The same deck before and after, side by side (verification record); CI wall
-       time, 1935 s in the CI run of 1cbb1bd with the core's fingers folded.
+       time, 3826 s in the CI run of 99d4da1 with the core's fingers folded, on a
+       machine that ran the decks 1.8 times slower at the median than in the CI run
+       of 9526c3b (2053 s).
    * - C9
      - Through the comparator mux (4u/8u) the thresholds moved outward by 40.8 mV at
        slow_cold; the comparator bench bypassed the mux.

@@ -166,12 +166,11 @@ cell. ``spice/mdac.sp`` joins them one level up, so their pins are placed side b
 Results
 -------
 
-The figures come from the CI run of ``.ci/run`` in a fresh clone of commit 95f5609
-(2026-12-24): ``signoff run signoff/mdac_core.toml``, which ended ``SIGNOFF PASS``,
+The figures come from the CI run of ``.ci/run`` in a fresh clone of commit 99d4da1
+(2026-12-26): ``signoff run signoff/mdac_core.toml``, which ended ``SIGNOFF PASS``,
 and ``signoff run signoff/oshcyc.toml``, which simulates the extracted core with the
 other blocks as schematics. The summing-node and top-plate capacitances were read
-from an earlier extraction of the same capacitor pairs and op-amp input (the
-layout's later changes were in the output devices and the Miller capacitors).
+from that run's extraction (``build/folded/mdac_core.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -195,14 +194,14 @@ layout's later changes were in the output devices and the Miller capacitors).
      - none extracted
      - coupling
    * - b_tp_p to outp beyond the same coupling to b_cs_p
-     - 0.033 fF (the row allows 0.1 fF)
+     - -0.038 fF, so the row reads 0 fF (it allows 0.1 fF)
      - coupling
    * - Summing node sp, sn (op-amp side, all wiring)
      - 27.7 fF, 28.7 fF
-     - pex, earlier extraction
+     - pex
    * - Top plates to vss, positive and negative side (each pair)
-     - 30.04 fF, 30.08 fF
-     - pex, earlier extraction
+     - 30.05 fF, 30.08 fF
+     - pex
    * - Phase margin, typical, slow_hot, fast_cold
      - 90.2, 89.9, 89.4 deg
      - loop, mdac_core.toml
@@ -222,8 +221,10 @@ the README and in the verification record.
 The summing-node figures are the extracted capacitance of each net to every other
 net, the gates' own capacitance aside. sp and sn include 13.7 fF to tail, of which
 about 4.6 fF comes from the tie along each bar. The top plates' figures exclude the
-2.4 fF to 2.7 fF from each unit's top plate to its own Metal5 rim beyond the MIM, which is the same on Cs
-and Cf units and so adds to each capacitor and not to the ratio. The coupling row
+2.3 fF to 2.7 fF from each capacitor's top plate to its own Metal5 rim beyond the MIM.
+It is the same on Cs and Cf of the negative side (2.66 fF) and 0.038 fF apart on the
+positive side (Cs 2.37 fF, Cf 2.33 fF), so it adds to each capacitor and to the ratio
+only 0.006 % of a capacitor on the positive side. The coupling row
 therefore takes the excess of ``b_tp_p`` to ``outp`` over ``b_tp_p`` to ``b_cs_p``
 (and the same for the negative side), and ``python/oshcyc/coupling.py`` refuses a
 netlist where the two do not have the same units.

@@ -263,13 +263,18 @@ CPU time of the sign-off benches
 --------------------------------
 
 The table was made by ``python3 -m oshcyc.cputable`` from the run folders of the CI
-run of ``.ci/run`` in a fresh clone of commit 9526c3b (2026-12-25), with the
+run of ``.ci/run`` in a fresh clone of commit 99d4da1 (2026-12-26), with the
 extracted core. Command benches give ngspice's user and system time as cpu_s, which
 holds every attempt of a retried run and every deck of a bench that runs decks side
 by side. Plain decks give ngspice's elapsed time, and the loop and noise decks print
 none. The comparator runs shared the eight cores with the other runs, so their
-elapsed times exceed their CPU time (46 s to 55 s a sample in ``signoff sim``,
-Comparator offset).
+elapsed times exceed their CPU time. Run for run, the times are 1.8 times those of
+the CI run of 9526c3b at the median (252 CPU minutes in all there), on the same decks
+but for the drawn core's TopVia2 strip: the comparator bench, which holds no part of
+the drawn core, took 51 s to 280 s a sample against 41 s to 132 s, and the residue
+bench at slow_hot 2310 s against 1139 s, so the machine ran slower. The largest
+ratios, about 4, are the fast_cold conversions of codes 8 and 1015, which stopped on
+their time step in this run and ran again with rshunt.
 
 .. list-table::
    :header-rows: 1
@@ -280,627 +285,627 @@ Comparator offset).
      - From
    * - cmstart
      - fast_cold
-     - 108
+     - 138
      - cpu_s
    * - cmstart
      - slow_cold
-     - 100
+     - 131
      - cpu_s
    * - cmstart
      - slow_hot
-     - 96
+     - 128
      - cpu_s
    * - cmstart
      - typical
-     - 98
+     - 166
      - cpu_s
    * - comparator
      - fast_cold_sample_1
-     - 44
+     - 59
      - elapsed
    * - comparator
      - fast_cold_sample_10
-     - 44
-     - elapsed
-   * - comparator
-     - fast_cold_sample_11
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_12
-     - 44
-     - elapsed
-   * - comparator
-     - fast_cold_sample_13
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_14
-     - 43
-     - elapsed
-   * - comparator
-     - fast_cold_sample_15
-     - 47
-     - elapsed
-   * - comparator
-     - fast_cold_sample_16
-     - 46
-     - elapsed
-   * - comparator
-     - fast_cold_sample_17
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_18
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_19
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_2
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_20
-     - 44
-     - elapsed
-   * - comparator
-     - fast_cold_sample_21
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_22
-     - 44
-     - elapsed
-   * - comparator
-     - fast_cold_sample_23
-     - 43
-     - elapsed
-   * - comparator
-     - fast_cold_sample_24
-     - 49
-     - elapsed
-   * - comparator
-     - fast_cold_sample_25
-     - 44
-     - elapsed
-   * - comparator
-     - fast_cold_sample_26
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_27
-     - 47
-     - elapsed
-   * - comparator
-     - fast_cold_sample_28
-     - 46
-     - elapsed
-   * - comparator
-     - fast_cold_sample_29
-     - 47
-     - elapsed
-   * - comparator
-     - fast_cold_sample_3
-     - 43
-     - elapsed
-   * - comparator
-     - fast_cold_sample_30
-     - 48
-     - elapsed
-   * - comparator
-     - fast_cold_sample_4
-     - 45
-     - elapsed
-   * - comparator
-     - fast_cold_sample_5
-     - 44
-     - elapsed
-   * - comparator
-     - fast_cold_sample_6
-     - 43
-     - elapsed
-   * - comparator
-     - fast_cold_sample_7
-     - 43
-     - elapsed
-   * - comparator
-     - fast_cold_sample_8
-     - 42
-     - elapsed
-   * - comparator
-     - fast_cold_sample_9
-     - 43
-     - elapsed
-   * - comparator
-     - slow_cold_sample_1
-     - 44
-     - elapsed
-   * - comparator
-     - slow_cold_sample_10
-     - 44
-     - elapsed
-   * - comparator
-     - slow_cold_sample_11
-     - 44
-     - elapsed
-   * - comparator
-     - slow_cold_sample_12
-     - 44
-     - elapsed
-   * - comparator
-     - slow_cold_sample_13
-     - 45
-     - elapsed
-   * - comparator
-     - slow_cold_sample_14
-     - 45
-     - elapsed
-   * - comparator
-     - slow_cold_sample_15
-     - 45
-     - elapsed
-   * - comparator
-     - slow_cold_sample_16
-     - 46
-     - elapsed
-   * - comparator
-     - slow_cold_sample_17
-     - 44
-     - elapsed
-   * - comparator
-     - slow_cold_sample_18
-     - 44
-     - elapsed
-   * - comparator
-     - slow_cold_sample_19
-     - 44
-     - elapsed
-   * - comparator
-     - slow_cold_sample_2
-     - 46
-     - elapsed
-   * - comparator
-     - slow_cold_sample_20
-     - 45
-     - elapsed
-   * - comparator
-     - slow_cold_sample_21
-     - 44
-     - elapsed
-   * - comparator
-     - slow_cold_sample_22
-     - 42
-     - elapsed
-   * - comparator
-     - slow_cold_sample_23
-     - 43
-     - elapsed
-   * - comparator
-     - slow_cold_sample_24
-     - 42
-     - elapsed
-   * - comparator
-     - slow_cold_sample_25
-     - 42
-     - elapsed
-   * - comparator
-     - slow_cold_sample_26
-     - 43
-     - elapsed
-   * - comparator
-     - slow_cold_sample_27
-     - 43
-     - elapsed
-   * - comparator
-     - slow_cold_sample_28
-     - 42
-     - elapsed
-   * - comparator
-     - slow_cold_sample_29
-     - 42
-     - elapsed
-   * - comparator
-     - slow_cold_sample_3
-     - 46
-     - elapsed
-   * - comparator
-     - slow_cold_sample_30
-     - 43
-     - elapsed
-   * - comparator
-     - slow_cold_sample_4
-     - 45
-     - elapsed
-   * - comparator
-     - slow_cold_sample_5
-     - 47
-     - elapsed
-   * - comparator
-     - slow_cold_sample_6
-     - 47
-     - elapsed
-   * - comparator
-     - slow_cold_sample_7
-     - 51
-     - elapsed
-   * - comparator
-     - slow_cold_sample_8
-     - 46
-     - elapsed
-   * - comparator
-     - slow_cold_sample_9
-     - 51
-     - elapsed
-   * - comparator
-     - slow_hot_sample_1
-     - 67
-     - elapsed
-   * - comparator
-     - slow_hot_sample_10
-     - 44
-     - elapsed
-   * - comparator
-     - slow_hot_sample_11
-     - 43
-     - elapsed
-   * - comparator
-     - slow_hot_sample_12
-     - 44
-     - elapsed
-   * - comparator
-     - slow_hot_sample_13
-     - 44
-     - elapsed
-   * - comparator
-     - slow_hot_sample_14
-     - 43
-     - elapsed
-   * - comparator
-     - slow_hot_sample_15
-     - 45
-     - elapsed
-   * - comparator
-     - slow_hot_sample_16
-     - 45
-     - elapsed
-   * - comparator
-     - slow_hot_sample_17
-     - 45
-     - elapsed
-   * - comparator
-     - slow_hot_sample_18
-     - 43
-     - elapsed
-   * - comparator
-     - slow_hot_sample_19
-     - 43
-     - elapsed
-   * - comparator
-     - slow_hot_sample_2
-     - 65
-     - elapsed
-   * - comparator
-     - slow_hot_sample_20
-     - 43
-     - elapsed
-   * - comparator
-     - slow_hot_sample_21
-     - 46
-     - elapsed
-   * - comparator
-     - slow_hot_sample_22
-     - 42
-     - elapsed
-   * - comparator
-     - slow_hot_sample_23
-     - 47
-     - elapsed
-   * - comparator
-     - slow_hot_sample_24
-     - 44
-     - elapsed
-   * - comparator
-     - slow_hot_sample_25
-     - 43
-     - elapsed
-   * - comparator
-     - slow_hot_sample_26
-     - 41
-     - elapsed
-   * - comparator
-     - slow_hot_sample_27
-     - 42
-     - elapsed
-   * - comparator
-     - slow_hot_sample_28
-     - 41
-     - elapsed
-   * - comparator
-     - slow_hot_sample_29
-     - 42
-     - elapsed
-   * - comparator
-     - slow_hot_sample_3
-     - 55
-     - elapsed
-   * - comparator
-     - slow_hot_sample_30
-     - 42
-     - elapsed
-   * - comparator
-     - slow_hot_sample_4
-     - 50
-     - elapsed
-   * - comparator
-     - slow_hot_sample_5
-     - 47
-     - elapsed
-   * - comparator
-     - slow_hot_sample_6
-     - 42
-     - elapsed
-   * - comparator
-     - slow_hot_sample_7
-     - 42
-     - elapsed
-   * - comparator
-     - slow_hot_sample_8
-     - 44
-     - elapsed
-   * - comparator
-     - slow_hot_sample_9
-     - 44
-     - elapsed
-   * - comparator
-     - typical_sample_1
-     - 123
-     - elapsed
-   * - comparator
-     - typical_sample_10
-     - 98
-     - elapsed
-   * - comparator
-     - typical_sample_11
-     - 88
-     - elapsed
-   * - comparator
-     - typical_sample_12
-     - 81
-     - elapsed
-   * - comparator
-     - typical_sample_13
-     - 74
-     - elapsed
-   * - comparator
-     - typical_sample_14
-     - 67
-     - elapsed
-   * - comparator
-     - typical_sample_15
-     - 72
-     - elapsed
-   * - comparator
-     - typical_sample_16
-     - 67
-     - elapsed
-   * - comparator
-     - typical_sample_17
-     - 63
-     - elapsed
-   * - comparator
-     - typical_sample_18
      - 60
      - elapsed
    * - comparator
-     - typical_sample_19
-     - 62
+     - fast_cold_sample_11
+     - 60
      - elapsed
    * - comparator
-     - typical_sample_2
-     - 120
+     - fast_cold_sample_12
+     - 54
      - elapsed
    * - comparator
-     - typical_sample_20
-     - 59
+     - fast_cold_sample_13
+     - 77
      - elapsed
    * - comparator
-     - typical_sample_21
-     - 65
+     - fast_cold_sample_14
+     - 55
      - elapsed
    * - comparator
-     - typical_sample_22
-     - 59
+     - fast_cold_sample_15
+     - 69
      - elapsed
    * - comparator
-     - typical_sample_23
-     - 53
+     - fast_cold_sample_16
+     - 73
      - elapsed
    * - comparator
-     - typical_sample_24
-     - 59
+     - fast_cold_sample_17
+     - 69
      - elapsed
    * - comparator
-     - typical_sample_25
-     - 63
-     - elapsed
-   * - comparator
-     - typical_sample_26
-     - 57
-     - elapsed
-   * - comparator
-     - typical_sample_27
-     - 56
-     - elapsed
-   * - comparator
-     - typical_sample_28
+     - fast_cold_sample_18
      - 58
      - elapsed
    * - comparator
-     - typical_sample_29
+     - fast_cold_sample_19
+     - 71
+     - elapsed
+   * - comparator
+     - fast_cold_sample_2
+     - 51
+     - elapsed
+   * - comparator
+     - fast_cold_sample_20
+     - 68
+     - elapsed
+   * - comparator
+     - fast_cold_sample_21
+     - 62
+     - elapsed
+   * - comparator
+     - fast_cold_sample_22
+     - 67
+     - elapsed
+   * - comparator
+     - fast_cold_sample_23
+     - 67
+     - elapsed
+   * - comparator
+     - fast_cold_sample_24
+     - 63
+     - elapsed
+   * - comparator
+     - fast_cold_sample_25
+     - 61
+     - elapsed
+   * - comparator
+     - fast_cold_sample_26
+     - 67
+     - elapsed
+   * - comparator
+     - fast_cold_sample_27
+     - 59
+     - elapsed
+   * - comparator
+     - fast_cold_sample_28
+     - 74
+     - elapsed
+   * - comparator
+     - fast_cold_sample_29
+     - 64
+     - elapsed
+   * - comparator
+     - fast_cold_sample_3
+     - 73
+     - elapsed
+   * - comparator
+     - fast_cold_sample_30
+     - 66
+     - elapsed
+   * - comparator
+     - fast_cold_sample_4
+     - 61
+     - elapsed
+   * - comparator
+     - fast_cold_sample_5
+     - 73
+     - elapsed
+   * - comparator
+     - fast_cold_sample_6
+     - 81
+     - elapsed
+   * - comparator
+     - fast_cold_sample_7
+     - 82
+     - elapsed
+   * - comparator
+     - fast_cold_sample_8
+     - 68
+     - elapsed
+   * - comparator
+     - fast_cold_sample_9
+     - 61
+     - elapsed
+   * - comparator
+     - slow_cold_sample_1
+     - 88
+     - elapsed
+   * - comparator
+     - slow_cold_sample_10
+     - 88
+     - elapsed
+   * - comparator
+     - slow_cold_sample_11
+     - 98
+     - elapsed
+   * - comparator
+     - slow_cold_sample_12
+     - 83
+     - elapsed
+   * - comparator
+     - slow_cold_sample_13
+     - 83
+     - elapsed
+   * - comparator
+     - slow_cold_sample_14
+     - 82
+     - elapsed
+   * - comparator
+     - slow_cold_sample_15
+     - 82
+     - elapsed
+   * - comparator
+     - slow_cold_sample_16
+     - 77
+     - elapsed
+   * - comparator
+     - slow_cold_sample_17
+     - 77
+     - elapsed
+   * - comparator
+     - slow_cold_sample_18
+     - 86
+     - elapsed
+   * - comparator
+     - slow_cold_sample_19
+     - 78
+     - elapsed
+   * - comparator
+     - slow_cold_sample_2
+     - 88
+     - elapsed
+   * - comparator
+     - slow_cold_sample_20
+     - 82
+     - elapsed
+   * - comparator
+     - slow_cold_sample_21
+     - 79
+     - elapsed
+   * - comparator
+     - slow_cold_sample_22
+     - 80
+     - elapsed
+   * - comparator
+     - slow_cold_sample_23
+     - 73
+     - elapsed
+   * - comparator
+     - slow_cold_sample_24
+     - 82
+     - elapsed
+   * - comparator
+     - slow_cold_sample_25
+     - 72
+     - elapsed
+   * - comparator
+     - slow_cold_sample_26
+     - 64
+     - elapsed
+   * - comparator
+     - slow_cold_sample_27
+     - 71
+     - elapsed
+   * - comparator
+     - slow_cold_sample_28
+     - 89
+     - elapsed
+   * - comparator
+     - slow_cold_sample_29
+     - 81
+     - elapsed
+   * - comparator
+     - slow_cold_sample_3
+     - 83
+     - elapsed
+   * - comparator
+     - slow_cold_sample_30
+     - 70
+     - elapsed
+   * - comparator
+     - slow_cold_sample_4
+     - 84
+     - elapsed
+   * - comparator
+     - slow_cold_sample_5
+     - 89
+     - elapsed
+   * - comparator
+     - slow_cold_sample_6
+     - 91
+     - elapsed
+   * - comparator
+     - slow_cold_sample_7
+     - 92
+     - elapsed
+   * - comparator
+     - slow_cold_sample_8
+     - 85
+     - elapsed
+   * - comparator
+     - slow_cold_sample_9
+     - 89
+     - elapsed
+   * - comparator
+     - slow_hot_sample_1
+     - 63
+     - elapsed
+   * - comparator
+     - slow_hot_sample_10
+     - 79
+     - elapsed
+   * - comparator
+     - slow_hot_sample_11
+     - 77
+     - elapsed
+   * - comparator
+     - slow_hot_sample_12
+     - 80
+     - elapsed
+   * - comparator
+     - slow_hot_sample_13
+     - 75
+     - elapsed
+   * - comparator
+     - slow_hot_sample_14
+     - 78
+     - elapsed
+   * - comparator
+     - slow_hot_sample_15
+     - 78
+     - elapsed
+   * - comparator
+     - slow_hot_sample_16
+     - 76
+     - elapsed
+   * - comparator
+     - slow_hot_sample_17
+     - 68
+     - elapsed
+   * - comparator
+     - slow_hot_sample_18
+     - 72
+     - elapsed
+   * - comparator
+     - slow_hot_sample_19
+     - 54
+     - elapsed
+   * - comparator
+     - slow_hot_sample_2
+     - 72
+     - elapsed
+   * - comparator
+     - slow_hot_sample_20
+     - 67
+     - elapsed
+   * - comparator
+     - slow_hot_sample_21
+     - 71
+     - elapsed
+   * - comparator
+     - slow_hot_sample_22
+     - 72
+     - elapsed
+   * - comparator
+     - slow_hot_sample_23
+     - 71
+     - elapsed
+   * - comparator
+     - slow_hot_sample_24
+     - 64
+     - elapsed
+   * - comparator
+     - slow_hot_sample_25
+     - 56
+     - elapsed
+   * - comparator
+     - slow_hot_sample_26
+     - 52
+     - elapsed
+   * - comparator
+     - slow_hot_sample_27
      - 57
      - elapsed
    * - comparator
-     - typical_sample_3
-     - 124
+     - slow_hot_sample_28
+     - 63
      - elapsed
    * - comparator
-     - typical_sample_30
-     - 57
+     - slow_hot_sample_29
+     - 77
      - elapsed
    * - comparator
-     - typical_sample_4
-     - 124
+     - slow_hot_sample_3
+     - 58
      - elapsed
    * - comparator
-     - typical_sample_5
-     - 130
+     - slow_hot_sample_30
+     - 80
      - elapsed
    * - comparator
-     - typical_sample_6
-     - 132
+     - slow_hot_sample_4
+     - 62
      - elapsed
    * - comparator
-     - typical_sample_7
+     - slow_hot_sample_5
+     - 60
+     - elapsed
+   * - comparator
+     - slow_hot_sample_6
+     - 65
+     - elapsed
+   * - comparator
+     - slow_hot_sample_7
+     - 68
+     - elapsed
+   * - comparator
+     - slow_hot_sample_8
+     - 66
+     - elapsed
+   * - comparator
+     - slow_hot_sample_9
+     - 77
+     - elapsed
+   * - comparator
+     - typical_sample_1
+     - 215
+     - elapsed
+   * - comparator
+     - typical_sample_10
+     - 209
+     - elapsed
+   * - comparator
+     - typical_sample_11
+     - 188
+     - elapsed
+   * - comparator
+     - typical_sample_12
+     - 174
+     - elapsed
+   * - comparator
+     - typical_sample_13
+     - 133
+     - elapsed
+   * - comparator
+     - typical_sample_14
      - 131
      - elapsed
    * - comparator
-     - typical_sample_8
+     - typical_sample_15
+     - 147
+     - elapsed
+   * - comparator
+     - typical_sample_16
+     - 140
+     - elapsed
+   * - comparator
+     - typical_sample_17
      - 121
      - elapsed
    * - comparator
+     - typical_sample_18
+     - 116
+     - elapsed
+   * - comparator
+     - typical_sample_19
+     - 108
+     - elapsed
+   * - comparator
+     - typical_sample_2
+     - 204
+     - elapsed
+   * - comparator
+     - typical_sample_20
+     - 105
+     - elapsed
+   * - comparator
+     - typical_sample_21
+     - 103
+     - elapsed
+   * - comparator
+     - typical_sample_22
+     - 91
+     - elapsed
+   * - comparator
+     - typical_sample_23
+     - 93
+     - elapsed
+   * - comparator
+     - typical_sample_24
+     - 93
+     - elapsed
+   * - comparator
+     - typical_sample_25
+     - 85
+     - elapsed
+   * - comparator
+     - typical_sample_26
+     - 91
+     - elapsed
+   * - comparator
+     - typical_sample_27
+     - 88
+     - elapsed
+   * - comparator
+     - typical_sample_28
+     - 91
+     - elapsed
+   * - comparator
+     - typical_sample_29
+     - 79
+     - elapsed
+   * - comparator
+     - typical_sample_3
+     - 232
+     - elapsed
+   * - comparator
+     - typical_sample_30
+     - 77
+     - elapsed
+   * - comparator
+     - typical_sample_4
+     - 222
+     - elapsed
+   * - comparator
+     - typical_sample_5
+     - 234
+     - elapsed
+   * - comparator
+     - typical_sample_6
+     - 227
+     - elapsed
+   * - comparator
+     - typical_sample_7
+     - 253
+     - elapsed
+   * - comparator
+     - typical_sample_8
+     - 259
+     - elapsed
+   * - comparator
      - typical_sample_9
-     - 123
+     - 280
      - elapsed
    * - convert
      - fast_cold_dc_code_1015
-     - 131
+     - 518
      - cpu_s
    * - convert
      - fast_cold_dc_code_150
-     - 111
+     - 232
      - cpu_s
    * - convert
      - fast_cold_dc_code_383
-     - 140
+     - 277
      - cpu_s
    * - convert
      - fast_cold_dc_code_500
-     - 233
+     - 230
      - cpu_s
    * - convert
      - fast_cold_dc_code_523
-     - 104
+     - 215
      - cpu_s
    * - convert
      - fast_cold_dc_code_640
-     - 103
+     - 230
      - cpu_s
    * - convert
      - fast_cold_dc_code_8
-     - 132
+     - 555
      - cpu_s
    * - convert
      - fast_cold_dc_code_873
-     - 108
+     - 227
      - cpu_s
    * - convert
      - slow_cold_dc_code_1015
-     - 76
+     - 173
      - cpu_s
    * - convert
      - slow_cold_dc_code_150
-     - 91
+     - 186
      - cpu_s
    * - convert
      - slow_cold_dc_code_383
-     - 84
+     - 178
      - cpu_s
    * - convert
      - slow_cold_dc_code_500
-     - 86
+     - 182
      - cpu_s
    * - convert
      - slow_cold_dc_code_523
-     - 85
+     - 178
      - cpu_s
    * - convert
      - slow_cold_dc_code_640
-     - 81
+     - 172
      - cpu_s
    * - convert
      - slow_cold_dc_code_8
-     - 92
+     - 183
      - cpu_s
    * - convert
      - slow_cold_dc_code_873
-     - 85
+     - 174
      - cpu_s
    * - convert
      - slow_hot_dc_code_1015
-     - 76
+     - 167
      - cpu_s
    * - convert
      - slow_hot_dc_code_150
-     - 82
+     - 158
      - cpu_s
    * - convert
      - slow_hot_dc_code_383
-     - 78
+     - 156
      - cpu_s
    * - convert
      - slow_hot_dc_code_500
-     - 86
+     - 166
      - cpu_s
    * - convert
      - slow_hot_dc_code_523
-     - 80
+     - 165
      - cpu_s
    * - convert
      - slow_hot_dc_code_640
-     - 87
+     - 182
      - cpu_s
    * - convert
      - slow_hot_dc_code_8
-     - 79
+     - 151
      - cpu_s
    * - convert
      - slow_hot_dc_code_873
-     - 83
+     - 174
      - cpu_s
    * - convert
      - typical_dc_code_1015
-     - 89
+     - 169
      - cpu_s
    * - convert
      - typical_dc_code_150
-     - 99
+     - 175
      - cpu_s
    * - convert
      - typical_dc_code_383
-     - 97
+     - 188
      - cpu_s
    * - convert
      - typical_dc_code_500
-     - 101
+     - 184
      - cpu_s
    * - convert
      - typical_dc_code_523
-     - 93
+     - 172
      - cpu_s
    * - convert
      - typical_dc_code_640
-     - 95
+     - 179
      - cpu_s
    * - convert
      - typical_dc_code_8
-     - 102
+     - 181
      - cpu_s
    * - convert
      - typical_dc_code_873
-     - 96
+     - 177
      - cpu_s
    * - loop
      - fast_cold
@@ -924,67 +929,62 @@ Comparator offset).
      - none
    * - power
      - typical
-     - 92
+     - 173
      - cpu_s
    * - residue
      - fast_cold
-     - 1501
+     - 2749
      - cpu_s
    * - residue
      - slow_cold
-     - 638
+     - 1286
      - cpu_s
    * - residue
      - slow_hot
-     - 1139
+     - 2310
      - cpu_s
    * - residue
      - typical
-     - 509
+     - 1032
      - cpu_s
    * - settling
      - slow_hot
-     - 213
+     - 431
      - cpu_s
    * - startup
      - fast_cold
-     - 450
+     - 690
      - cpu_s
    * - startup
      - slow_cold
-     - 158
+     - 294
      - cpu_s
    * - startup
      - slow_hot
-     - 150
+     - 269
      - cpu_s
    * - startup
      - typical
-     - 178
+     - 312
      - cpu_s
 
-Sum over the runs with a time: 252 CPU minutes.
+Sum over the runs with a time: 464 CPU minutes.
 
 CI
 --
 
-The CI run of ``.ci/run`` in a fresh clone of commit 1cbb1bd (2026-12-25, empty
-HOME, extracted core with its fingers folded) took 1935 s of wall time on eight
-cores and exited 0, with every figure of the sign-off equal to that of the run of
-9526c3b below. Its main job, ``make convert``, ran beside the tests and converted
-code 523 to 523 at typical on the extracted core in 86 s of CPU; the specification
-rows took 1698 s and the planted faults 139 s.
-
-The CI run of ``.ci/run`` in a fresh clone of commit 9526c3b (2026-12-25, empty
-HOME, extracted core with its fingers folded) took 2053 s of wall time on eight
+The CI run of ``.ci/run`` in a fresh clone of commit 99d4da1 (2026-12-26, empty
+HOME, extracted core with its fingers folded) took 3826 s of wall time on eight
 cores and exited 0. ``signoff/mdac_core.toml`` ended ``SIGNOFF PASS`` and
 ``signoff/oshcyc.toml`` ended ``SIGNOFF OPEN`` with only the model, logic and flow
-rows open. Its specification rows took 1800 s and the planted faults 157 s, and the
-tests (144 then) ran beside the drawn core's sign-off. Of the 252 minutes in the
-table above, the comparator bench's 120 runs hold 109, the residue runs 63 and the
-conversions 53. The CI run of 98cd8ad, with the same circuits, failed after 1893 s
-because the start-up ramp at fast_cold stopped in every option set of the chain
-(see the design failures).
+rows open. Its main job, ``make convert``, ran beside the tests (147) and the drawn
+core's sign-off and converted code 523 to 523 at typical on the extracted core in
+212 s of CPU; the specification rows took 3297 s and the planted faults 290 s. Of
+the 464 minutes in the table above, the comparator bench's 120 runs hold 185, the
+residue runs 123 and the conversions 111. The CI runs of 9526c3b and 1cbb1bd, on
+the same circuits with the earlier drawn core, took 2053 s and 1935 s; the slower
+machine, and not the change of the drawn core, made the difference (CPU time of the
+sign-off benches).
 
 Comparator offset
 -----------------
@@ -1002,7 +1002,7 @@ A's tracking capacitors on vinp, which would take part of the kickback.
 
 The table gives mean - 3 sigma to mean + 3 sigma over 30 fixed-seed samples, with
 sigma in parentheses (``signoff sim`` comparator, one corner a call, schematics of
-comparator, mdac_switches and bias). The rows of the CI run of 9526c3b hold the same
+comparator, mdac_switches and bias). The rows of the CI run of 99d4da1 hold the same
 bounds.
 
 .. list-table::
@@ -1288,9 +1288,10 @@ by a conversion with the previous set's decisions, and the three decks run side 
 side. At slow_hot the same decks run once more at a quarter of the clock rate (the
 ``static_`` figures), and the row judges both. Every residue deck runs at the
 default tolerances (see Integration). The figures below come from the extracted core
-in the CI run of ``.ci/run`` in a fresh clone of commit 9526c3b (2026-12-25), in
-which the fast_cold deck of set 1 and the clipped-hold deck stopped at the default
-tolerances and ran through with gear.
+in the CI run of ``.ci/run`` in a fresh clone of commit 99d4da1 (2026-12-26), in
+which the fast_cold decks of the sets (0, 0) and (-1, +1) stopped at the default
+tolerances and ran through with gear; the clipped-hold decks ran at the default
+tolerances at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -1301,80 +1302,80 @@ tolerances and ran through with gear.
      - slow_cold
      - fast_cold
    * - gain_err_a_p1_pct
-     - -0.01988
-     - -0.01864
-     - -0.0115
-     - -0.02081
+     - -0.01695
+     - -0.01598
+     - -0.008524
+     - -0.01138
    * - gain_err_a_0_pct
-     - -0.0188
-     - -0.02214
-     - -0.01058
-     - -0.01701
+     - -0.01586
+     - -0.01946
+     - -0.007895
+     - -0.01375
    * - gain_err_a_m1_pct
-     - -0.01851
-     - -0.02402
-     - -0.009128
-     - -0.01817
+     - -0.01555
+     - -0.02132
+     - -0.006439
+     - -0.01607
    * - gain_err_b_p1_pct
-     - -0.05508
-     - -0.06639
-     - -0.04247
-     - -0.07378
+     - -0.05212
+     - -0.06371
+     - -0.03979
+     - -0.03736
    * - gain_err_b_0_pct
-     - -0.06729
-     - -0.08638
-     - -0.05854
-     - -0.04156
+     - -0.06435
+     - -0.08371
+     - -0.05586
+     - -0.03841
    * - gain_err_b_m1_pct
-     - -0.05284
-     - -0.06827
-     - -0.04063
-     - -0.0703
+     - -0.04991
+     - -0.06561
+     - -0.03796
+     - -0.06286
    * - static_gain_err_a_p1_pct
      - not run
-     - -0.01857
+     - -0.0159
      - not run
      - not run
    * - static_gain_err_a_0_pct
      - not run
-     - -0.01717
+     - -0.01448
      - not run
      - not run
    * - static_gain_err_a_m1_pct
      - not run
-     - -0.01991
+     - -0.01723
      - not run
      - not run
    * - static_gain_err_b_p1_pct
      - not run
-     - -0.06749
+     - -0.06481
      - not run
      - not run
    * - static_gain_err_b_0_pct
      - not run
-     - -0.08748
+     - -0.08481
      - not run
      - not run
    * - static_gain_err_b_m1_pct
      - not run
-     - -0.06729
+     - -0.06462
      - not run
      - not run
    * - offset_mv
-     - -0.01285
-     - -0.01192
-     - -0.0125
-     - -0.01595
+     - -0.01284
+     - -0.01183
+     - -0.0124
+     - -0.0161
    * - offset_b_mv
-     - 0.001109
-     - 0.003227
-     - 0.001321
-     - -0.001711
+     - 0.0007938
+     - 0.003016
+     - 0.001154
+     - -0.002065
    * - memory_a_uv
-     - 276.8
-     - 263.1
-     - 174.5
-     - 266.6
+     - 276.9
+     - 262.3
+     - 174.6
+     - 257.1
    * - static_memory_a_uv
      - not run
      - 261.8
@@ -1386,29 +1387,29 @@ tolerances and ran through with gear.
      - 5.626
      - 6.404
    * - vcm_err_zero_mv
-     - 0.6552
-     - 0.9683
-     - 0.8173
-     - 0.483
+     - 0.6548
+     - 0.9681
+     - 0.8161
+     - 0.4828
    * - vcm_err_reference_mv
      - 0.1406
-     - 0.439
-     - 0.3936
-     - 0.08362
+     - 0.4389
+     - 0.3937
+     - 0.08615
    * - clip_shift_mv
      - not run
      - not run
-     - 3.898
-     - 3.443
+     - 3.895
+     - 4.302
    * - cpu_s
-     - 509
-     - 1139
-     - 638
-     - 1501
+     - 1032
+     - 2310
+     - 1286
+     - 2749
 
-Pair A's gain error stays within 0.024 % at every corner, near the 1/(A beta) of the
+Pair A's gain error stays within 0.022 % at every corner, near the 1/(A beta) of the
 op-amp (0.031 % at slow_hot with 77.8 dB and beta of 0.41). Pair B reads up to
--0.087 % (static, D = 0 at slow_hot), and as much at a quarter of the clock rate as
+-0.085 % (static, D = 0 at slow_hot), and as much at a quarter of the clock rate as
 at the full rate, so its excess over pair A is static and not settling. Its source is
 not found yet: a top-plate switch four times wider moved nothing at ss, 85 C, 1.08 V
 with bcs passives, where pair B misses the row (see Crossings). The comparators'

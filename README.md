@@ -60,9 +60,9 @@ a wrong code) and then `signoff run` on every configuration in `signoff/`.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit
-1cbb1bd on 2026-12-25 (empty HOME). That run gave the same figures as the run of
-9526c3b, its `make convert` converted code 523 to 523, and in it `signoff/mdac_core.toml` ended
-`SIGNOFF PASS` and `signoff/oshcyc.toml` ended `SIGNOFF OPEN`. In every run of
+99d4da1 on 2026-12-26 (empty HOME). Its `make convert` converted code 523 to 523, and
+in it `signoff/mdac_core.toml` ended `SIGNOFF PASS` and `signoff/oshcyc.toml` ended
+`SIGNOFF OPEN`. In every run of
 `signoff/oshcyc.toml` the MDAC core (op-amp and both capacitor pairs) is the netlist
 extracted from its drawn layout, with its parallel fingers folded (`make extracted`),
 and bias, mdac_switches, comparator and clock_phases are schematics. The worst value
@@ -74,7 +74,7 @@ at each corner.
 |---|---|---|---|---|---|
 | conversion_typical (8 codes, whole circuit) | at most 2 LSB | 0 LSB at every code | typical | extracted core | met |
 | conversion (8 codes, 4 corners) | at most 2 LSB | 0 LSB at every code and corner | all | extracted core | met |
-| residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.087 % (pair B, D = 0, quarter-rate static run) | slow_hot | extracted core | met |
+| residue_gain (each pair, D = +1, 0, -1) | -0.1 % to 0.1 % | -0.085 % (pair B, D = 0, quarter-rate static run) | slow_hot | extracted core | met |
 | settling | at most 0.05 % | 0.0038 % | slow_hot, full-scale step, held charge at the sampling instant | extracted core | met |
 | noise (estimate) | at most 150 uV | 137.4 uV | slow_hot | extracted core | met |
 | comparator_offset (comparator_hi through the residue path of the mux; own row comparator_offset_corners beyond typical) | within 30 mV at 3 sigma | -25.1 mV to 24.8 mV (mean +/- 3 sigma) | slow_cold | comparator, mux and bias schematics | met |
@@ -87,7 +87,7 @@ at each corner.
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | | open |
 | mdac_core: DRC, LVS, extraction | | clean; 77 devices and 28 ports match; 1,395 fF | | drawn core | met |
 | mdac_core: stability of the core alone | at least 60 deg | 89.4 deg | fast_cold | extracted core | met |
-| mdac_core: summing node to output coupling | at most 0.1 fF | 0.033 fF | | extracted core | met |
+| mdac_core: summing node to output coupling | at most 0.1 fF | 0 fF (b_tp_p to outp is 0.038 fF below b_tp_p to b_cs_p) | | extracted core | met |
 
 The op-amp's DC gain is 77.8 dB to 83.3 dB and its gain-bandwidth 59 MHz to 93 MHz
 over the corners (loop bench, extracted core). The output common-mode error at h15
@@ -98,9 +98,11 @@ halved Cc by cm_stability. The
 crossings of the specification's ranges and the fixed-seed mismatch runs (`make
 crossings`, `make mismatch`) are in `doc/verification.rst`, with their misses.
 `signoff/pending` holds every open row, miss and part not built yet, with its
-reason, and `doc/failures.rst` the design failures met so far. CI took 1935 s (32
-minutes) on eight cores, over the 30 minutes it aims at. The comparator bench's 120
-mismatch runs take about 109 minutes of ngspice time, the most of any bench, and the
+reason, and `doc/failures.rst` the design failures met so far. CI took 3826 s (64
+minutes) on eight cores, over the 30 minutes it aims at, on a machine that ran the
+same decks 1.8 times slower at the median than in the CI run of 9526c3b (2053 s). The
+comparator bench's 120 mismatch runs took 185 minutes of ngspice time in it, the most
+of any bench, and the
 residue, settling and start-up decks run at the default tolerances, which their
 figures need (`doc/verification.rst`, CPU time of the sign-off benches and
 Integration).
