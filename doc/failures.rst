@@ -201,8 +201,8 @@ TopVia2 beside the positive summing node's strip
    via of each pair lay wholly outside TopMetal2. The kit's TV2.d deck measures the
    enclosure only of a via that overlaps TopMetal2, and the sign-off DRC passed.
    Fix: the strip runs 3 um past that centre, and each via row is placed 0.5 um
-   inside the strip's length. A KLayout query of the drawn core outside CI finds
-   no cut of Via1 to TopVia2 outside the metal above or below it.
+   inside the strip's length. A KLayout query of the drawn core of 99d4da1, outside
+   CI, finds no cut of Via1 to TopVia2 outside the metal above or below it.
 
 Benches and simulation
 ----------------------

@@ -43,8 +43,9 @@ two sides. The negative summing node runs in TopMetal1 between its own two rows,
 the positive one in TopMetal2 over its own rows, joined over the plane west of the
 array. No summing-node wire therefore runs beside a bottom plate of the other side,
 nor over a bottom-plate track. Each positive unit joins the TopMetal2 strip by a row of
-three TopVia2 (``TV2_ROW``, 6 um of TopMetal2 over the row), placed 0.5 um inside the
-strip at each end, which is the kit's enclosure of TopVia2 by TopMetal2.
+three TopVia2 under 6 um of the strip (``TV2_ROW``), which holds the vias at least
+0.5 um inside it at each end, the kit's enclosure of TopVia2 by TopMetal2; the lower
+row's strip ends where its last unit's via row does.
 
 The positive side's TopMetal2 sees more of the vss plane than the negative side's
 TopMetal1 strip. The negative summing node of each pair therefore carries a
@@ -223,8 +224,8 @@ net, the gates' own capacitance aside. sp and sn include 13.7 fF to tail, of whi
 about 4.6 fF comes from the tie along each bar. The top plates' figures exclude the
 2.3 fF to 2.7 fF from each capacitor's top plate to its own Metal5 rim beyond the MIM.
 It is the same on Cs and Cf of the negative side (2.66 fF) and 0.038 fF apart on the
-positive side (Cs 2.37 fF, Cf 2.33 fF), so it adds to each capacitor and to the ratio
-only 0.006 % of a capacitor on the positive side. The coupling row
+positive side (Cs 2.37 fF, Cf 2.33 fF), so it adds to each capacitor, and to the
+positive side's ratio only 0.006 %. The coupling row
 therefore takes the excess of ``b_tp_p`` to ``outp`` over ``b_tp_p`` to ``b_cs_p``
 (and the same for the negative side), and ``python/oshcyc/coupling.py`` refuses a
 netlist where the two do not have the same units.

@@ -237,13 +237,14 @@ def summing_nodes(top, grid, nets):
     bar = grid.west - BAND / 2
     low, high = grid.centre(1), grid.centre(4)
     rect(top, TM2, bar - WIDE / 2, low - WIDE / 2, bar + WIDE / 2, high + WIDE / 2)
+    # the lower row's strip ends where its last unit's via row does, so that it encloses the vias
     rect(top, TM2, bar - WIDE / 2, low - WIDE / 2, grid.middle(grid.columns - 2) + TV2_ROW / 2, low + WIDE / 2)
     rect(top, TM2, bar - WIDE / 2, high - WIDE / 2, grid.exit, high + WIDE / 2)
     label(top, TM2, nets["tp_p"], grid.east + BAND, high - WIDE / 2, grid.exit, high + WIDE / 2)
+    inner = TV2_ROW / 2 - TV2_ENCLOSURE
     for (column, row), (side, _) in grid.core.items():
         if side == "p":
             x, y = grid.middle(column), grid.centre(row)
-            inner = TV2_ROW / 2 - TV2_ENCLOSURE
             vias(top, TOPVIA2, x - inner, y - 0.5, x + inner, y + 0.5, 0.9, 1.06)
 
 
